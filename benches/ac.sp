@@ -1,0 +1,64 @@
+orcbiquad ac response at nominal code
+.include ../top/orcbiquad.spice
+.include ../top/transducer.spice
+
+vsupply vdd 0 {vdd}
+vsig sig 0 dc 0 ac 1
+xsrc inp inn vcm sig transducer
+xdut inp inn outp outn vcm t30 t31 t32 t33 t40 t41 t42 t43 0 0 comp vdd 0 orcbiquad
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+* tuning pins, nominal 0011
+vt30 t30 0 {vdd}
+vt31 t31 0 {vdd}
+vt32 t32 0 0
+vt33 t33 0 0
+vt40 t40 0 {vdd}
+vt41 t41 0 {vdd}
+vt42 t42 0 0
+vt43 t43 0 0
+
+.control
+set num_threads=1
+let supply = @vsupply[dc]
+
+* nominal, six and six units
+ac dec 200 200k 20meg
+let hm = mag(v(outp)-v(outn))
+let slope = deriv(hm)
+meas ac f0_hz when slope=0 fall=1
+meas ac pk max hm
+let lo = pk/sqrt(2)
+meas ac flow when hm=lo rise=1
+meas ac fhigh when hm=lo fall=1
+let q = f0_hz/(fhigh-flow)
+let peak_gain_db = 20*log10(pk)
+echo "q = $&q"
+echo "peak_gain_db = $&peak_gain_db"
+
+* four and four
+alter vt30 dc = 0
+alter vt31 dc = 0
+alter vt40 dc = 0
+alter vt41 dc = 0
+ac dec 200 200k 20meg
+let hm44 = mag(v(outp)-v(outn))
+let slope44 = deriv(hm44)
+meas ac f0_44_hz when slope44=0 fall=1
+
+* eight and eight
+alter vt30 dc = $&supply
+alter vt31 dc = $&supply
+alter vt32 dc = $&supply
+alter vt33 dc = $&supply
+alter vt40 dc = $&supply
+alter vt41 dc = $&supply
+alter vt42 dc = $&supply
+alter vt43 dc = $&supply
+ac dec 200 200k 20meg
+let hm88 = mag(v(outp)-v(outn))
+let slope88 = deriv(hm88)
+meas ac f0_88_hz when slope88=0 fall=1
+.endc
+.end

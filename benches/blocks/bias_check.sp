@@ -1,0 +1,138 @@
+bias lines under their loads
+.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+.option temp=27
+.param supply=1.8
+.include ../../cells/bias.spice
+
+vsupply vdd 0 PWL(0 0 1u {supply})
+vblock vdd blocksupply 0
+xbias vbn vbcas vbp vcm ingm blocksupply 0 bias
+
+* one unit in full, its nodes held at vcm and vcm - 70 mv as the common-mode loop would
+xunittail unittail vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xunitinput1 unitdrain1 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xunitinput2 unitdrain2 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xunitcascode1 unitout1 vbcas unitdrain1 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitcascode2 unitout2 vbcas unitdrain2 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xunitload1 unitout1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xunitload2 unitout2 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+eunitout1 unitout1 0 vcm 0 1
+eunitout2 unitout2 swing vcm 0 1
+vswing swing 0 -0.07
+
+* the other 15 units that are on
+etails tailnode 0 unittail 0 1
+xtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98 m=15
+ecascodes cascodenode 0 unitdrain1 0 1
+eloads loadnode 0 vcm 0 1
+xcascodes loadnode vbcas cascodenode 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=30
+xloads loadnode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=30
+
+* four units that are off keep their gates on vbp and vbcas
+xoffcascodes vdd vbcas vdd 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8
+xoffloads vdd vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8
+
+* common-mode amplifiers, comparator, buffer and the ngm cell's own vbp loads
+xcmfbtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xcomparatortail tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xreferences unittail vcm unittail 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
+xbuffer unittail vcm unittail 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xngmsupply loadnode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=8 ad=1.57 as=1.57 pd=11.38 ps=11.38 m=2
+xngmimbalance loadnode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* negative-conductance cell input, opened from 30 to 45 us and shorted from 60 to 75 us
+vngm ingm ngmnode 0
+sopen ngmnode ngmdiode opencontrol 0 ngmswitch
+sshort ngmnode 0 shortcontrol 0 ngmswitch
+xngm ngmdiode ngmdiode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+vopen opencontrol 0 PWL(0 1 30u 1 30.01u 0 45u 0 45.01u 1)
+vshort shortcontrol 0 PWL(0 0 60u 0 60.01u 1 75u 1 75.01u 0)
+.model ngmswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
+
+* copies of the core current and of the vbp diode current
+esense sensenode 0 vbn 0 1
+vsense sensenode sensedrain 0
+xsense sensedrain vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+evbpcopy vbpcopynode 0 vbp 0 1
+vvbpsense vbpcopy vbpcopynode 0
+xvbpcopy vbpcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+.option method=gear
+.csparam supply={supply}
+
+.control
+set num_threads=1
+save all @m.xunitinput1.msky130_fd_pr__nfet_01v8[gm] @m.xunitinput1.msky130_fd_pr__nfet_01v8[vdsat] @m.xunittail.msky130_fd_pr__nfet_01v8[vdsat] @m.xunitcascode2.msky130_fd_pr__nfet_01v8[vdsat] @m.xunitload1.msky130_fd_pr__pfet_01v8[vdsat] @m.xunitload1.msky130_fd_pr__pfet_01v8[id]
+tran 20n 90u 0 20n
+
+* settled, load on
+meas tran vbnon find v(vbn) at=29u
+meas tran vbcason find v(vbcas) at=29u
+meas tran vbpon find v(vbp) at=29u
+meas tran vcmon find v(vcm) at=29u
+meas tran corecurrent find i(vsense) at=29u
+meas tran vbpcurrent find i(vvbpsense) at=29u
+meas tran ngmcurrent find i(vngm) at=29u
+meas tran blockcurrent find i(vblock) at=29u
+meas tran inputgm find @m.xunitinput1.msky130_fd_pr__nfet_01v8[gm] at=29u
+meas tran tailvdsat find @m.xunittail.msky130_fd_pr__nfet_01v8[vdsat] at=29u
+meas tran inputvdsat find @m.xunitinput1.msky130_fd_pr__nfet_01v8[vdsat] at=29u
+meas tran cascodevdsat find @m.xunitcascode2.msky130_fd_pr__nfet_01v8[vdsat] at=29u
+meas tran loadvdsat find @m.xunitload1.msky130_fd_pr__pfet_01v8[vdsat] at=29u
+meas tran loadcurrent find @m.xunitload1.msky130_fd_pr__pfet_01v8[id] at=29u
+meas tran tailvoltage find v(unittail) at=29u
+meas tran drainvoltage1 find v(unitdrain1) at=29u
+meas tran drainvoltage2 find v(unitdrain2) at=29u
+meas tran outvoltage2 find v(unitout2) at=29u
+
+* ngm load open, then shorted
+meas tran vbnopen find v(vbn) at=44u
+meas tran vbcasopen find v(vbcas) at=44u
+meas tran vbpopen find v(vbp) at=44u
+meas tran vcmopen find v(vcm) at=44u
+meas tran coreopen find i(vsense) at=44u
+meas tran ingmopen find v(ingm) at=44u
+meas tran vbnshort find v(vbn) at=74u
+meas tran vbcasshort find v(vbcas) at=74u
+meas tran vbpshort find v(vbp) at=74u
+meas tran vcmshort find v(vcm) at=74u
+meas tran coreshort find i(vsense) at=74u
+meas tran ingmshort find i(vngm) at=74u
+
+* worst excursion while the load switches
+meas tran vbnmax max v(vbn) from=29u to=90u
+meas tran vbnmin min v(vbn) from=29u to=90u
+meas tran vbcasmax max v(vbcas) from=29u to=90u
+meas tran vbcasmin min v(vbcas) from=29u to=90u
+meas tran vbpmax max v(vbp) from=29u to=90u
+meas tran vbpmin min v(vbp) from=29u to=90u
+meas tran vcmmax max v(vcm) from=29u to=90u
+meas tran vcmmin min v(vcm) from=29u to=90u
+
+let totalcurrent = blockcurrent - ngmcurrent
+let tailmargin = tailvoltage - tailvdsat
+let inputmargin = drainvoltage1 - tailvoltage - inputvdsat
+let cascodemargin = outvoltage2 - drainvoltage2 - cascodevdsat
+let loadmargin = supply - vcmon - loadvdsat
+let loadratio = loadcurrent / corecurrent
+let vbpratio = vbpcurrent / corecurrent
+echo
+echo "lines, ngm load on"
+echo "vbn $&vbnon V, vbcas $&vbcason V, vbp $&vbpon V, vcm $&vcmon V"
+echo "core current $&corecurrent A, vbp diode current $&vbpcurrent A, $&vbpratio of core"
+echo "ingm $&ngmcurrent A, block current $&blockcurrent A, block less ingm $&totalcurrent A"
+echo "unit input gm $&inputgm S"
+echo "unit tail vds $&tailvoltage V, over vdsat $&tailmargin V"
+echo "unit input vds over vdsat $&inputmargin V"
+echo "unit cascode vds over vdsat at vcm - 70 mV $&cascodemargin V"
+echo "unit fixed load vsd over vdsat $&loadmargin V, its current $&loadratio of core"
+echo
+echo "lines, ngm load open, ingm node at $&ingmopen V"
+echo "vbn $&vbnopen V, vbcas $&vbcasopen V, vbp $&vbpopen V, vcm $&vcmopen V, core current $&coreopen A"
+echo "lines, ngm load shorted, ingm $&ingmshort A"
+echo "vbn $&vbnshort V, vbcas $&vbcasshort V, vbp $&vbpshort V, vcm $&vcmshort V, core current $&coreshort A"
+echo "range while switching"
+echo "vbn $&vbnmin to $&vbnmax V, vbcas $&vbcasmin to $&vbcasmax V"
+echo "vbp $&vbpmin to $&vbpmax V, vcm $&vcmmin to $&vcmmax V"
+.endc
+.end

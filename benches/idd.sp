@@ -1,0 +1,25 @@
+orcbiquad supply current and output offset, test mode off
+.include ../top/orcbiquad.spice
+.include ../top/transducer.spice
+
+vsupply vdd 0 pwl(0 0 1u {vdd})
+vsig sig 0 0
+xsrc inp inn vcm sig transducer
+xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 comp vdd 0 orcbiquad
+et3 t3on 0 vdd 0 1
+et4 t4on 0 vdd 0 1
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+.control
+set num_threads=1
+tran 20n 60u uic
+meas tran iavg avg i(vsupply) from=50u to=60u
+let vd = v(outp)-v(outn)
+meas tran vos avg vd from=50u to=60u
+let idd_ua = -iavg*1e6
+let vos_out_mv = vos*1e3
+echo "idd_ua = $&idd_ua"
+echo "vos_out_mv = $&vos_out_mv"
+.endc
+.end

@@ -1,0 +1,84 @@
+"""Trim bench: count at nominal code in test mode, code choice, AC at both codes.
+
+Run by sign-off once per corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
+"""
+
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "model"))
+
+from orcbiquad import measure, tester  # noqa: E402
+
+K_OSC = 1.0
+NOMINAL = (6, 6)
+
+
+def deck(template, title, extra=""):
+    """A bench deck with sign-off's header and netlist and absolute include paths."""
+    body = (ROOT / "benches" / template).read_text().split("\n", 1)[1]
+    body = re.sub(r"^\.include harness/", f".include {ROOT}/benches/harness/", body, flags=re.M)
+    body = re.sub(r"^\.include \.\./", f".include {ROOT}/", body, flags=re.M)
+    header = os.environ["SIGNOFF_HEADER"]
+    netlist = os.environ["SIGNOFF_NETLIST"]
+    return f"{title}\n.include {header}\n.include {netlist}\n{extra}{body}"
+
+
+def simulate(folder, name, text):
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    environment = dict(os.environ, ROOT=str(ROOT))
+    result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
+                            capture_output=True, text=True, timeout=1800)
+    log = result.stdout + result.stderr
+    (folder / f"{name}.log").write_text(log)
+    if result.returncode != 0 or re.search(r"^Error|fatal", log, flags=re.M | re.I):
+        raise measure.MeasureError(f"ngspice failed in {name}, see {name}.log")
+    return measure.read_figures(log)
+
+
+def ac_f0(folder, n3, n4):
+    figures = simulate(folder, f"ac_{n3}_{n4}", deck("trim_ac.sp", f"trim ac {n3} {n4}",
+                                                     f".param n3={n3} n4={n4}\n"))
+    if "f0_hz" not in figures:
+        raise measure.MeasureError(f"no f0 at unit counts {n3}, {n4}")
+    return figures["f0_hz"]
+
+
+def main():
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    counted = simulate(folder, "count", deck("trim_count.sp", "trim count at nominal code"))
+    for name in ("count", "count_valid", "osc_fail"):
+        if name not in counted:
+            raise measure.MeasureError(f"the count run printed no {name}")
+    if counted["count_valid"] != 1 or counted["osc_fail"] != 0:
+        raise measure.MeasureError(f"no valid count: count_valid {counted['count_valid']:g}, "
+                                   f"osc_fail {counted['osc_fail']:g}")
+
+    frequency = tester.scaled_frequency(counted["count"], K_OSC)
+    n3, n4, predicted = tester.choose_code(frequency)
+    f0_nominal = ac_f0(folder, *NOMINAL)
+    f0_trimmed = f0_nominal if (n3, n4) == NOMINAL else ac_f0(folder, n3, n4)
+
+    print(f"count = {counted['count']:g}")
+    print(f"k_osc = {K_OSC:g}")
+    print(f"f_count_hz = {frequency:.6g}")
+    print(f"n3 = {n3}")
+    print(f"n4 = {n4}")
+    print(f"f0_nominal_hz = {f0_nominal:.6g}")
+    print(f"f0_trimmed_hz = {f0_trimmed:.6g}")
+    print(f"count_error_pct = {abs(frequency - f0_nominal) / f0_nominal * 100:.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (measure.MeasureError, tester.TesterError, KeyError, OSError,
+            subprocess.TimeoutExpired) as error:
+        print(f"trim: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -1,0 +1,54 @@
+orcbiquad centre frequency at all 25 unit counts
+.include ../top/orcbiquad.spice
+.include ../top/transducer.spice
+
+vsupply vdd 0 {vdd}
+vsig sig 0 dc 0 ac 1
+xsrc inp inn vcm sig transducer
+xdut inp inn outp outn vcm t30 t31 t32 t33 t40 t41 t42 t43 0 0 comp vdd 0 orcbiquad
+cloadp outp 0 100f
+cloadn outn 0 100f
+
+vt30 t30 0 0
+vt31 t31 0 0
+vt32 t32 0 0
+vt33 t33 0 0
+vt40 t40 0 0
+vt41 t41 0 0
+vt42 t42 0 0
+vt43 t43 0 0
+
+.control
+set num_threads=1
+let supply = @vsupply[dc]
+foreach n3 4 5 6 7 8
+  foreach n4 4 5 6 7 8
+
+    * thermometer pins from the unit counts
+    let p = ($n3 gt 4)*supply
+    alter vt30 dc = $&p
+    let p = ($n3 gt 5)*supply
+    alter vt31 dc = $&p
+    let p = ($n3 gt 6)*supply
+    alter vt32 dc = $&p
+    let p = ($n3 gt 7)*supply
+    alter vt33 dc = $&p
+    let p = ($n4 gt 4)*supply
+    alter vt40 dc = $&p
+    let p = ($n4 gt 5)*supply
+    alter vt41 dc = $&p
+    let p = ($n4 gt 6)*supply
+    alter vt42 dc = $&p
+    let p = ($n4 gt 7)*supply
+    alter vt43 dc = $&p
+
+    ac dec 200 200k 20meg
+    let fpeak = 0
+    let hm = mag(v(outp)-v(outn))
+    let slope = deriv(hm)
+    meas ac fpeak when slope=0 fall=1
+    echo "f0_{$n3}_{$n4}_hz = $&fpeak"
+  end
+end
+.endc
+.end

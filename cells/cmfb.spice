@@ -1,0 +1,58 @@
+* common-mode feedback, resistive sense and nmos error pair
+.subckt cmfb inp inn vcm vcmfb vbn vdd vss
+
+* sense string, 4 mohm a side as 8 segments, each pair bridged by a mim cap
+xrp1 inp sp1 vss sky130_fd_pr__res_high_po w=0.35 l=538   ; 500 kohm segment
+xrp2 sp1 sp2 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrp3 sp2 sp3 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrp4 sp3 sp4 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrp5 sp4 sp5 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrp6 sp5 sp6 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrp7 sp6 sp7 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrp8 sp7 mid vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn1 inn sn1 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn2 sn1 sn2 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn3 sn2 sn3 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn4 sn3 sn4 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn5 sn4 sn5 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn6 sn5 sn6 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn7 sn6 sn7 vss sky130_fd_pr__res_high_po w=0.35 l=538
+xrn8 sn7 mid vss sky130_fd_pr__res_high_po w=0.35 l=538
+
+* bridges keep the string's ac profile linear, so its loss stays near the lumped 1/r
+xbp1 inp sp2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17   ; 0.6 pf, 10x the section's own capacitance
+xbp2 sp2 sp4 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbp3 sp4 sp6 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbp4 sp6 mid sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbn1 inn sn2 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbn2 sn2 sn4 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbn3 sn4 sn6 sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+xbn4 sn6 mid sky130_fd_pr__cap_mim_m3_1 w=17 l=17
+
+* poly fringe, which the kit model leaves out
+cfp1 sp1 vss 50f
+cfp2 sp2 vss 50f
+cfp3 sp3 vss 50f
+cfp4 sp4 vss 50f
+cfp5 sp5 vss 50f
+cfp6 sp6 vss 50f
+cfp7 sp7 vss 50f
+cfn1 sn1 vss 50f
+cfn2 sn2 vss 50f
+cfn3 sn3 vss 50f
+cfn4 sn4 vss 50f
+cfn5 sn5 vss 50f
+cfn6 sn6 vss 50f
+cfn7 sn7 vss 50f
+cfm mid vss 50f
+
+* error pair, diode on the vcm side so a high common mode raises vcmfb
+xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4 ua from the 1 ua/um line
+xsen dx mid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; gm sets the static common-mode error
+xref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xdio vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=4 ad=3.13 as=3.13 pd=22.38 ps=22.38   ; wide for headroom, 2 ua gives 0.4 ua per w=1 load
+xdum dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=4 ad=3.13 as=3.13 pd=22.38 ps=22.38   ; balances the pair
+
+* wire estimates
+cwl vcmfb vss 20f   ; line to the array
+.ends cmfb

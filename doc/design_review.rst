@@ -1,0 +1,120 @@
+Design review
+=============
+
+The plan was reviewed by reading it against the specification before design work.
+Each finding changed the plan as the table says. The status column gives the state
+of the first cut at the typical corner; rows that depend on parts not yet built
+are listed in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 20
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run, status
+   * - DR1
+     - serious
+     - A tuning decoder behind d_cosim has no effect in .op, .ac or .noise, so the
+       ac and tune benches would read one f0 at every code.
+     - The analog core takes static thermometer pins tune3[3:0] and tune4[3:0],
+       driven by bench sources. Test-mode logic drives only osc_en and preset.
+     - ac prints f0_44_hz and f0_88_hz, tune prints all 25 codes. Met at tt.
+   * - DR2
+     - serious
+     - Gm3 and Gm4 compress at the oscillation amplitude, so the count reads 4 to 8
+       percent below the AC centre frequency.
+     - The tester scales the count by k_osc = 1/(1 - d), one fixed number from the
+       model at the typical corner.
+     - trim prints k_osc and count_error_pct. The model is not built yet, so k_osc
+       is 1 and the row stands on the raw count.
+   * - DR3
+     - serious
+     - With the whole load under common-mode control the node-1 loop has a second
+       pole near 2 MHz and 11 to 28 degrees of margin.
+     - A fifth of each load's current is under common-mode control (w=0.5 l=4 of a
+       w=4 l=8 fixed load), which keeps the control line light.
+     - cmfb bench, Middlebrook probe on each control line.
+   * - DR4
+     - serious
+     - A plain pair at l = 1 to 4 um has an intrinsic gain of 70 to 185, and the
+       active units alone shift Q by 4 to 12 percent.
+     - NMOS cascodes on the input pair and pmos loads at l = 8 um.
+     - gm_unit operating point: gm/(gds_n + gds_p) 1250 at tt_027C_1v80, 1160 at
+       ff_125C_1v98 (bias forced to the nominal lines).
+   * - DR5
+     - serious
+     - The span rows have 0.25 and 0.5 percent of headroom, and the on-state gate
+       capacitance of each enabled unit breaks them above about 7 fF.
+     - Input devices w=0.7 l=1.5 (1.05 um2), about 2 fF differential between on
+       and off.
+     - tune bench at every corner.
+   * - DR6
+     - serious
+     - The count domain has no clock while the oscillator is stopped, so reset never
+       reaches it and an aborted run can leave a partial count marked valid.
+     - Asynchronous clear of the count domain by rst_n and test_en low, count
+       cleared when the synchronised gate rises, count_valid only after the
+       returned gate was seen high then low, osc_fail on time-out.
+     - rtl/tb/orcbiquad_ctrl_tb.sv cases: static comparator, test_en dropped in the
+       gate, reset during a run. failures = 0.
+   * - DR7
+     - moderate
+     - A preset that holds node 1 while Gm3 integrates it onto node 2 starts the
+       oscillation clipped, differently at each corner.
+     - Preset shorts C2 and shorts C1 through a low-threshold transmission gate
+       that a 3 uA built-in imbalance crosses. Both release on one edge.
+     - osc prints node1_release_mv and node2_release_mv.
+   * - DR8
+     - moderate
+     - An adc_bridge with in_low below in_high passes an unknown state to Icarus,
+       and every edge clocks twice.
+     - Every adc_bridge has in_low equal to in_high at vdd/2.
+     - trim count against the AC centre frequency.
+   * - DR9
+     - moderate
+     - A fixed vcm leaves the tail 91 mV at ss, -40 C, 1.62 V.
+     - vcm comes from a replica of the input device and tail in the bias block.
+     - gm_unit operating point at ss_n40C_1v62, tail Vds against Vdsat.
+   * - DR10
+     - moderate
+     - A 4 MOhm res_high_po sense resistor has about 0.6 pF of its own, and at
+       2 MHz its distributed loss is several times the lumped 1/R.
+     - Each sense resistor is eight series segments, and every pair of segments is
+       bridged by a 0.6 pF MIM capacitor, so the AC profile along the string is
+       linear and the loss stays near the lumped 1/R.
+     - sense bench, row sense_loss.
+
+Cases from the second review
+----------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - No.
+     - Case
+     - Outcome
+     - Test or run
+   * - R1
+     - test_en low cleared the count domain at once but reached the sequencer only
+       through clk_ref, so a tester that stops clk_ref with test_en left the
+       oscillator running, and a short low pulse restarted a gate part way.
+     - Fixed. test_en low resets the whole sequencer asynchronously, including
+       osc_en, preset and count_valid, and its release passes the two clk_ref
+       flip-flops.
+     - logic testbench cases: clk_ref stopped with test_en, 0.4 us pulse at gate
+       cycle 40.
+   * - R2
+     - An oscillation that dies inside the gate leaves the returned gate high for
+       ever, so neither count_valid nor osc_fail rises.
+     - Fixed. The eight-cycle time-out also covers the fall of the returned gate.
+       osc_fail means no complete count.
+     - logic testbench case: oscillation stopped inside the gate.
+   * - R3
+     - The loss of a long res_high_po string at 2 MHz does not depend on its length,
+       and alone it exceeds the Q budget.
+     - Fixed by the bridged string of DR10, kept as the row sense_loss.
+     - sense bench.

@@ -1,0 +1,1 @@
+"""orcbiquad behavioural model, tester procedure and bench measurements."""

@@ -1,0 +1,38 @@
+* orcbiquad analog core, gm-c bandpass biquad with oscillator test mode
+.subckt orcbiquad inp inn outp outn vcm tune3_0 tune3_1 tune3_2 tune3_3 tune4_0 tune4_1 tune4_2 tune4_3
++ osc_en preset comp vdd vss
+
+* bias
+xbias vbn vbcas vbp vcm ingm vdd vss bias
+
+* gm1, input onto node 1
+xgm1a inp inn outp outn vdd vbn vbcas vbp vcmfb1 vdd vss gm_unit
+xgm1b inp inn outp outn vdd vbn vbcas vbp vcmfb1 vdd vss gm_unit
+
+* gm2, inputs crossed for damping
+xgm2a outn outp outp outn vdd vbn vbcas vbp vcmfb1 vdd vss gm_unit
+xgm2b outn outp outp outn vdd vbn vbcas vbp vcmfb1 vdd vss gm_unit
+
+* gm3 with c2, node 1 onto node 2
+xgm3 outp outn v2p v2n tune3_0 tune3_1 tune3_2 tune3_3 vbn vbcas vbp vcmfb2 vdd vss gm_integrator
+
+* gm4 with c1, node 2 crossed back onto node 1
+xgm4 v2n v2p outp outn tune4_0 tune4_1 tune4_2 tune4_3 vbn vbcas vbp vcmfb1 vdd vss gm_integrator
+
+* common-mode loops
+xcm1 outp outn vcm vcmfb1 vbn vdd vss cmfb
+xcm2 v2p v2n vcm vcmfb2 vbn vdd vss cmfb
+
+* test mode
+xngm outp outn v2p v2n osc_en preset ingm vbp vdd vss ngm
+xcomp outp outn comp osc_en vbn vdd vss comparator
+
+* inter-block wires
+cw1p outp vss 20f
+cw1n outn vss 20f
+cw2p v2p vss 20f
+cw2n v2n vss 20f
+cwbn vbn vss 50f
+cwbp vbp vss 50f
+cwcas vbcas vss 50f
+.ends orcbiquad
