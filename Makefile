@@ -14,10 +14,10 @@ build/cosim/orcbiquad_ctrl_cosim.vvp: $(RTL) benches/cosim/orcbiquad_ctrl_cosim.
 	bash benches/cosim/build.sh
 
 logic:
-	mkdir -p build/logic
-	iverilog -g2012 -Wall -o build/logic/tb.vvp $(RTL) rtl/tb/orcbiquad_ctrl_tb.sv
-	cd build/logic && vvp -n tb.vvp | tee tb.log
-	grep -q '^failures = 0$$' build/logic/tb.log
+	mkdir -p build
+	python3 benches/logic.py | tee build/logic.log
+	grep -q '^failures = 0$$' build/logic.log
+	grep -q '^unknown_outputs = 0$$' build/logic.log
 
 pytest:
 	python3 -m pytest -q tests

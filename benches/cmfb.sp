@@ -47,10 +47,12 @@ alter iprobe1 ac = 1
 ac dec 50 1k 200meg
 let t1 = -1/(1-1/(2*(ac1.ix1*v(d1) - ac1.vx1*i(vprobe1)) + ac1.vx1 + i(vprobe1)))
 let t1db = db(t1)
-let t1ph = 180/pi*cph(t1)
+let t1ph = 180/pi*ph(t1)
 meas ac ugf_node1_hz when t1db=0 fall=1
 meas ac ph1 find t1ph when t1db=0 fall=1
-let pm_node1_deg = 180 + ph1
+* the loop starts at zero phase, so a wrapped positive phase is a lag past 180
+let lag1 = ph1 - 360*(ph1 gt 0)
+let pm_node1_deg = 180 + lag1
 let dc_gain_node1_db = t1db[0]
 echo "pm_node1_deg = $&pm_node1_deg"
 echo "dc_gain_node1_db = $&dc_gain_node1_db"
@@ -66,10 +68,12 @@ alter iprobe2 ac = 1
 ac dec 50 1k 200meg
 let t2 = -1/(1-1/(2*(ac3.ix2*v(d2) - ac3.vx2*i(vprobe2)) + ac3.vx2 + i(vprobe2)))
 let t2db = db(t2)
-let t2ph = 180/pi*cph(t2)
+let t2ph = 180/pi*ph(t2)
 meas ac ugf_node2_hz when t2db=0 fall=1
 meas ac ph2 find t2ph when t2db=0 fall=1
-let pm_node2_deg = 180 + ph2
+* the loop starts at zero phase, so a wrapped positive phase is a lag past 180
+let lag2 = ph2 - 360*(ph2 gt 0)
+let pm_node2_deg = 180 + lag2
 let dc_gain_node2_db = t2db[0]
 echo "pm_node2_deg = $&pm_node2_deg"
 echo "dc_gain_node2_db = $&dc_gain_node2_db"

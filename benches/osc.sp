@@ -19,5 +19,8 @@ echo "t_enable = 2.3e-06"
 echo "supply = $&supply"
 wrdata osc_comp.txt v(comp)
 wrdata osc_node1.txt vd1
+let cm1 = (v(outp)+v(outn))/2
+let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2
+wrdata osc_cm.txt cm1 cm2
 .endc
 .end

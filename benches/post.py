@@ -48,6 +48,8 @@ def osc(folder):
     node = measure.read_columns(folder / "osc_node1.txt", 1)
     edges = measure.rising_edges(comp[:, 0], comp[:, 1], figures["supply"] / 2)
     toggle, frequency = measure.settled_toggle_time(edges, figures["t_enable"])
+    if not measure.follows(frequency, measure.rising_edges(node[:, 0], node[:, 1], 0.0)):
+        raise measure.MeasureError("the comparator toggles, but not at node 1's oscillation")
     stop = node[-1, 0]
     amplitude = measure.peak_amplitude(node[:, 0], node[:, 1], stop - 4 / frequency, stop)
     return {"t_toggle_us": toggle * 1e6, "amp_mvpk": amplitude * 1e3, "f_osc_hz": frequency}

@@ -50,8 +50,8 @@ cfm mid vss 50f
 xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4 ua from the 1 ua/um line
 xsen dx mid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; gm sets the static common-mode error
 xref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=4 ad=3.13 as=3.13 pd=22.38 ps=22.38   ; wide for headroom, 2 ua gives 0.4 ua per w=1 load
-xdum dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=4 ad=3.13 as=3.13 pd=22.38 ps=22.38   ; balances the pair
+xdio vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=2 ad=6.26 as=6.26 pd=43.78 ps=43.78   ; wide for headroom, 2 ua gives 0.4 ua per w=2 load
+xdum dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=2 ad=6.26 as=6.26 pd=43.78 ps=43.78   ; balances the pair
 
 * wire estimates
 cwl vcmfb vss 20f   ; line to the array

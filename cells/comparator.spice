@@ -14,7 +14,7 @@ xneutral stage1 inp stage1 vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 
 * gain stage and buffer
 xgain stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the load w/l carries the sink current at balance
-xsink stage2 sink_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 ua at 0.5 ua/um, slow line
+xsink stage2 sink_bias vss vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 ua at 0.5 ua/um, twice the tail gate area
 xbuffer_n out stage2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum drives 10 ff
 xbuffer_p out stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; wider for similar edges
 
@@ -27,10 +27,10 @@ xref_diode pbias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 p
 xmirror_tail tail_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 ua
 xtail_diode tail_bias tail_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 1 ua/um like the vbn diode
 
-* The sink line charges about four times slower than the tail line. Stage1 starts from vdd and
-* has to settle before stage2 can pull low, or a wake near a crossing gives a runt pulse.
-xmirror_sink sink_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 0.2 ua from twice the length of xref_diode
-xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.15 as=0.15 pd=1.58 ps=1.58 ; 0.5 ua/um
+* The sink line charges at half the rate of the tail line. Stage1 starts from vdd and should
+* settle before stage2 can pull low, so that a wake never adds a second edge in a period.
+xmirror_sink sink_bias pbias vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 ua
+xsink_diode sink_bias sink_bias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 0.5 ua/um
 
 * enable
 xenable_n enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; minimum

@@ -100,3 +100,10 @@ def test_peak_amplitude():
     assert measure.peak_amplitude(time, value, 0, 2e-6) == pytest.approx(0.1, rel=1e-3)
     with pytest.raises(measure.MeasureError):
         measure.peak_amplitude(time, value, 3e-6, 4e-6)
+
+
+def test_follows_matching_and_not():
+    edges = np.arange(20) * 0.5e-6
+    assert measure.follows(2.0e6, edges)
+    assert not measure.follows(2.5e6, edges)
+    assert not measure.follows(2.0e6, edges[:4])

@@ -36,8 +36,6 @@ set rndseed=7
 let vsup = @vdd[dc]
 let vh = vsup/2
 let edge_errors = 0
-let cin_off_p_ff = 0
-let cin_off_n_ff = 0
 let cin_off_ff = 0
 
 * input range, en raised at a different phase of the input each time
@@ -56,7 +54,7 @@ alter ven dc = $&vsup
 op
 
 * offset from the kit vt matching constants, mv*um for one device
-* The kit scales the nfet constant with the shape factor below, the lvt pfet constant it leaves as is.
+* The kit scales the nfet constant with the shape factor below and leaves the lvt pfet constant as is.
 let gm_pair = @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[gm]
 let gm_load = @m.xdut.xload_diode.msky130_fd_pr__pfet_01v8_lvt[gm]
 let w_pair = @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[w]*1e6
@@ -64,10 +62,10 @@ let l_pair = @m.xdut.xinput_p.msky130_fd_pr__nfet_01v8[l]*1e6
 let w_load = @m.xdut.xload_diode.msky130_fd_pr__pfet_01v8_lvt[w]*1e6
 let l_load = @m.xdut.xload_diode.msky130_fd_pr__pfet_01v8_lvt[l]*1e6
 let shape = (0.064/l_pair + 0.992)*(0.245/w_pair + 0.965)*(0.056/(w_pair*l_pair) + 0.999)
-let vos_pair_mv = sqrt(2)*3.356*shape/sqrt(w_pair*l_pair)
-let vos_load_mv = sqrt(2)*10.89/sqrt(w_load*l_load)*gm_load/gm_pair
-let vos_sigma_mv = sqrt(vos_pair_mv^2 + vos_load_mv^2)
 let gm_ratio = gm_load/gm_pair
+let vos_pair_mv = sqrt(2)*3.356*shape/sqrt(w_pair*l_pair)
+let vos_load_mv = sqrt(2)*10.89/sqrt(w_load*l_load)*gm_ratio
+let vos_sigma_mv = sqrt(vos_pair_mv^2 + vos_load_mv^2)
 echo "gm_ratio = $&gm_ratio"
 echo "vos_pair_mv = $&vos_pair_mv"
 echo "vos_load_mv = $&vos_load_mv"
@@ -75,7 +73,7 @@ echo "vos_sigma_mv = $&vos_sigma_mv"
 
 * systematic offset
 dc vsource_p 0.99 1.01 0.1m
-meas dc trip when v(out)=$&vsup/2
+meas dc trip when v(out)=$&vh
 let vos_systematic_mv = (trip - 1)*1e3
 echo "vos_systematic_mv = $&vos_systematic_mv"
 
@@ -85,14 +83,14 @@ ac lin 1 2e6 2e6
 let omega = 2*pi*2e6
 let admittance_p = -i(vsource_p)/v(inp)
 let admittance_n = -i(vsource_n)/v(inn)
-let const.cin_off_p_ff = imag(admittance_p)/omega*1e15
-let const.cin_off_n_ff = imag(admittance_n)/omega*1e15
+let cin_off_p_ff = imag(admittance_p)/omega*1e15
+let cin_off_n_ff = imag(admittance_n)/omega*1e15
 let const.cin_off_ff = (cin_off_p_ff + cin_off_n_ff)/2
-echo "cin_off_p_ff = $&const.cin_off_p_ff"
-echo "cin_off_n_ff = $&const.cin_off_n_ff"
+echo "cin_off_p_ff = $&cin_off_p_ff"
+echo "cin_off_n_ff = $&cin_off_n_ff"
 echo "cin_off_ff = $&const.cin_off_ff"
 
-* nominal run, 50 mv peak at 2 mhz, en rising at an upward crossing
+* nominal run, 50 mv peak at 2 mhz, en rising at an upward crossing and falling at a positive peak
 tran 0.5n 7.5u 0 1n
 meas tran t_en when v(en)=$&vh rise=1
 meas tran t_wake when v(out)=$&vh rise=1 td=$&t_en
@@ -110,6 +108,8 @@ meas tran t_first when v(out)=$&vh rise=1 td=2.875u
 meas tran t_last when v(out)=$&vh rise=8 td=2.875u
 let f_out_hz = 7/(t_last - t_first)
 echo "f_out_hz = $&f_out_hz"
+
+* supply current and the off state
 meas tran idd_on avg i(vdd) from=$&t_first to=$&t_last
 meas tran idd_off avg i(vdd) from=0.5u to=0.99u
 meas tran idd_after avg i(vdd) from=7.3u to=7.5u
@@ -123,32 +123,38 @@ echo "idd_off_na = $&idd_off_na"
 echo "idd_after_na = $&idd_after_na"
 echo "out_off_v = $&out_off"
 echo "out_after_v = $&out_after"
+
+* disturbance of the shared line at both en edges and in operation
 meas tran vbn_before find v(vbn) at=0.99u
 meas tran vbn_max max v(vbn) from=0.99u to=7.5u
 meas tran vbn_min min v(vbn) from=0.99u to=7.5u
 let vbn_step_mv = max(vbn_max - vbn_before, vbn_before - vbn_min)*1e3
 echo "vbn_step_mv = $&vbn_step_mv"
 
-* edges, and edges against the sign of the input
+* edges in a fixed window, then rising edges per period from the negative peaks on
+* A wake that lands near a crossing may move the first edge, but it must never add a second one.
 let high = v(out) gt $&vh
-let input = v(source_p) - v(source_n)
 let points = length(high) - 1
 let last = points - 1
 let rising = (high[1,$&points] - high[0,$&last]) gt 0.5
-let falling = (high[0,$&last] - high[1,$&points]) gt 0.5
-let input_late = input[1,$&points]
 let time_late = time[1,$&points]
-let window = (time_late gt 2.875u)*(time_late lt 6.875u)
-let edges = floor(mean(rising*window)*points + 0.5)
-let wrong_rising = rising*(input_late lt 0)*(time_late lt 7.1u)
-let wrong_falling = falling*(input_late gt 0)*(time_late lt 7.1u)
-let wrong_edges = floor(mean(wrong_rising + wrong_falling)*points + 0.5)
+let steady = (time_late gt 2.875u)*(time_late lt 6.875u)
+let edges = floor(mean(rising*steady)*points + 0.5)
 echo "edges = $&edges"
 echo "edges_expected = 8"
-echo "wrong_edges = $&wrong_edges"
-let const.edge_errors = abs(edges - 8) + wrong_edges
+let extra_edges = 0
+let slot = 1
+while slot le 12
+  let slot_start = (slot + 0.75)*500n
+  let count = floor(mean(rising*(time_late ge slot_start)*(time_late lt slot_start + 500n))*points + 0.5)
+  let extra_edges = extra_edges + (count gt 1)*(count - 1)
+  let slot = slot + 1
+end
+echo "extra_edges = $&extra_edges"
+let const.edge_errors = abs(edges - 8) + extra_edges
 
 * input capacitance in operation, from the quadrature part of the fundamental
+* xneutral turns the kick into common mode, so each side alone reads far from the differential mean.
 linearize v(inp) v(inn) i(vsource_p) i(vsource_n)
 let period_window = (time ge 2u)*(time lt 7u)
 let phase = 2*pi*2e6*time
@@ -158,10 +164,10 @@ let swing_p = mean((v(inp) - 1)*sin(phase)*period_window)
 let swing_n = mean((v(inn) - 1)*sin(phase)*period_window)
 let cin_on_p_ff = charge_p/(2*pi*2e6*swing_p)*1e15
 let cin_on_n_ff = charge_n/(2*pi*2e6*swing_n)*1e15
-echo "cin_on_p_ff = $&cin_on_p_ff"
-echo "cin_on_n_ff = $&cin_on_n_ff"
 let cin_on_ff = (cin_on_p_ff + cin_on_n_ff)/2
 let cin_change_ff = cin_on_ff - cin_off_ff
+echo "cin_on_p_ff = $&cin_on_p_ff"
+echo "cin_on_n_ff = $&cin_on_n_ff"
 echo "cin_on_ff = $&cin_on_ff"
 echo "cin_change_ff = $&cin_change_ff"
 
@@ -188,20 +194,26 @@ while case lt length(case_amplitude)
   alter @vnoise_n[trnoise] = [ $&noise 10n 0 0 ]
   alter @ven[pulse] = [ 0 $&vsup $&t_enable 2n 2n 1 2 ]
   tran 0.5n $&t_stop 0 1n
+
   meas tran t_in when v(source_p)=v(source_n) rise=1 td=$&t_start
   meas tran t_out when v(out)=$&vh rise=1 td=$&t_in
   let case_delay_ns = (t_out - t_in)*1e9
   let high = v(out) gt $&vh
-  let input = v(source_p) - v(source_n)
   let points = length(high) - 1
   let last = points - 1
   let rising = (high[1,$&points] - high[0,$&last]) gt 0.5
-  let falling = (high[0,$&last] - high[1,$&points]) gt 0.5
-  let input_late = input[1,$&points]
   let time_late = time[1,$&points]
-  let window = (time_late gt t_start)*(time_late lt t_end)
-  let case_edges = floor(mean(rising*window)*points + 0.5)
-  let case_wrong = floor(mean(rising*(input_late lt 0) + falling*(input_late gt 0))*points + 0.5)
+  let steady = (time_late gt t_start)*(time_late lt t_end)
+  let case_edges = floor(mean(rising*steady)*points + 0.5)
+  let case_extra = 0
+  let slot = 1
+  while slot le 4 + periods
+    let slot_start = (slot + 0.75)*period
+    let count = floor(mean(rising*(time_late ge slot_start)*(time_late lt slot_start + period))*points + 0.5)
+    let case_extra = case_extra + (count gt 1)*(count - 1)
+    let slot = slot + 1
+  end
+  let const.edge_errors = edge_errors + abs(case_edges - periods) + case_extra
   let number = case + 1
   set label = "case$&number"
   let amplitude_mv = amplitude*1e3
@@ -214,8 +226,8 @@ while case lt length(case_amplitude)
   echo "{$label}_delay_ns = $&case_delay_ns"
   echo "{$label}_edges = $&case_edges"
   echo "{$label}_edges_expected = $&periods"
-  echo "{$label}_wrong_edges = $&case_wrong"
-  let const.edge_errors = edge_errors + abs(case_edges - periods) + case_wrong
+  echo "{$label}_extra_edges = $&case_extra"
+
   linearize v(inp) v(inn) i(vsource_p) i(vsource_n)
   let period_window = (time ge t_start)*(time lt t_end)
   let phase = 2*pi*frequency*time

@@ -114,6 +114,15 @@ def settled_toggle_time(edges, t_enable, tolerance=0.05, run=8):
     raise MeasureError("comparator never settled to a steady period")
 
 
+def follows(comparator_hz, node_edges, tolerance=0.05, run=8):
+    """True when node 1's own crossings repeat at the comparator's frequency."""
+    node_edges = np.asarray(node_edges, dtype=float)
+    if node_edges.size < run + 1:
+        return False
+    node_hz = 1.0 / float(np.median(np.diff(node_edges[-(run + 1):])))
+    return abs(node_hz / comparator_hz - 1.0) <= tolerance
+
+
 def peak_amplitude(time, value, start, stop):
     """Half the peak-to-peak of value over [start, stop]."""
     time = np.asarray(time, dtype=float)

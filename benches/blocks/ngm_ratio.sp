@@ -1,0 +1,38 @@
+ngm conductance against gm2
+xbias vbn vbcas vbp vcm ingm vdd 0 bias
+vsupply vdd 0 {vdd}
+ecm cmb 0 vcm 0 1
+.nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
+
+* negative conductance, powered, inputs held about vcm
+xngm np nn v2p v2n en 0 ingm vbp vdd 0 ngm
+ven en 0 {vdd}
+vnp np cmb dc 0 ac 0.5
+vnn nn cmb dc 0 ac -0.5
+v2p v2p cmb 0
+v2n v2n cmb 0
+
+* gm2, two units
+xgm2a gp gn op on vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
+xgm2b gp gn op on vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
+vctl vcmfb 0 {vdd/3}
+vgp gp cmb dc 0 ac 0.5
+vgn gn cmb dc 0 ac -0.5
+vop op cmb dc 0 ac 0
+von on cmb dc 0 ac 0
+
+.control
+set num_threads=1
+ac lin 1 2meg 2meg
+let gngm = real(-i(vnp))
+let gm2 = real(i(vop))
+let ngm_ratio = -gngm/gm2
+let gngm_us = gngm*1e6
+let gm2_us = gm2*1e6
+echo "gngm_us = $&gngm_us"
+echo "gm2_us = $&gm2_us"
+echo "ngm_ratio = $&ngm_ratio"
+setplot op1
+print i(vnp) i(vnn) v(ingm) @m.xngm.xtail.msky130_fd_pr__nfet_01v8[id]
+.endc
+.end

@@ -1,0 +1,77 @@
+`timescale 1ns/1ps
+
+module orcbiquad_ctrl_reset_tb;
+
+  logic       clk_ref;
+  logic       rst_n;
+  logic       test_en;
+  logic       comp;
+  logic       osc_en;
+  logic       preset;
+  logic [9:0] count;
+  logic       count_valid;
+  logic       osc_fail;
+  integer     unknown = 0;
+  integer     checks = 0;
+
+  orcbiquad_ctrl dut (
+    .clk_ref     (clk_ref),
+    .rst_n       (rst_n),
+    .test_en     (test_en),
+    .comp        (comp),
+    .osc_en      (osc_en),
+    .preset      (preset),
+    .count       (count),
+    .count_valid (count_valid),
+    .osc_fail    (osc_fail)
+  );
+
+  wire [13:0] outputs = {osc_en, preset, count_valid, osc_fail, count};
+
+  // every output bit that is x or z, and outputs that are not their reset value
+  task automatic check(input string where, input bit expect_zero);
+    integer bit_index;
+    checks = checks + 1;
+    for (bit_index = 0; bit_index < 14; bit_index = bit_index + 1) begin
+      if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
+        unknown = unknown + 1;
+        $display("unknown output bit %0d %s", bit_index, where);
+      end else if (expect_zero && outputs[bit_index] !== 1'b0) begin
+        unknown = unknown + 1;
+        $display("output bit %0d not cleared %s", bit_index, where);
+      end
+    end
+  endtask
+
+  always #500 clk_ref = (clk_ref === 1'b0);
+  always #250 comp = (comp === 1'b0);
+
+  initial begin
+    // inputs leave x as the supply comes up, with reset asserted
+    clk_ref = 1'bx;
+    comp = 1'bx;
+    rst_n = 1'bx;
+    test_en = 1'bx;
+    #10 rst_n = 1'b0;
+    #10 test_en = 1'b0;
+    #3000 check("during reset", 1);
+
+    // released with test mode off
+    rst_n = 1'b1;
+    #5000 check("after reset, test off", 1);
+
+    // reset in the middle of a run, clk_ref stopped with it
+    test_en = 1'b1;
+    #40000 rst_n = 1'b0;
+    force clk_ref = 1'b0;
+    #100 check("reset in a run, clock stopped", 1);
+    release clk_ref;
+    #2000 rst_n = 1'b1;
+    #100000 check("a full run after reset", 0);
+
+    $display("unknown_outputs = %0d", unknown);
+    $display("reset_checks = %0d", checks);
+    $finish;
+  end
+
+endmodule
