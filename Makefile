@@ -4,7 +4,7 @@ CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_ctrl.sv
 
-.PHONY: all cosim logic pytest sim run test corners pending clean
+.PHONY: all cosim logic pytest sim run test corners blocks pending clean
 
 all: cosim
 
@@ -41,6 +41,13 @@ test: cosim logic pytest
 # every bench at every corner, outside CI
 corners: cosim
 	signoff run $(CONFIG)
+
+# block decks at the three corners: unit operating point and ngm ratio
+blocks:
+	for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
+	  signoff sim benches/blocks/blocks.toml unit_op --corner $$corner --samples 0 --schematic --out build/blocks/unit_op_$$corner || exit 1; \
+	  signoff sim benches/blocks/blocks.toml ngm_ratio --corner $$corner --samples 0 --schematic --out build/blocks/ngm_ratio_$$corner || exit 1; \
+	done
 
 pending:
 	@cat signoff/pending

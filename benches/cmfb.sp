@@ -12,7 +12,7 @@ xgm3 v1p v1n v2p v2n vdd vdd 0 0 vbn vbcas vbp l2 vdd 0 gm_integrator
 xgm4 v2n v2p v1p v1n vdd vdd 0 0 vbn vbcas vbp l1 vdd 0 gm_integrator
 xcm1 v1p v1n vcm d1 vbn vdd 0 cmfb
 xcm2 v2p v2n vcm d2 vbn vdd 0 cmfb
-xngm v1p v1n v2p v2n 0 0 ingm vbp vdd 0 ngm
+xngm v1p v1n v2p v2n 0 0 ingm vdd 0 ngm
 xcomp v1p v1n comp 0 vbn vdd 0 comparator
 cw1p v1p 0 20f
 cw1n v1n 0 20f

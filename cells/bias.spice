@@ -53,7 +53,7 @@ xmni2 sink1 vbn sink2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 p
 xmni3 sink2 vbn sink3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
 xmni4 sink3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
 xmpi ingmgate ingmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fingers of the output device
-xmpg ingm ingmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=19 mult=19 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 19 fingers for 4 ua
+xmpg ingm ingmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 fingers for 1 ua, the ngm cell scales it
 
 * start-up
 xmsp kick vbcas vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up, off once vbcas is up

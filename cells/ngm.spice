@@ -1,22 +1,23 @@
 * negative conductance on node 1, with its tail and the start preset
-.subckt ngm v1p v1n v2p v2n osc_en preset ingm vbp vdd vss
+.subckt ngm v1p v1n v2p v2n osc_en preset ingm vdd vss
 
 * cross-connected pair
 xna v1p v1n ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; w/l 30 for weak inversion, tanh limiting
 xnb v1n v1p ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* tail mirror from ingm, switched in the sources
-* A series switch at the drain starves at 1.62 v and -40 c, where the diode
-* needs 0.95 v. Switches at the sources see the full supply on their gates.
-xdio ingm ingm ds vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xdsw ds osc_en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; about 4 mv at 4 ua
-xtail ts ingm tsw vss sky130_fd_pr__nfet_01v8 w=2.4 l=2 ad=0.7 as=0.7 pd=5.18 ps=5.18   ; 1.2 x ingm for a ratio near 1.5 at tt
-xtsw tsw osc_en vss vss sky130_fd_pr__nfet_01v8 w=4.8 l=0.15 ad=1.39 as=1.39 pd=10.18 ps=10.18   ; same drop as xdsw
-
-* pair supply from the fixed-load line, so the node 1 cmfb only trims
-xsp v1p pg vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=8 ad=1.57 as=1.57 pd=11.38 ps=11.38   ; 2 ua, half the tail
-xsn v1n pg vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=8 ad=1.57 as=1.57 pd=11.38 ps=11.38
-xpsw vbp osc_en pg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+* tail and pair supply, both mirrored from ingm
+* Both gate lines are local and switched, and the diodes stay biased, so
+* enabling the cell pulls no charge from a shared line and sinks no net
+* current from node 1's common mode.
+xdio ingm ingm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 1 ua reference
+xtail ts tg vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.91 as=1.91 pd=13.78 ps=13.78   ; 3.3 x ingm, ratio to gm2 near 1.3
+xtsw ingm osc_en tg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xtoff tg osc_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xleg pd ingm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 1 ua into the pmos diode
+xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xsp v1p pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=8 ad=0.96 as=0.96 pd=7.18 ps=7.18   ; half the tail
+xsn v1n pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=8 ad=0.96 as=0.96 pd=7.18 ps=7.18
+xpsw pd osc_en pg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xpoff pg osc_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * preset, c1 shorted through a switch that the imbalance crosses
@@ -26,11 +27,13 @@ xs2n v2p preset v2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 p
 xs2p v2p presetb v2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * start imbalance into v1p, about 20 mv across the c1 switch
-xim v1p ig vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; 3 ua
-xisw vbp preset ig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xim v1p ig vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=13.58 ps=13.58   ; 3 ua from the local pmos diode
+xisw pd preset ig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xioff ig preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * local inverters
+xip1 osc_enb osc_en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xin1 osc_enb osc_en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xip2 presetb preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xin2 presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 

@@ -34,16 +34,18 @@ are listed in signoff/pending.
      - serious
      - With the whole load under common-mode control the node-1 loop has a second
        pole near 2 MHz and 11 to 28 degrees of margin.
-     - A fifth of each load's current is under common-mode control (w=0.5 l=4 of a
-       w=4 l=8 fixed load), which keeps the control line light.
-     - cmfb bench, Middlebrook probe on each control line.
+     - A fifth of each load's current is under common-mode control at tt. The
+       controlled device (w=2 l=2) is short, so the control line stays light, and
+       it can carry twice its nominal share, which the slow corner needs.
+     - cmfb bench, Middlebrook probe on each control line, at every corner.
+       powerup bench at four and eight units.
    * - DR4
      - serious
      - A plain pair at l = 1 to 4 um has an intrinsic gain of 70 to 185, and the
        active units alone shift Q by 4 to 12 percent.
      - NMOS cascodes on the input pair and pmos loads at l = 8 um.
-     - gm_unit operating point: gm/(gds_n + gds_p) 1250 at tt_027C_1v80, 1160 at
-       ff_125C_1v98 (bias forced to the nominal lines).
+     - unit_op block deck (make blocks) on the bias block's lines: gm over output conductance
+       1014 at tt_027C_1v80, 840 at ff_125C_1v98, 714 at ss_n40C_1v62.
    * - DR5
      - serious
      - The span rows have 0.25 and 0.5 percent of headroom, and the on-state gate
@@ -77,7 +79,8 @@ are listed in signoff/pending.
      - moderate
      - A fixed vcm leaves the tail 91 mV at ss, -40 C, 1.62 V.
      - vcm comes from a replica of the input device and tail in the bias block.
-     - gm_unit operating point at ss_n40C_1v62, tail Vds against Vdsat.
+     - unit_op block deck at ss_n40C_1v62: tail Vds 186 mV against Vdsat 92 mV,
+       input Vds 231 mV against 142 mV, vcm 1.028 V.
    * - DR10
      - moderate
      - A 4 MOhm res_high_po sense resistor has about 0.6 pF of its own, and at

@@ -29,13 +29,59 @@ Common-mode latch at the slow corner
 At ss_n40C_1v62 a power-up transient left node 1 near 0.2 V and node 2 at the
 supply, or made both common modes swing by 0.4 V at a few hundred kilohertz. The
 fixed loads carry only 73 percent of the branch current there (1.09 uA against
-1.49 uA), and the w=0.5 l=4 controlled loads could not supply the remaining
-27 percent with the cmfb line at its lowest. Once node 1 fell, Gm3's inputs cut off,
-node 2 rose to the rail and Gm4 held node 1 down. The controlled loads were doubled
-to w=1 l=4 and the cmfb diode to w=10.8 l=4, which also lowers its Vsg at the slow
-corner. Both nodes now settle at vcm within 20 us of power-up, and the phase margins
-are 74 and 72 degrees at that corner.
-(run: signoff sim signoff/orcbiquad.toml cmfb --corner ss_n40C_1v62)
+1.49 uA), and the w=0.5 l=4 controlled loads could not supply the rest with the cmfb
+line at its lowest. Once node 1 fell, Gm3's inputs cut off, node 2 rose to the rail
+and Gm4 held node 1 down. Doubling the controlled loads to w=1 l=4 cured the nominal
+code, but at four and eight units node 1 has twelve active units and node 2 four,
+and the two common modes kept relaxing between the rails. The controlled loads are
+now w=2 l=2 and the cmfb diode w=21.6 l=2, so the loop can supply about twice the
+nominal controlled current, and the shorter length keeps the control line's pole
+high. At four and eight units both nodes settle at 1.003 V within 12 us of a 1 us
+supply ramp. The phase margins are 80 and 78 degrees at tt_027C_1v80, 80 and 75 at
+ss_n40C_1v62 and 70 and 66 at ff_125C_1v98.
+(run: signoff sim signoff/orcbiquad.toml cmfb --corner ff_125C_1v98)
+
+Negative conductance starved at the slow corner
+-----------------------------------------------
+
+The oscillator did not start at ss_n40C_1v62 in the osc bench. The ngm diode took
+its current through a series switch at its drain, and at 1.62 V and -40 C the diode
+needs 0.95 V, which left the switch with 0.67 V of gate drive. The tail carried
+1.85 uA instead of 3.6 uA and the ratio to gm2 fell to 0.76. The fix is in the next
+note. (run: signoff sim benches/blocks/blocks.toml ngm_ratio --corner ss_n40C_1v62 --schematic)
+
+Common-mode kick when test mode starts
+--------------------------------------
+
+With the ngm switches moved to the sources, two of five mismatch samples at
+tt_027C_1v80 never oscillated. At osc_en the tail gate sat at the supply, so the
+tail sank a burst of current from node 1, and the pair's PMOS supply and the preset
+imbalance were switched onto the shared vbp line, which dipped it. Node 1's common
+mode fell to 0.5 V, Gm3 cut off, node 2 went to the rail, and the two common modes
+relaxed between the rails for the rest of the run. The ngm cell now keeps its own
+reference diodes biased from a 1 uA ingm line (the bias block's output was cut from
+4 uA to 1 uA) and switches only local gate lines. The tail is 3.3 times the
+reference and the pair's PMOS supply is mirrored from the same current, so enabling
+the cell moves no shared line and sinks no net current from node 1. The ratio to
+gm2 is now nearly the same at the three corners.
+(run: signoff sim signoff/orcbiquad.toml osc --corner tt_027C_1v80 --samples 5)
+
+Comparator toggling without an oscillation
+------------------------------------------
+
+At ss_n40C_1v62 the osc bench first passed its start-up row while node 1 was still.
+The common modes were relaxing at 660 kHz, the comparator toggled on that, and the
+measurement only asked for a steady comparator period. The measurement now also
+requires node 1's own zero crossings to repeat at the comparator's frequency within
+5 percent. (run: signoff sim signoff/orcbiquad.toml osc --corner ss_n40C_1v62)
+
+Phase margin read past 360 degrees
+----------------------------------
+
+The cmfb bench printed 408 degrees at ff_125C_1v98. Its continuous phase jumped by
+360 degrees between two points of the sweep near the crossover. The bench now takes
+the wrapped phase and reads a positive value as a lag beyond 180 degrees, since the
+loop gain starts at zero phase. (run: signoff sim signoff/orcbiquad.toml cmfb --corner ff_125C_1v98)
 
 Operating point at the slow corner
 ----------------------------------

@@ -5,7 +5,7 @@ ecm cmb 0 vcm 0 1
 .nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
 
 * negative conductance, powered, inputs held about vcm
-xngm np nn v2p v2n en 0 ingm vbp vdd 0 ngm
+xngm np nn v2p v2n en 0 ingm vdd 0 ngm
 ven en 0 {vdd}
 vnp np cmb dc 0 ac 0.5
 vnn nn cmb dc 0 ac -0.5
