@@ -36,6 +36,7 @@ let q = f0_hz/(fhigh-flow)
 let peak_gain_db = 20*log10(pk)
 echo "q = $&q"
 echo "peak_gain_db = $&peak_gain_db"
+wrdata ac_response.txt hm
 
 * four and four
 alter vt30 dc = 0

@@ -17,7 +17,7 @@ The filter realises H(s) = (gm1/C1) s / (s^2 + (gm2/C1) s + gm3 gm4/(C1 C2)) wit
 C1 = C2. Gm1 and Gm2 are two units each, Gm3 and Gm4 four to eight. A unit is an
 NMOS pair with NMOS cascodes, a PMOS load split into a fixed part on the bias line
 and a part under common-mode control, and an NMOS tail. Its gm is about 9 uS and its
-intrinsic gain 940 to 1170 over the corners. A constant-gm bias whose core device is
+intrinsic gain 714 to 1014 over the corners. A constant-gm bias whose core device is
 a replica of the unit's input device makes gm track 1/R of a res_high_po resistor,
 so the untrimmed centre frequency follows the product of the resistor and the MIM
 capacitor. Each integrating node has its own common-mode loop with a bridged
@@ -90,9 +90,10 @@ sets it is not built yet.
 Results
 -------
 
-Figures at tt_027C_1v80 from the transistor-level schematic, each from
-``signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0``.
-The corners and mismatch are judged by ``signoff run`` and its report.
+Figures at tt_027C_1v80 from the transistor-level schematic, from the run
+``signoff run signoff/orcbiquad.toml``. The rows at the other corners and with
+mismatch are in that run's report, and the ones not met yet are listed in
+signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -104,43 +105,43 @@ The corners and mismatch are judged by ``signoff run`` and its report.
    * - f0, nominal code
      - ac
      - 1.9 to 2.1 MHz
-     - 2.009 MHz
+     - 2.017 MHz
    * - Q, peak gain
      - ac
      -
-     - 3.01, -0.04 dB
+     - 3.01, -0.08 dB
    * - span, 4 and 4 / 8 and 8 units over nominal
      - tune
      - at most 0.67 / at least 1.33
-     - 0.6676 / 1.3319
+     - 0.6677 / 1.3319
    * - largest tuning step
      - tune
      - at most 12 %
-     - 11.75 %
+     - 11.77 %
    * - output noise, 100 kHz to 10 MHz
      - noise
      - at most 250 uV rms
-     - 182 uV rms
+     - 185 uV rms
    * - HD3 at f0, 100 mVpp differential input
      - hd3
      - at most -40 dBc
-     - -64.6 dBc
+     - -64.9 dBc
    * - supply current, test mode off
      - idd
      - at most 100 uA
-     - 78.8 uA
+     - 80.6 uA
    * - comparator toggling after test_en
      - osc
      - at most 20 us
-     - 4.84 us
+     - 4.14 us
    * - oscillation amplitude, peak differential
      - osc
      - 80 to 130 mV
-     - 96.3 mV
+     - 102 mV
    * - node 1 and node 2 at preset release
      - osc
      -
-     - 8.7 mV, 0.11 mV
+     - 9.9 mV, 0.89 mV
    * - test-mode count at nominal code, chosen code
      - trim
      -
@@ -148,12 +149,24 @@ The corners and mismatch are judged by ``signoff run`` and its report.
    * - count against AC f0
      - trim
      - at most 5 %
-     - 2.78 %
+     - 3.15 %
    * - f0 at the chosen code
      - trim
      - 1.7 to 2.3 MHz
-     - 2.009 MHz
+     - 2.017 MHz
    * - common-mode phase margin, node 1 and node 2
      - cmfb
      - at least 45 deg
-     - 74.0, 74.4 deg
+     - 80.0, 78.1 deg
+
+Plots
+-----
+
+The plots are made by doc/plots.py from the waveforms of the sign-off run at
+tt_027C_1v80, on the schematic.
+
+.. image:: ac_response.png
+
+.. image:: osc_startup.png
+
+.. image:: tuning.png

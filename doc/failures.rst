@@ -20,7 +20,8 @@ Centre frequency off by 9 percent
 With the constant-gm bias in place, f0 read 2.19 MHz at tt_027C_1v80 in the ac bench
 with 30 x 30 um capacitor halves. The unit gm on the bias lines is 8.98 uS, 7 percent
 above the 8.4 uS of the first budget, and the node parasitics came out near 0.3 pF.
-The halves were enlarged to 31.5 x 31.5 um and f0 reads 2.009 MHz.
+The halves were enlarged to 31.5 x 31.5 um, and with the later changes f0 reads
+2.017 MHz.
 (run: signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80)
 
 Common-mode latch at the slow corner
@@ -66,6 +67,18 @@ the cell moves no shared line and sinks no net current from node 1. The ratio to
 gm2 is now nearly the same at the three corners.
 (run: signoff sim signoff/orcbiquad.toml osc --corner tt_027C_1v80 --samples 5)
 
+Oscillation amplitude at the fast corner
+----------------------------------------
+
+At ff_125C_1v98 the osc bench read 194 mV peak differential against a limit of
+130 mV, with a tail of 1.2 times a 4 uA ingm. The ratio of the negative conductance
+to gm2 rose from 1.39 at the cold corner to 1.56 at the hot one, and the amplitude
+of a tanh-limited pair grows with both nkT/q and that ratio. With the ngm cell's own
+references (previous note) and a tail of 3.3 times 1 uA, the ratio is 1.28 at all
+three corners and the amplitude is 84 mV at ss_n40C_1v62, 102 mV at tt_027C_1v80 and
+120 mV at ff_125C_1v98. Mismatch still spreads it, see signoff/pending.
+(run: signoff sim signoff/orcbiquad.toml osc --corner ff_125C_1v98)
+
 Comparator toggling without an oscillation
 ------------------------------------------
 
@@ -91,6 +104,8 @@ filter, through gmin and source stepping, and falls back to its transient operat
 point. The bias core alone converges with a nodeset on its gate nodes, the whole
 filter does not. The transient operating point gives the same node voltages as a
 20 us power-up transient (both nodes at 1.020 V against vcm 1.027 V), so the AC,
-noise and stability benches at that corner rest on a settled state. The cause is
-not found yet and stays on the pending list.
-(run: signoff sim benches/blocks/blocks.toml unit_op --corner ss_n40C_1v62)
+noise and stability benches at that corner rest on a settled state. Removing the
+ngm cell lets Newton converge, but removing any one group of its devices does not,
+so the cause is not found yet and stays on the pending list.
+(run: signoff sim signoff/orcbiquad.toml ac --corner ss_n40C_1v62, whose log shows
+the fallback)
