@@ -9,7 +9,7 @@ xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.2 as=0.2 pd=1.98 p
 xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.2 as=0.2 pd=1.98 ps=1.98
 
 * cascodes
-xcasn outn vbcas dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lifts intrinsic gain above 1000
+xcasn outn vbcas dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lifts intrinsic gain to about 1000
 xcasp outp vbcas dp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed loads, 80 percent of the branch current
