@@ -109,3 +109,14 @@ ngm cell lets Newton converge, but removing any one group of its devices does no
 so the cause is not found yet and stays on the pending list.
 (run: signoff sim signoff/orcbiquad.toml ac --corner ss_n40C_1v62, whose log shows
 the fallback)
+
+Tuning step at the slow corner
+------------------------------
+
+At ss_n40C_1v62 the tune bench reads a largest step of 12.62 percent, between four
+and four units (1.1706 MHz) and four and five (1.3183 MHz). The ac bench, which
+reaches four and four after the nominal code, reads 1.1796 MHz there, a ratio of
+0.6666 and a step of 11.76 percent. Both decks get that corner's operating point
+only from ngspice's transient fallback, and the two starts settle to different
+points. A 60 us fallback gave the same 1.1706 MHz. The cause is not found, and the
+row stays on the pending list. (run: signoff sim signoff/orcbiquad.toml tune --corner ss_n40C_1v62)
