@@ -8,15 +8,13 @@ xtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7
 xcmfbtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xcomparatortail tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* fixed loads and cascodes of all 20 units, common-mode references, buffer and ngm cell
+* fixed loads and cascodes of all 20 units, common-mode references and buffer
 eloads loadnode 0 vdd 0 0.58
 xloads loadnode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
 ecascodes cascodenode 0 vdd 0 0.3
 xcascodes loadnode vbcas cascodenode 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=40
 xreferences tailnode vcm tailnode 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xbuffer tailnode vcm tailnode 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xngmsupply loadnode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=8 ad=1.57 as=1.57 pd=11.38 ps=11.38 m=2
-xngmimbalance loadnode vbp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
 * negative-conductance cell input
 vngm ingm ngmnode 0

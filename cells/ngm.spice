@@ -14,7 +14,7 @@ xtail ts tg vss vss sky130_fd_pr__nfet_01v8 w=6.6 l=2 ad=1.91 as=1.91 pd=13.78 p
 xtsw ingm osc_en tg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xtoff tg osc_enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xleg pd ingm vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; 1 ua into the pmos diode
-xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; l=8 like the supply devices it sets
 xsp v1p pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=8 ad=0.96 as=0.96 pd=7.18 ps=7.18   ; half the tail
 xsn v1n pg vdd vdd sky130_fd_pr__pfet_01v8 w=3.3 l=8 ad=0.96 as=0.96 pd=7.18 ps=7.18
 xpsw pd osc_en pg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -26,7 +26,7 @@ xs1p v1p presetb v1n vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 
 xs2n v2p preset v2n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; holds node 2 within 2 mv against gm3
 xs2p v2p presetb v2n vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.35 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* start imbalance into v1p, about 20 mv across the c1 switch
+* start imbalance into v1p, about 10 mv across the c1 switch
 xim v1p ig vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=8 ad=1.74 as=1.74 pd=13.58 ps=13.58   ; 3 ua from the local pmos diode
 xisw pd preset ig vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xioff ig preset vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

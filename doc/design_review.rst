@@ -44,7 +44,7 @@ are listed in signoff/pending.
      - A plain pair at l = 1 to 4 um has an intrinsic gain of 70 to 185, and the
        active units alone shift Q by 4 to 12 percent.
      - NMOS cascodes on the input pair and pmos loads at l = 8 um.
-     - unit_op block deck (make blocks) on the bias block's lines: gm over output conductance
+     - unit_op block deck (make blocks) on the bias block's lines, schematic: gm over output conductance
        1014 at tt_027C_1v80, 840 at ff_125C_1v98, 714 at ss_n40C_1v62.
    * - DR5
      - serious
@@ -79,7 +79,7 @@ are listed in signoff/pending.
      - moderate
      - A fixed vcm leaves the tail 91 mV at ss, -40 C, 1.62 V.
      - vcm comes from a replica of the input device and tail in the bias block.
-     - unit_op block deck at ss_n40C_1v62: tail Vds 186 mV against Vdsat 92 mV,
+     - unit_op block deck at ss_n40C_1v62, schematic: tail Vds 186 mV against Vdsat 92 mV,
        input Vds 231 mV against 142 mV, vcm 1.028 V.
    * - DR10
      - moderate

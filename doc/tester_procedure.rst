@@ -22,5 +22,5 @@ Steps
 
 k_osc corrects for the compression of Gm3 and Gm4 at the oscillation amplitude. It
 is one fixed number for every part and corner, set from the model at the typical
-corner. The model is not built yet, so k_osc is 1 and the count reads about
-3 percent below the AC centre frequency at the typical corner (trim bench).
+corner. The model is not built yet, so k_osc is 1 and the count reads 3.15 percent
+below the AC centre frequency at the typical corner (trim bench in signoff run, schematic).
