@@ -24,6 +24,11 @@ set num_threads=1
 let supply = @vsupply[dc]
 
 * nominal, six and six units
+op
+let cm1 = (v(outp)+v(outn))/2 - v(vcm)
+let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
+let cm_66_mv = 1e3*max(abs(cm1), abs(cm2))
+set cm_66 = "$&cm_66_mv"
 ac dec 200 200k 20meg
 let hm = mag(v(outp)-v(outn))
 let slope = deriv(hm)
@@ -43,6 +48,11 @@ alter vt30 dc = 0
 alter vt31 dc = 0
 alter vt40 dc = 0
 alter vt41 dc = 0
+op
+let cm1 = (v(outp)+v(outn))/2 - v(vcm)
+let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
+let cm_44_mv = 1e3*max(abs(cm1), abs(cm2))
+set cm_44 = "$&cm_44_mv"
 ac dec 200 200k 20meg
 let hm44 = mag(v(outp)-v(outn))
 let slope44 = deriv(hm44)
@@ -57,9 +67,21 @@ alter vt40 dc = $&supply
 alter vt41 dc = $&supply
 alter vt42 dc = $&supply
 alter vt43 dc = $&supply
+op
+let cm1 = (v(outp)+v(outn))/2 - v(vcm)
+let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
+let cm_88_mv = 1e3*max(abs(cm1), abs(cm2))
+set cm_88 = "$&cm_88_mv"
 ac dec 200 200k 20meg
 let hm88 = mag(v(outp)-v(outn))
 let slope88 = deriv(hm88)
 meas ac f0_88_hz when slope88=0 fall=1
+
+* static common-mode error of both nodes, worst of the three codes
+let cm_static_mv = max(max($cm_66, $cm_44), $cm_88)
+echo "cm_66_mv = $cm_66"
+echo "cm_44_mv = $cm_44"
+echo "cm_88_mv = $cm_88"
+echo "cm_static_mv = $&cm_static_mv"
 .endc
 .end

@@ -14,6 +14,10 @@ xcm1 v1p v1n vcm d1 vbn vdd 0 cmfb
 xcm2 v2p v2n vcm d2 vbn vdd 0 cmfb
 xngm v1p v1n v2p v2n 0 0 ingm vdd 0 ngm
 xcomp v1p v1n comp 0 vbn vdd 0 comparator
+cu1p v1p 0 8f
+cu1n v1n 0 8f
+cuip inp 0 2f
+cuin inn 0 2f
 cw1p v1p 0 20f
 cw1n v1n 0 20f
 cw2p v2p 0 20f

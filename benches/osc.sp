@@ -1,6 +1,9 @@
 orcbiquad test-mode start-up and oscillation amplitude
 .include harness/testmode.spice
 
+* test enable, raised once
+vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd})
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

@@ -7,11 +7,16 @@ xmp3 ncascode pcascode pleft vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 
 xmp4 pgate pcascode pright vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmp3
 xmn3 ngate ncascode nleft vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion for low vgs
 xmn4 pgate ncascode nright vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xmn3
-xmn1 nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; replica of the unit input device
-xmn2a nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; four replicas set the ratio
-xmn2b nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmn2c nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xmn2d nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmn1a nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; replica of the unit input device, two fingers
+xmn1b nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2a1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; four replicas set the ratio, two fingers each
+xmn2a2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2b1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2b2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2c1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2c2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2d1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmn2d2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrdegen1 degen degen1 vss sky130_fd_pr__res_high_po_0p35 l=14.8 ; sets gm to 18 us
 xrdegen2 degen1 degen2 vss sky130_fd_pr__res_high_po_0p35 l=14.8
 xrdegen3 degen2 vss vss sky130_fd_pr__res_high_po_0p35 l=14.8
@@ -41,7 +46,8 @@ xrcas1 vbcas cascode1 vss sky130_fd_pr__res_high_po_0p35 l=37 ; 0.29 v above vcm
 xrcas2 cascode1 cascode2 vss sky130_fd_pr__res_high_po_0p35 l=37
 xrcas3 cascode2 cascode3 vss sky130_fd_pr__res_high_po_0p35 l=37
 xrcas4 cascode3 vcm vss sky130_fd_pr__res_high_po_0p35 l=37
-xmnr vcm vcm replicatail vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98 ; same as the unit input device
+xmnr1 vcm vcm replicatail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; same as the unit input device, two fingers
+xmnr2 vcm vcm replicatail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xrtail1 replicatail tail1 vss sky130_fd_pr__res_high_po_0p35 l=31 ; 0.24 v of tail headroom
 xrtail2 tail1 tail2 vss sky130_fd_pr__res_high_po_0p35 l=31
 xrtail3 tail2 tail3 vss sky130_fd_pr__res_high_po_0p35 l=31

@@ -17,9 +17,4 @@ xu7 inp inn outp outn tune3 vbn vbcas vbp vcmfb vdd vss gm_unit
 xcp outp outn sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5   ; 2 x 2.0 pf with parasitics sets f0 at 2 mhz
 xcn outn outp sky130_fd_pr__cap_mim_m3_1 w=31.5 l=31.5
 
-* bottom plate and wire estimates
-cbpp outn vss 40f   ; m3 plate over field, 31.5 x 31.5 um
-cbpn outp vss 40f
-cwp outp vss 15f    ; array bus
-cwn outn vss 15f
 .ends gm_integrator

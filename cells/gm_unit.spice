@@ -4,13 +4,15 @@
 * tail
 xtail tail tailg vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.07 as=1.07 pd=7.98 ps=7.98   ; l=2 matches the vbn reference, 3.7 ua
 
-* input pair, outp is the drain side of inn
-xinp dn inp tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.2 as=0.2 pd=1.98 ps=1.98   ; gm/id about 9 for hd3, 1 um2 keeps on/off cap under 5 ff
-xinn dp inn tail vss sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.2 as=0.2 pd=1.98 ps=1.98
+* input pair, outp is the drain side of inn, two fingers a side for a common-centroid abba group
+xinp1 dn inp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; 0.42 is the narrowest drawable gate, 2 x 0.52 um2 keeps on/off cap under 5 ff
+xinp2 dn inp tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn1 dp inn tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xinn2 dp inn tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* cascodes
-xcasn outn vbcas dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lifts intrinsic gain to about 1000
-xcasp outp vbcas dp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* cascodes, gate on a local switched line
+xcasn outn casg dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lifts intrinsic gain to about 1000
+xcasp outp casg dp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed loads, 80 percent of the branch current
 xfixp outp loadg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; l=8 for output resistance, w=4 for headroom at 1.62 v
@@ -20,22 +22,20 @@ xfixn outn loadg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58
 xctlp outp ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; range to pull a node out of a common-mode latch at ss, l=2 keeps the cmfb line light
 xctln outn ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* enable switches on the gate lines
+* enable switches on the gate lines; an off unit has its tail gate, tail node
+* and cascode gate at vss and its load gates at vdd, so no node floats
 xent vbn en tailg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xoff tailg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xenl vbp en loadg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xoffl loadg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xenc vcmfb en ctlg vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xoffc ctlg en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xenk vbcas enb casg vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; pmos, vbcas is too high for an nmos pass at 1.62 v
+xoffk casg enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xofft tail enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; holds the off tail node, inverts the off input devices
 
 * local inverter
 xinvp enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xinvn enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-* wire estimates
-cwop outp vss 1.5f
-cwon outn vss 1.5f
-cwip inp vss 1f
-cwin inn vss 1f
-cwt tail vss 0.5f
 .ends gm_unit

@@ -27,6 +27,12 @@ xcm2 v2p v2n vcm vcmfb2 vbn vdd vss cmfb
 xngm outp outn v2p v2n osc_en preset ingm vdd vss ngm
 xcomp outp outn comp osc_en vbn vdd vss comparator
 
+* gm1 and gm2 unit wires, 1 ff an input and 1.5 ff an output a unit
+cu1p outp vss 8f
+cu1n outn vss 8f
+cuip inp vss 2f
+cuin inn vss 2f
+
 * inter-block wires
 cw1p outp vss 20f
 cw1n outn vss 20f

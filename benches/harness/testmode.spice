@@ -26,7 +26,6 @@ vclk clk_drive 0 pulse(0 {vdd} 0 2n 2n 498n 1u)
 rclk clk_drive clk_ref 1k
 vrst rst_drive 0 pwl(0 0 1u 0 1.002u {vdd})
 rrst rst_drive rst_n 1k
-vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd})
 rtest test_drive test_en 1k
 
 * logic, thresholds at vdd/2 on both sides of the bridge
