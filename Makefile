@@ -3,8 +3,9 @@ BENCH ?= ac
 CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_ctrl.sv
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim logic pytest sim run test corners blocks pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks pending clean
 
 all: cosim
 
@@ -23,15 +24,15 @@ pytest:
 	python3 -m pytest -q tests
 
 # one bench at one corner while designing
-sim: cosim
+sim: cosim layout
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER) --samples 0
 
 # the filter at typical: f0, Q, gain, then the test-mode count and the chosen code
-run: cosim
+run: cosim layout
 	signoff sim $(CONFIG) ac --corner tt_027C_1v80 --samples 0
 	signoff sim $(CONFIG) trim --corner tt_027C_1v80 --samples 0
 
-test: cosim logic pytest
+test: cosim layout logic pytest
 	@status=0; for config in $(CONFIGS); do \
 	  signoff run $$config || status=1; \
 	done; \
@@ -39,7 +40,7 @@ test: cosim logic pytest
 	exit $$status
 
 # every bench at every corner, outside CI
-corners: cosim
+corners: cosim layout
 	signoff run $(CONFIG)
 
 # block decks at the three corners: unit operating point and ngm ratio
@@ -48,6 +49,11 @@ blocks:
 	  signoff sim benches/blocks/blocks.toml unit_op --corner $$corner --samples 0 --schematic --out build/blocks/unit_op_$$corner || exit 1; \
 	  signoff sim benches/blocks/blocks.toml ngm_ratio --corner $$corner --samples 0 --schematic --out build/blocks/ngm_ratio_$$corner || exit 1; \
 	done
+
+# gm_integrator drawn by its klayout.db script
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/gm_integrator.py build/gds/gm_integrator.gds
 
 pending:
 	@cat signoff/pending

@@ -27,8 +27,13 @@ def log_figures(folder):
 
 
 def tune(folder):
-    table = measure.tune_codes_from_figures(log_figures(folder))
-    return measure.tune_figures(table)
+    figures = log_figures(folder)
+    table = measure.tune_codes_from_figures(figures)
+    result = measure.tune_figures(table)
+    if "f0_4_4_again_hz" not in figures:
+        raise measure.MeasureError("the log has no f0_4_4_again_hz")
+    result["history_pct"] = measure.history_pct(table[(4, 4)], figures["f0_4_4_again_hz"])
+    return result
 
 
 def hd3(folder):

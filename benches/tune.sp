@@ -50,5 +50,15 @@ foreach n3 4 5 6 7 8
     echo "f0_{$n3}_{$n4}_hz = $&fpeak"
   end
 end
+
+* four and four again, after the nominal and every other code
+foreach pin vt30 vt31 vt32 vt33 vt40 vt41 vt42 vt43
+  alter $pin dc = 0
+end
+ac dec 200 200k 20meg
+let hm = mag(v(outp)-v(outn))
+let slope = deriv(hm)
+meas ac fagain when slope=0 fall=1
+echo "f0_4_4_again_hz = $&fagain"
 .endc
 .end

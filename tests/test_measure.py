@@ -44,6 +44,18 @@ def test_tune_missing_or_bad_code_fails():
         measure.tune_figures(table)
 
 
+def test_history_in_either_order():
+    assert measure.history_pct(1.0e6, 1.0004e6) == pytest.approx(0.04)
+    assert measure.history_pct(1.0004e6, 1.0e6) == pytest.approx(0.04 / 1.0004)
+
+
+def test_history_bad_frequency_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.history_pct(0.0, 1.0e6)
+    with pytest.raises(measure.MeasureError):
+        measure.history_pct(1.0e6, float("nan"))
+
+
 def test_tune_codes_read_from_names():
     figures = {"f0_4_5_hz": 1.0, "f0_8_8_hz": 2.0, "f0_hz": 3.0, "f0_9_4_hz": 4.0}
     assert measure.tune_codes_from_figures(figures) == {(4, 5): 1.0, (8, 8): 2.0}

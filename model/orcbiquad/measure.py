@@ -46,6 +46,13 @@ def tune_figures(f0_by_code):
     }
 
 
+def history_pct(first, again):
+    """Change of one code's f0 between its first and a later analysis, in percent."""
+    if not (np.isfinite(first) and np.isfinite(again)) or first <= 0 or again <= 0:
+        raise MeasureError("both frequencies must be positive")
+    return 100.0 * abs(again - first) / first
+
+
 def tune_codes_from_figures(figures):
     pattern = re.compile(r"^f0_([4-8])_([4-8])_hz$")
     table = {}
