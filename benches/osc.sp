@@ -1,13 +1,14 @@
 orcbiquad test-mode start-up and oscillation amplitude
 .include harness/testmode.spice
 
-* test enable, raised once
-vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd})
+* test enable, raised at 2.3 us and dropped at 40 us
+vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd} 40u {vdd} 40.002u 0)
 
 .control
 set num_threads=1
 let supply = @vsupply[dc]
-tran 5n 40u 0 10n
+tran 5n 46u 0 10n
+set runplot = $curplot
 let vd1 = v(outp)-v(outn)
 let vd2 = v(xdut.v2p)-v(xdut.v2n)
 let half = supply/2
@@ -20,10 +21,31 @@ echo "node1_release_mv = $&node1_release_mv"
 echo "node2_release_mv = $&node2_release_mv"
 echo "t_enable = 2.3e-06"
 echo "supply = $&supply"
-wrdata osc_comp.txt v(comp)
-wrdata osc_node1.txt vd1
+
+* common-mode excursion over entry, preset release and exit
 let cm1 = (v(outp)+v(outn))/2
 let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2
+let away1 = cm1 - v(vcm)
+let away2 = cm2 - v(vcm)
+meas tran away1_high max away1 from=2.3u to=46u
+meas tran away1_low min away1 from=2.3u to=46u
+meas tran away2_high max away2 from=2.3u to=46u
+meas tran away2_low min away2 from=2.3u to=46u
+let cm_excursion_mv = 1e3*max(max(abs(away1_high), abs(away1_low)), max(abs(away2_high), abs(away2_low)))
+echo "cm_excursion_mv = $&cm_excursion_mv"
 wrdata osc_cm.txt cm1 cm2
+
+* Write comparator and node 1 only up to the exit, so that the start-up and
+* amplitude figures read the last periods of steady oscillation.
+let running = time le 40u
+let last = mean(running)*length(time)-1
+set last = "$&last"
+setplot new
+let t = {$runplot}.time[0,$last]
+let comp = {$runplot}.v(comp)[0,$last]
+let vd1 = {$runplot}.vd1[0,$last]
+setscale t
+wrdata osc_comp.txt comp
+wrdata osc_node1.txt vd1
 .endc
 .end

@@ -24,7 +24,7 @@ xcm1 outp outn vcm vcmfb1 vbn vdd vss cmfb
 xcm2 v2p v2n vcm vcmfb2 vbn vdd vss cmfb
 
 * test mode
-xngm outp outn v2p v2n osc_en preset ingm vdd vss ngm
+xngm outp outn v2p v2n osc_en preset vbn vdd vss ngm
 xcomp outp outn comp osc_en vbn vdd vss comparator
 
 * gm1 and gm2 unit wires, 1 ff an input and 1.5 ff an output a unit

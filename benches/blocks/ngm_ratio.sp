@@ -5,7 +5,7 @@ ecm cmb 0 vcm 0 1
 .nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
 
 * negative conductance, powered, inputs held about vcm
-xngm np nn v2p v2n en 0 ingm vdd 0 ngm
+xngm np nn v2p v2n en 0 vbn vdd 0 ngm
 ven en 0 {vdd}
 vnp np cmb dc 0 ac 0.5
 vnn nn cmb dc 0 ac -0.5
@@ -32,7 +32,11 @@ let gm2_us = gm2*1e6
 echo "gngm_us = $&gngm_us"
 echo "gm2_us = $&gm2_us"
 echo "ngm_ratio = $&ngm_ratio"
-setplot op1
-print i(vnp) i(vnn) v(ingm) @m.xngm.xtail.msky130_fd_pr__nfet_01v8[id]
+op
+let tail = @m.xngm.xtail1.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail2.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail3.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail4.msky130_fd_pr__nfet_01v8[id]
+let tail_ua = tail*1e6
+let common_na = (i(vnp)+i(vnn))*1e9
+echo "tail_ua = $&tail_ua"
+echo "common_na = $&common_na"
 .endc
 .end
