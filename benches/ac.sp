@@ -29,6 +29,12 @@ let cm1 = (v(outp)+v(outn))/2 - v(vcm)
 let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
 let cm_66_mv = 1e3*max(abs(cm1), abs(cm2))
 set cm_66 = "$&cm_66_mv"
+
+* idle ngm, its source node and the nanoamp leg that holds it
+let ngm_source_v = v(xdut.xngm.ts)
+let ngm_idle_na = 1e9*@m.xdut.xngm.xidle4.msky130_fd_pr__nfet_01v8[id]
+echo "ngm_source_v = $&ngm_source_v"
+echo "ngm_idle_na = $&ngm_idle_na"
 ac dec 200 200k 20meg
 let hm = mag(v(outp)-v(outn))
 let slope = deriv(hm)

@@ -1,4 +1,4 @@
-orcbiquad common-mode loop gain of both integrating nodes
+orcbiquad common-mode loop gain of both integrating nodes at four, six and eight units
 .include ../top/transducer.spice
 
 * the filter as in the top level, with a probe on each common-mode control line
@@ -8,11 +8,11 @@ xgm1a inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm1b inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2a v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2b v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
-xgm3 v1p v1n v2p v2n vdd vdd 0 0 vbn vbcas vbp l2 vdd 0 gm_integrator
-xgm4 v2n v2p v1p v1n vdd vdd 0 0 vbn vbcas vbp l1 vdd 0 gm_integrator
+xgm3 v1p v1n v2p v2n t0 t1 t2 t3 vbn vbcas vbp l2 vdd 0 gm_integrator
+xgm4 v2n v2p v1p v1n t0 t1 t2 t3 vbn vbcas vbp l1 vdd 0 gm_integrator
 xcm1 v1p v1n vcm d1 vbn vdd 0 cmfb
 xcm2 v2p v2n vcm d2 vbn vdd 0 cmfb
-xngm v1p v1n v2p v2n 0 0 ingm vdd 0 ngm
+xngm v1p v1n v2p v2n 0 0 vbn vdd 0 ngm
 xcomp v1p v1n comp 0 vbn vdd 0 comparator
 cu1p v1p 0 8f
 cu1n v1n 0 8f
@@ -38,9 +38,17 @@ xsrc inp inn vcm sig transducer
 cloadp v1p 0 100f
 cloadn v1n 0 100f
 
+* tuning pins of both integrators, four units first
+vt0 t0 0 0
+vt1 t1 0 0
+vt2 t2 0 0
+vt3 t3 0 0
+
 .control
 set num_threads=1
+let supply = @vsupply[dc]
 
+* four and four units
 * node 1, voltage then current injection
 alter vprobe1 ac = 1
 ac dec 50 1k 200meg
@@ -52,14 +60,13 @@ ac dec 50 1k 200meg
 let t1 = -1/(1-1/(2*(ac1.ix1*v(d1) - ac1.vx1*i(vprobe1)) + ac1.vx1 + i(vprobe1)))
 let t1db = db(t1)
 let t1ph = 180/pi*ph(t1)
-meas ac ugf_node1_hz when t1db=0 fall=1
-meas ac ph1 find t1ph when t1db=0 fall=1
+meas ac ugf_node1_44_hz when t1db=0 fall=1
+meas ac ph1_44 find t1ph when t1db=0 fall=1
 * the loop starts at zero phase, so a wrapped positive phase is a lag past 180
-let lag1 = ph1 - 360*(ph1 gt 0)
-let pm_node1_deg = 180 + lag1
-let dc_gain_node1_db = t1db[0]
-echo "pm_node1_deg = $&pm_node1_deg"
-echo "dc_gain_node1_db = $&dc_gain_node1_db"
+let lag1 = ph1_44 - 360*(ph1_44 gt 0)
+let pm_node1_44_deg = 180 + lag1
+set pm1_44 = "$&pm_node1_44_deg"
+echo "pm_node1_44_deg = $&pm_node1_44_deg"
 alter iprobe1 ac = 0
 
 * node 2
@@ -73,13 +80,99 @@ ac dec 50 1k 200meg
 let t2 = -1/(1-1/(2*(ac3.ix2*v(d2) - ac3.vx2*i(vprobe2)) + ac3.vx2 + i(vprobe2)))
 let t2db = db(t2)
 let t2ph = 180/pi*ph(t2)
-meas ac ugf_node2_hz when t2db=0 fall=1
-meas ac ph2 find t2ph when t2db=0 fall=1
-* the loop starts at zero phase, so a wrapped positive phase is a lag past 180
-let lag2 = ph2 - 360*(ph2 gt 0)
-let pm_node2_deg = 180 + lag2
+meas ac ugf_node2_44_hz when t2db=0 fall=1
+meas ac ph2_44 find t2ph when t2db=0 fall=1
+let lag2 = ph2_44 - 360*(ph2_44 gt 0)
+let pm_node2_44_deg = 180 + lag2
+set pm2_44 = "$&pm_node2_44_deg"
+echo "pm_node2_44_deg = $&pm_node2_44_deg"
+alter iprobe2 ac = 0
+
+* six and six, the nominal code
+alter vt0 dc = $&supply
+alter vt1 dc = $&supply
+alter vprobe1 ac = 1
+ac dec 50 1k 200meg
+let vx1 = v(d1)
+let ix1 = i(vprobe1)
+alter vprobe1 ac = 0
+alter iprobe1 ac = 1
+ac dec 50 1k 200meg
+let t1 = -1/(1-1/(2*(ac5.ix1*v(d1) - ac5.vx1*i(vprobe1)) + ac5.vx1 + i(vprobe1)))
+let t1db = db(t1)
+let t1ph = 180/pi*ph(t1)
+meas ac ugf_node1_66_hz when t1db=0 fall=1
+meas ac ph1_66 find t1ph when t1db=0 fall=1
+let lag1 = ph1_66 - 360*(ph1_66 gt 0)
+let pm_node1_66_deg = 180 + lag1
+let dc_gain_node1_db = t1db[0]
+set pm1_66 = "$&pm_node1_66_deg"
+echo "pm_node1_66_deg = $&pm_node1_66_deg"
+echo "dc_gain_node1_db = $&dc_gain_node1_db"
+alter iprobe1 ac = 0
+
+alter vprobe2 ac = 1
+ac dec 50 1k 200meg
+let vx2 = v(d2)
+let ix2 = i(vprobe2)
+alter vprobe2 ac = 0
+alter iprobe2 ac = 1
+ac dec 50 1k 200meg
+let t2 = -1/(1-1/(2*(ac7.ix2*v(d2) - ac7.vx2*i(vprobe2)) + ac7.vx2 + i(vprobe2)))
+let t2db = db(t2)
+let t2ph = 180/pi*ph(t2)
+meas ac ugf_node2_66_hz when t2db=0 fall=1
+meas ac ph2_66 find t2ph when t2db=0 fall=1
+let lag2 = ph2_66 - 360*(ph2_66 gt 0)
+let pm_node2_66_deg = 180 + lag2
 let dc_gain_node2_db = t2db[0]
-echo "pm_node2_deg = $&pm_node2_deg"
+set pm2_66 = "$&pm_node2_66_deg"
+echo "pm_node2_66_deg = $&pm_node2_66_deg"
 echo "dc_gain_node2_db = $&dc_gain_node2_db"
+alter iprobe2 ac = 0
+
+* eight and eight
+alter vt2 dc = $&supply
+alter vt3 dc = $&supply
+alter vprobe1 ac = 1
+ac dec 50 1k 200meg
+let vx1 = v(d1)
+let ix1 = i(vprobe1)
+alter vprobe1 ac = 0
+alter iprobe1 ac = 1
+ac dec 50 1k 200meg
+let t1 = -1/(1-1/(2*(ac9.ix1*v(d1) - ac9.vx1*i(vprobe1)) + ac9.vx1 + i(vprobe1)))
+let t1db = db(t1)
+let t1ph = 180/pi*ph(t1)
+meas ac ugf_node1_88_hz when t1db=0 fall=1
+meas ac ph1_88 find t1ph when t1db=0 fall=1
+let lag1 = ph1_88 - 360*(ph1_88 gt 0)
+let pm_node1_88_deg = 180 + lag1
+set pm1_88 = "$&pm_node1_88_deg"
+echo "pm_node1_88_deg = $&pm_node1_88_deg"
+alter iprobe1 ac = 0
+
+alter vprobe2 ac = 1
+ac dec 50 1k 200meg
+let vx2 = v(d2)
+let ix2 = i(vprobe2)
+alter vprobe2 ac = 0
+alter iprobe2 ac = 1
+ac dec 50 1k 200meg
+let t2 = -1/(1-1/(2*(ac11.ix2*v(d2) - ac11.vx2*i(vprobe2)) + ac11.vx2 + i(vprobe2)))
+let t2db = db(t2)
+let t2ph = 180/pi*ph(t2)
+meas ac ugf_node2_88_hz when t2db=0 fall=1
+meas ac ph2_88 find t2ph when t2db=0 fall=1
+let lag2 = ph2_88 - 360*(ph2_88 gt 0)
+let pm_node2_88_deg = 180 + lag2
+set pm2_88 = "$&pm_node2_88_deg"
+echo "pm_node2_88_deg = $&pm_node2_88_deg"
+
+* worst of the three codes
+let pm_node1_deg = min(min($pm1_44, $pm1_66), $pm1_88)
+let pm_node2_deg = min(min($pm2_44, $pm2_66), $pm2_88)
+echo "pm_node1_deg = $&pm_node1_deg"
+echo "pm_node2_deg = $&pm_node2_deg"
 .endc
 .end

@@ -35,10 +35,8 @@ xmpn pvbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 xmpnc vbn pcascode pvbn vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp3
 xmnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28 ; half of a unit tail
 
-* vbp
-xmnp1 vbp vbn vbpsink vss sky130_fd_pr__nfet_01v8 w=1.65 l=2 m=2 mult=2 ad=0.479 as=0.479 pd=3.88 ps=3.88 ; two in series hold the ratio as vbp moves
-xmnp2 vbpsink vbn vss vss sky130_fd_pr__nfet_01v8 w=1.65 l=2 m=2 mult=2 ad=0.479 as=0.479 pd=3.88 ps=3.88
-xmpp vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; same as the unit fixed load
+* vbp from a replica unit held at vcm
+xservo vbn vbcas vcm vbp vbp vdd vss vbp_servo
 
 * vcm and vbcas
 xmpr vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp1, no room for a cascode
@@ -67,3 +65,61 @@ xmsn kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps
 xmsk vdd kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; small kick into the core gate
 
 .ends bias
+
+* The replica is a whole unit with both outputs on one node: a half-unit tail of
+* w=1.85 carries 1 to 13 % less than half of the unit's w=3.7 tail, and a
+* stack of two w=3.7 devices 5 to 9 % less, so neither can stand in for it.
+.subckt vbp_servo vbn vbcas vcm vbp vbpsense vdd vss
+
+* replica unit
+xrtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.07 as=1.07 pd=7.98 ps=7.98 ; same as the unit tail
+xroff rtail vss vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4 ; leaks as the unit's off switch does
+xrin1 rdrain vcm rtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; the unit's four input fingers
+xrin2 rdrain vcm rtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrin3 rdrain vcm rtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrin4 rdrain vcm rtail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xrcas1 replica vbcas rdrain vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the unit's cascodes
+xrcas2 replica vbcas rdrain vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrfix1 replica vbpsense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; the unit's four fixed-load fingers
+xrfix2 replica vbpsense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfix3 replica vbpsense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrfix4 replica vbpsense vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrctl1 replica ctlgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; the unit's four controlled-load fingers
+xrctl2 replica ctlgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrctl3 replica ctlgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xrctl4 replica ctlgate vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* controlled-load gate, a quarter of a balanced cmfb amplifier
+xctail ctail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 ; one of the four cmfb tail fingers
+xcref ctlgate vcm ctail vss sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; half the reference device at a quarter of the tail, same tail node
+xcdio ctlgate ctlgate vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18 ; one diode finger
+
+* gain limit, a transconductor from the replica back onto itself
+* A resistor to vcm would do the same, but vcm is a 130 kohm node, and its
+* pull on vcm stops Newton from finding the operating point.
+xgtail gtail vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 0.18 ua, 1/gm near 400 kohm
+xgref gmirror vcm gtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak inversion, as the error pair
+xgsense replica replica gtail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xgmirror gmirror gmirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l=8 keeps its offset current near 1 na
+xgout replica gmirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* error amplifier
+xetail1 etail vbn etail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; four in series for about 45 na
+xetail2 etail1 vbn etail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xetail3 etail2 vbn etail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xetail4 etail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xeref emirror vcm etail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; weak inversion, tail stays above its vdsat at ss
+xesense servo replica etail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xemirror emirror emirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; l=8 for output resistance
+xeout servo emirror vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcservo servo vcm sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf, dominant pole; on vcm, so the gate starts near its level at power-up
+
+* vbp line, a fixed share from vbn and the rest from the servo
+xdio1 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; same fingers as the unit fixed load
+xdio2 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixed1 vbp vbn fixed1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; about 85 % of the diode current, two in series hold it as vbp moves
+xfixed2 fixed1 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 m=2 mult=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xtrim1 vbp servo trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; two long devices in series for low gain
+xtrim2 trim1 servo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+.ends vbp_servo

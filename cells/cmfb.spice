@@ -47,11 +47,18 @@ cfn7 sn7 vss 50f
 cfm mid vss 50f
 
 * error pair, diode on the vcm side so a high common mode raises vcmfb
-xtail tail vbn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 4 ua from the 1 ua/um line
+* The tail and the diodes are split into fingers of the size that the bias
+* block copies once for the balanced vcmfb level.
+xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1   ; four fingers, 1.26 keeps the former w=4 current at ss
+xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
+xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xsen dx mid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; gm sets the static common-mode error
 xref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xdio vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=2 ad=6.26 as=6.26 pd=43.78 ps=43.78   ; wide for headroom, 2 ua gives 0.4 ua per w=2 load
-xdum dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=21.6 l=2 ad=6.26 as=6.26 pd=43.78 ps=43.78   ; balances the pair
+xdio1 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18   ; wide for headroom, two fingers feed the w=2 loads
+xdio2 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
+xdum1 dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18   ; balances the pair
+xdum2 dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
 
 * wire estimates
 cwl vcmfb vss 20f   ; line to the array

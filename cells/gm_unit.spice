@@ -15,12 +15,16 @@ xcasn outn casg dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 p
 xcasp outp casg dp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * fixed loads, 80 percent of the branch current
-xfixp outp loadg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; l=8 for output resistance, w=4 for headroom at 1.62 v
-xfixn outn loadg vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xfixp1 outp loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; l=8 for output resistance, 2 x w=2 for headroom at 1.62 v and an abba group
+xfixp2 outp loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixn1 outn loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xfixn2 outn loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * common-mode controlled loads, 20 percent
-xctlp outp ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; range to pull a node out of a common-mode latch at ss, l=2 keeps the cmfb line light
-xctln outn ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xctlp1 outp ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; range to pull a node out of a common-mode latch at ss, l=2 keeps the cmfb line light
+xctlp2 outp ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctln1 outn ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctln2 outn ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * enable switches on the gate lines; an off unit has its tail gate, tail node
 * and cascode gate at vss and its load gates at vdd, so no node floats

@@ -120,3 +120,63 @@ reaches four and four after the nominal code, reads 1.1796 MHz there, a ratio of
 only from ngspice's transient fallback, and the two starts settle to different
 points. A 60 us fallback gave the same 1.1706 MHz. The cause is not found, and the
 row stays on the pending list. (run: signoff sim signoff/orcbiquad.toml tune --corner ss_n40C_1v62)
+
+Latch-up spacing in the drawn array
+-----------------------------------
+
+The first drawing of gm_integrator had substrate and well taps only at the bottom of
+the NMOS rows and the top of the PMOS rows. Magic's full rules reported 150 LU.3 and
+120 LU.2 errors, because the fixed-load strip is 35 um tall and its diffusion lay
+more than 15 um from a tap. A body-tie stripe now runs along every column, and drc
+is clean. (run: signoff run signoff/gm_integrator.toml)
+
+Metal 4 over the capacitor halves
+---------------------------------
+
+A full metal-4 sheet over each MIM half put 204 fF of wiring between outp and outn
+in the extraction, which counts metal 4 over metal 3 under the capacitor layer. Four
+metal-4 stripes per half carry the top plate instead, and the coupling fell to about
+90 fF. (run: signoff run signoff/gm_integrator.toml, figure gm_integrator.wiring_fF)
+
+Split tail in the drawn unit
+----------------------------
+
+Drawing the unit tail as two w=1.85 fingers lowered the extracted transconductance
+at four units from 40.2 to 38.75 uS at tt_027C_1v80 (-3.7 percent), because the kit
+gives the narrower finger less current at the same gate voltage. The tail is drawn
+as one w=3.7 finger. (run: signoff sim signoff/gm_integrator.toml gm_ratio)
+
+Idle leg of the ngm at l=20
+---------------------------
+
+An idle leg of w=0.42 l=20 devices returned NaN from the model at ss_n40C_1v62 and
+stopped the operating point with "timestep too small". The leg is built from l=8
+devices, and since a stack of four still passed 24 nA at tt it became a ladder that
+passes 1 to 2 nA to the pair's sources. (run: signoff sim signoff/orcbiquad.toml ac)
+
+Ngm tail mirrored straight from vbn
+-----------------------------------
+
+Three w=1.85 l=2 copies of the vbn diode gave a ratio to gm2 of 1.40 at tt and 1.445
+at ff and amplitudes of 146 and 196 mV, and a plain copy of vbn makes the ratio
+rise with temperature. A tail at l=3 gave 1.187, 1.204 and 1.184 (ss, tt, ff) and
+72 mV at ss. The tail is four w=2.05 l=4 fingers. Against the diode's l=2 the longer
+device gains current in the cold and loses it in the heat, which gives ratios of
+1.31, 1.26 and 1.18. (runs: signoff sim benches/blocks/blocks.toml ngm_ratio and
+signoff sim signoff/orcbiquad.toml osc at the three corners)
+
+Common-mode current of the ngm supply
+-------------------------------------
+
+With the pair's PMOS supply diode at w=2 l=8 the test-mode current into node 1 was
+-217, -241 and -209 nA at tt, ss and ff, because the supply runs at a lower
+drain voltage than the tail. A w=1.9 diode brings it to -61, -123 and +2.5 nA.
+(run: signoff sim benches/blocks/blocks.toml ngm_ratio)
+
+Shared dump of the ngm currents
+-------------------------------
+
+Steering both the tail and the supply into one normal-mode node saved about 4 uA,
+but that node has no defined voltage and Newton fell back to a transient operating
+point in the tune bench at tt (code 6, 7). The tail is dumped to vdd and the supply
+to vss on separate paths. (run: signoff sim signoff/orcbiquad.toml tune)

@@ -10,8 +10,10 @@ xbias vbn vbcas vbp vcm ingm blocksupply 0 bias
 
 * one unit in full, its nodes held at vcm and vcm - 70 mv as the common-mode loop would
 xunittail unittail vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
-xunitinput1 unitdrain1 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
-xunitinput2 unitdrain2 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.7 l=1.5 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xunitinput1 unitdrain1 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xunitinput1b unitdrain1 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xunitinput2 unitdrain2 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xunitinput2b unitdrain2 vcm unittail 0 sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xunitcascode1 unitout1 vbcas unitdrain1 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunitcascode2 unitout2 vbcas unitdrain2 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xunitload1 unitout1 vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -54,6 +56,18 @@ xsense sensedrain vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 p
 evbpcopy vbpcopynode 0 vbp 0 1
 vvbpsense vbpcopy vbpcopynode 0
 xvbpcopy vbpcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* vbp servo loop on a second bias block with a steady supply, broken between
+* the line that the servo drives and the replica's load gates
+vloopsupply loopvdd 0 {supply}
+xloopbias loopvbn loopvbcas loopvbp loopvcm loopingm loopvdd 0 bias
+vloopingm loopingm 0 0
+xloop loopvbn loopvbcas loopvcm loopline loopsense loopvdd 0 vbp_servo
+eloopdrain loopdrain 0 loopvcm 0 1
+xlooploads loopdrain loopline loopvdd loopvdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
+cloopwire loopline 0 50f
+vloopprobe loopline loopsense dc 0 ac 0
+iloopprobe 0 loopline dc 0 ac 0
 
 .option method=gear
 .csparam supply={supply}
@@ -132,5 +146,23 @@ echo "vbn $&vbnshort V, vbcas $&vbcasshort V, vbp $&vbpshort V, vcm $&vcmshort V
 echo "range while switching"
 echo "vbn $&vbnmin to $&vbnmax V, vbcas $&vbcasmin to $&vbcasmax V"
 echo "vbp $&vbpmin to $&vbpmax V, vcm $&vcmmin to $&vcmmax V"
+
+* servo loop gain, voltage then current injection
+alter vloopprobe ac = 1
+ac dec 40 10 100meg
+let vx = v(loopline)
+let ix = i(vloopprobe)
+set voltageplot = "$curplot"
+alter vloopprobe ac = 0
+alter iloopprobe ac = 1
+ac dec 40 10 100meg
+let t = -1/(1-1/(2*({$voltageplot}.ix*v(loopline) - {$voltageplot}.vx*i(vloopprobe)) + {$voltageplot}.vx + i(vloopprobe)))
+let tdb = db(t)
+let tph = 180/pi*ph(t)
+meas ac servo_ugf_hz when tdb=0 fall=1
+meas ac servo_phase find tph when tdb=0 fall=1
+let servo_pm_deg = 180 + servo_phase - 360*(servo_phase gt 0)
+let servo_dc_gain_db = tdb[0]
+echo "servo loop: crossover $&servo_ugf_hz Hz, phase margin $&servo_pm_deg deg, dc gain $&servo_dc_gain_db dB"
 .endc
 .end
