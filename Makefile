@@ -5,7 +5,7 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_ctrl.sv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks crossings pending clean
 
 all: cosim
 
@@ -55,6 +55,10 @@ blocks:
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/gm_integrator.py build/gds/gm_integrator.gds
+
+# each block's shortest bench at the crossings of the ranges, outside CI
+crossings: cosim layout
+	signoff run benches/crossings.toml
 
 pending:
 	@cat signoff/pending

@@ -3,7 +3,7 @@ orcbiquad common-mode loop gain of both integrating nodes at four, six and eight
 
 * the filter as in the top level, with a probe on each common-mode control line
 * between the cmfb amplifier (d1, d2) and the load gates it drives (l1, l2)
-xbias vbn vbcas vbp vcm ingm vdd 0 bias
+xbias vbn vbcas vbp vcm vdd 0 bias
 xgm1a inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm1b inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2a v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit

@@ -1,5 +1,5 @@
 orcbiquad sense-network loss against gm2 at 2 mhz
-xbias vbn vbcas vbp vcm ingm vdd 0 bias
+xbias vbn vbcas vbp vcm vdd 0 bias
 vsupply vdd 0 {vdd}
 ecm cmb 0 vcm 0 1
 

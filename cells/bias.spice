@@ -1,4 +1,4 @@
-.subckt bias vbn vbcas vbp vcm ingm vdd vss
+.subckt bias vbn vbcas vbp vcm vdd vss
 
 * constant-gm core
 xmp1 pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for headroom at 1.62 v
@@ -50,14 +50,6 @@ xrtail1 replicatail tail1 vss sky130_fd_pr__res_high_po_0p35 l=31 ; 0.24 v of ta
 xrtail2 tail1 tail2 vss sky130_fd_pr__res_high_po_0p35 l=31
 xrtail3 tail2 tail3 vss sky130_fd_pr__res_high_po_0p35 l=31
 xrtail4 tail3 vss vss sky130_fd_pr__res_high_po_0p35 l=31
-
-* ingm
-xmni1 ingmgate vbn sink1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28 ; four copies of xmnn in series for a quarter
-xmni2 sink1 vbn sink2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xmni3 sink2 vbn sink3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xmni4 sink3 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xmpi ingmgate ingmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=2 mult=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; fingers of the output device
-xmpg ingm ingmgate vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=4 m=5 mult=5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 5 fingers for 1 ua, the ngm cell scales it
 
 * start-up
 xmsp kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up on vbn, so it acts whenever the core is off; 1 to 300 na once xmsn holds kick low

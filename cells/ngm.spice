@@ -9,10 +9,10 @@ xnb v1n v1p ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 p
 * Keep the tail at l=4 against the diode's l=2: the longer device gains
 * current in the cold and loses it in the heat, which centres the ratio to gm2
 * in the amplitude window at every corner (1.31, 1.26, 1.18).
-xtail1 td vbn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.595 as=0.595 pd=4.68 ps=4.68   ; 4 ua in four fingers, 33 um2 for 1% matching
-xtail2 td vbn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.595 as=0.595 pd=4.68 ps=4.68
-xtail3 td vbn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.595 as=0.595 pd=4.68 ps=4.68
-xtail4 td vbn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.595 as=0.595 pd=4.68 ps=4.68
+xtail1 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; 4 ua in four fingers, 33 um2 for 1% matching
+xtail2 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail3 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail4 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
 xton td osc_en ts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xtoff vdd osc_enb td vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
@@ -28,7 +28,7 @@ xidle5 idle4 vbn ladder vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122
 * by the two sources has no defined voltage and stalls Newton. The start
 * finger moves from v1n to v1p while preset, which unbalances node 1 without
 * moving its common mode.
-xref pd vbn vss vss sky130_fd_pr__nfet_01v8 w=2.05 l=4 ad=0.595 as=0.595 pd=4.68 ps=4.68   ; one tail finger
+xref pd vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; one tail finger
 xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38   ; 5% narrow, so the supply meets the tail at its lower drain voltage
 xsp sp pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; half the tail
 xsn sn pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the tail less the start finger

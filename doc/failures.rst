@@ -180,3 +180,63 @@ Steering both the tail and the supply into one normal-mode node saved about 4 uA
 but that node has no defined voltage and Newton fell back to a transient operating
 point in the tune bench at tt (code 6, 7). The tail is dumped to vdd and the supply
 to vss on separate paths. (run: signoff sim signoff/orcbiquad.toml tune)
+
+Load pairs drawn as fingers
+---------------------------
+
+Drawing each load pair of the unit as an ABBA group split the w=4 l=8 fixed loads
+into w=2 fingers and the w=2 l=2 controlled loads into w=1 fingers. With Gm3 and
+Gm4 extracted, the ac bench at tt_027C_1v80 read f0 1.689 MHz and a common-mode
+error of 111 mV, because the kit gives 2 x w=2 l=8 31 to 47 percent more current
+than w=4 l=8 at the same gate voltage, and 2 x w=1 l=2 42 to 68 percent more than
+w=2 l=2. The schematic now carries the same fingers as the drawing, the replica unit
+in the bias cell and the vbp diode are built from the same fingers, and the vbn
+share of the vbp diode was lowered from 90 to 85 percent so that the servo has
+range. f0 reads 1.99 MHz and the common-mode error 0.19 mV at tt with the array
+extracted. (run: signoff sim signoff/orcbiquad.toml ac at the three corners)
+
+Half-unit replica for vbp
+-------------------------
+
+A replica of half a unit, with its controlled-load gate set by a stacked sink and
+a narrow diode, left the nodes 17.7 mV (tt) and 38 mV (ff) above vcm. The
+control-gate level was 45 mV off, and a w=1.85 half tail carries 1 to 13 percent less
+than half of the unit's w=3.7 tail (a stack of two w=3.7 devices 5 to 9 percent
+less). The replica is a whole unit with both outputs on one node, and its
+controlled-load gate comes from a quarter of a balanced cmfb amplifier.
+(run: signoff sim signoff/orcbiquad.toml ac)
+
+Servo gain limit and start
+--------------------------
+
+A 150 kohm resistor from the replica node to vcm made the ac operating point fall
+back to a transient at tt (31.8 to 337 mV), because vcm is a 130 kohm node. A
+resistor to a local copy of vcm was dragged to 1.19 to 1.63 V at ff. A PMOS that
+stole current from the vbp diode left the loop at 24 to 50 degrees. A servo
+capacitor to vss latched the power-up at every corner (855 to 1028 mV), because vbp
+started 6 percent high while the servo slewed, and one to vbn delayed the bias
+start to 10.04 us at ss. The gain limit is a small transconductor from the replica
+back onto itself, and the servo capacitor returns to vcm.
+(runs: signoff sim signoff/orcbiquad.toml ac and powerup, benches/blocks/bias_check.sp)
+
+Cmfb tail and pair fingers
+--------------------------
+
+Four w=1 fingers for the cmfb tail gave 28 percent less current at ss, and the
+filter latched at power-up there (+600 and -460 mV). Splitting the cmfb input pair
+into w=2 fingers latched it at 666 mV. The tail is four w=1.26 fingers and the pair
+stays at w=4. (run: signoff sim signoff/orcbiquad.toml powerup --corner ss_n40C_1v62)
+
+Bias core resting off
+---------------------
+
+At ss_n40C_1v62 Newton found no operating point for the whole filter, and the
+transient fallback often ended with the bias core off (vbn near 0.08 V), also in
+three of five mismatch samples of the osc bench. The start-up pull-up was gated by
+vbcas, which has no defined voltage while the core is off and could sit at 0.9 to
+1.6 V, so the kick never came. The pull-up is now gated by vbn, which is low
+whenever the core is off, and xmsn holds the kick node low once it runs (1 nA at
+ss, a few hundred nA at ff). Over five gmin settings and three codes the filter's
+operating point fell back 9 times in 15 before and 0 times after. The ac, tune and
+cmfb benches converge at every corner. (runs: signoff sim signoff/orcbiquad.toml ac,
+tune and cmfb --corner ss_n40C_1v62)

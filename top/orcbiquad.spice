@@ -3,7 +3,7 @@
 + osc_en preset comp vdd vss
 
 * bias
-xbias vbn vbcas vbp vcm ingm vdd vss bias
+xbias vbn vbcas vbp vcm vdd vss bias
 
 * gm1, input onto node 1
 xgm1a inp inn outp outn vdd vbn vbcas vbp vcmfb1 vdd vss gm_unit

@@ -6,7 +6,7 @@ bias lines under their loads
 
 vsupply vdd 0 PWL(0 0 1u {supply})
 vblock vdd blocksupply 0
-xbias vbn vbcas vbp vcm ingm blocksupply 0 bias
+xbias vbn vbcas vbp vcm blocksupply 0 bias
 
 * one unit in full, its nodes held at vcm and vcm - 70 mv as the common-mode loop would
 xunittail unittail vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
@@ -40,14 +40,6 @@ xcomparatortail tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 
 xreferences unittail vcm unittail 0 sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2
 xbuffer unittail vcm unittail 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* negative-conductance cell input, opened from 30 to 45 us and shorted from 60 to 75 us
-vngm ingm ngmnode 0
-sopen ngmnode ngmdiode opencontrol 0 ngmswitch
-sshort ngmnode 0 shortcontrol 0 ngmswitch
-xngm ngmdiode ngmdiode 0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vopen opencontrol 0 PWL(0 1 30u 1 30.01u 0 45u 0 45.01u 1)
-vshort shortcontrol 0 PWL(0 0 60u 0 60.01u 1 75u 1 75.01u 0)
-.model ngmswitch sw vt=0.5 vh=0.1 ron=100 roff=1e12
 
 * copies of the core current and of the vbp diode current
 esense sensenode 0 vbn 0 1
@@ -60,8 +52,7 @@ xvbpcopy vbpcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=
 * vbp servo loop on a second bias block with a steady supply, broken between
 * the line that the servo drives and the replica's load gates
 vloopsupply loopvdd 0 {supply}
-xloopbias loopvbn loopvbcas loopvbp loopvcm loopingm loopvdd 0 bias
-vloopingm loopingm 0 0
+xloopbias loopvbn loopvbcas loopvbp loopvcm loopvdd 0 bias
 xloop loopvbn loopvbcas loopvcm loopline loopsense loopvdd 0 vbp_servo
 eloopdrain loopdrain 0 loopvcm 0 1
 xlooploads loopdrain loopline loopvdd loopvdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
@@ -84,7 +75,6 @@ meas tran vbpon find v(vbp) at=29u
 meas tran vcmon find v(vcm) at=29u
 meas tran corecurrent find i(vsense) at=29u
 meas tran vbpcurrent find i(vvbpsense) at=29u
-meas tran ngmcurrent find i(vngm) at=29u
 meas tran blockcurrent find i(vblock) at=29u
 meas tran inputgm find @m.xunitinput1.msky130_fd_pr__nfet_01v8[gm] at=29u
 meas tran tailvdsat find @m.xunittail.msky130_fd_pr__nfet_01v8[vdsat] at=29u
@@ -97,31 +87,8 @@ meas tran drainvoltage1 find v(unitdrain1) at=29u
 meas tran drainvoltage2 find v(unitdrain2) at=29u
 meas tran outvoltage2 find v(unitout2) at=29u
 
-* ngm load open, then shorted
-meas tran vbnopen find v(vbn) at=44u
-meas tran vbcasopen find v(vbcas) at=44u
-meas tran vbpopen find v(vbp) at=44u
-meas tran vcmopen find v(vcm) at=44u
-meas tran coreopen find i(vsense) at=44u
-meas tran ingmopen find v(ingm) at=44u
-meas tran vbnshort find v(vbn) at=74u
-meas tran vbcasshort find v(vbcas) at=74u
-meas tran vbpshort find v(vbp) at=74u
-meas tran vcmshort find v(vcm) at=74u
-meas tran coreshort find i(vsense) at=74u
-meas tran ingmshort find i(vngm) at=74u
 
-* worst excursion while the load switches
-meas tran vbnmax max v(vbn) from=29u to=90u
-meas tran vbnmin min v(vbn) from=29u to=90u
-meas tran vbcasmax max v(vbcas) from=29u to=90u
-meas tran vbcasmin min v(vbcas) from=29u to=90u
-meas tran vbpmax max v(vbp) from=29u to=90u
-meas tran vbpmin min v(vbp) from=29u to=90u
-meas tran vcmmax max v(vcm) from=29u to=90u
-meas tran vcmmin min v(vcm) from=29u to=90u
 
-let totalcurrent = blockcurrent - ngmcurrent
 let tailmargin = tailvoltage - tailvdsat
 let inputmargin = drainvoltage1 - tailvoltage - inputvdsat
 let cascodemargin = outvoltage2 - drainvoltage2 - cascodevdsat
@@ -129,23 +96,16 @@ let loadmargin = supply - vcmon - loadvdsat
 let loadratio = loadcurrent / corecurrent
 let vbpratio = vbpcurrent / corecurrent
 echo
-echo "lines, ngm load on"
+echo "lines"
 echo "vbn $&vbnon V, vbcas $&vbcason V, vbp $&vbpon V, vcm $&vcmon V"
 echo "core current $&corecurrent A, vbp diode current $&vbpcurrent A, $&vbpratio of core"
-echo "ingm $&ngmcurrent A, block current $&blockcurrent A, block less ingm $&totalcurrent A"
+echo "block current $&blockcurrent A"
 echo "unit input gm $&inputgm S"
 echo "unit tail vds $&tailvoltage V, over vdsat $&tailmargin V"
 echo "unit input vds over vdsat $&inputmargin V"
 echo "unit cascode vds over vdsat at vcm - 70 mV $&cascodemargin V"
 echo "unit fixed load vsd over vdsat $&loadmargin V, its current $&loadratio of core"
 echo
-echo "lines, ngm load open, ingm node at $&ingmopen V"
-echo "vbn $&vbnopen V, vbcas $&vbcasopen V, vbp $&vbpopen V, vcm $&vcmopen V, core current $&coreopen A"
-echo "lines, ngm load shorted, ingm $&ingmshort A"
-echo "vbn $&vbnshort V, vbcas $&vbcasshort V, vbp $&vbpshort V, vcm $&vcmshort V, core current $&coreshort A"
-echo "range while switching"
-echo "vbn $&vbnmin to $&vbnmax V, vbcas $&vbcasmin to $&vbcasmax V"
-echo "vbp $&vbpmin to $&vbpmax V, vcm $&vcmmin to $&vcmmax V"
 
 * servo loop gain, voltage then current injection
 alter vloopprobe ac = 1

@@ -1,5 +1,5 @@
 gm_unit operating point on the bias block's lines
-xbias vbn vbcas vbp vcm ingm vdd 0 bias
+xbias vbn vbcas vbp vcm vdd 0 bias
 vsupply vdd 0 {vdd}
 ecm cmb 0 vcm 0 1
 xunit inp inn outp outn vdd vbn vbcas vbp vcmfb vdd 0 gm_unit

@@ -1,7 +1,7 @@
 ngm oscillation amplitude against its ratio to gm2
 .include ../../top/transducer.spice
 
-xbias vbn vbcas vbp vcm ingm vdd 0 bias
+xbias vbn vbcas vbp vcm vdd 0 bias
 vsupply vdd 0 {vdd}
 ecm cmb 0 vcm 0 1
 .nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6

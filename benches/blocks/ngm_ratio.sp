@@ -1,5 +1,5 @@
 ngm conductance against gm2
-xbias vbn vbcas vbp vcm ingm vdd 0 bias
+xbias vbn vbcas vbp vcm vdd 0 bias
 vsupply vdd 0 {vdd}
 ecm cmb 0 vcm 0 1
 .nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
