@@ -16,12 +16,17 @@ Operation
 The filter realises H(s) = (gm1/C1) s / (s^2 + (gm2/C1) s + gm3 gm4/(C1 C2)) with
 C1 = C2. Gm1 and Gm2 are two units each, Gm3 and Gm4 four to eight. A unit is an
 NMOS pair with NMOS cascodes, a PMOS load split into a fixed part on the bias line
-and a part under common-mode control, and an NMOS tail. Its gm is about 9 uS and its
-intrinsic gain 714 to 1014 over the corners. A constant-gm bias whose core device is
-a replica of the unit's input device makes gm track 1/R of a res_high_po resistor,
-so the untrimmed centre frequency follows the product of the resistor and the MIM
-capacitor. Each integrating node has its own common-mode loop with a bridged
-res_high_po sense string.
+vbp and a part under common-mode control, and an NMOS tail. An off unit has its tail
+node and cascode gate at vss and its load gates at vdd, so none of its nodes floats.
+Its gm is about 10 uS and its intrinsic gain 779 to 1226 at the four crossings of
+doc/crossings.rst. A constant-gm bias whose core device is a replica of the unit's
+input device makes gm track 1/R of a res_high_po resistor, so the untrimmed centre
+frequency follows the product of the resistor and the MIM capacitor. vbp comes from a
+replica unit in the bias cell that a slow servo holds at vcm, so each integrating
+node's own common-mode loop, with its bridged res_high_po sense string, corrects only
+mismatch. Gm3 and Gm4 are one drawn array (layout/gm_integrator.py) with the switched
+units interleaved between the fixed ones and every pair drawn as a common-centroid
+group.
 
 Ports
 -----
@@ -90,10 +95,10 @@ sets it is not built yet.
 Results
 -------
 
-Figures at tt_027C_1v80 from the transistor-level schematic, from the run
-``signoff run signoff/orcbiquad.toml``. The rows at the other corners and with
-mismatch are in that run's report, and the ones not met yet are listed in
-signoff/pending.
+Figures from the run ``signoff run signoff/orcbiquad.toml`` (``make test``) on these
+sources, with Gm3 and Gm4 extracted from the drawn array and every other block
+simulated from its schematic. The sense and bias benches hold no integrator and are
+schematic only. Rows not met yet are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -101,72 +106,105 @@ signoff/pending.
    * - Figure
      - Bench
      - Limit
-     - Schematic, tt
+     - ss_n40C_1v62
+     - tt_027C_1v80
+     - ff_125C_1v98
    * - f0, nominal code
      - ac
-     - 1.9 to 2.1 MHz
-     - 2.017 MHz
-   * - Q, peak gain
+     - 1.9 to 2.1 MHz at tt
+     - 1.712 MHz
+     - 1.990 MHz
+     - 2.345 MHz
+   * - Q
      - ac
      -
-     - 3.01, -0.08 dB
+     - 3.05
+     - 3.07
+     - 3.08
    * - span, 4 and 4 / 8 and 8 units over nominal
      - tune
      - at most 0.67 / at least 1.33
-     - 0.6677 / 1.3319
+     - 0.6669 / 1.3334
+     - 0.6668 / 1.3335
+     - 0.6666 / 1.3340
    * - largest tuning step
      - tune
      - at most 12 %
-     - 11.77 %
+     - 11.78 %
+     - 11.78 %
+     - 11.79 %
    * - output noise, 100 kHz to 10 MHz
      - noise
      - at most 250 uV rms
-     - 185 uV rms
+     - 156 uV
+     - 177 uV
+     - 208 uV
    * - HD3 at f0, 100 mVpp differential input
      - hd3
      - at most -40 dBc
-     - -64.9 dBc
+     - -57.3 dBc
+     - -59.5 dBc
+     - -62.4 dBc
    * - supply current, test mode off
      - idd
-     - at most 100 uA
-     - 80.6 uA
+     - at most 100 uA at tt
+     -
+     - 78.4 uA
+     -
+   * - static common-mode error, 4 to 8 units
+     - ac
+     - at most 10 mV
+     - 0.12 mV
+     - 0.19 mV
+     - 3.43 mV
    * - comparator toggling after test_en
      - osc
      - at most 20 us
-     - 4.14 us
+     - 7.71 us
+     - 9.16 us
+     - 4.07 us
    * - oscillation amplitude, peak differential
      - osc
      - 80 to 130 mV
-     - 102 mV
-   * - node 1 and node 2 at preset release
+     - 97.4 mV
+     - 105.3 mV
+     - 106.6 mV
+   * - common-mode excursion in test mode
      - osc
-     -
-     - 9.9 mV, 0.89 mV
+     - at most 100 mV
+     - 6.8 mV
+     - 8.9 mV
+     - 8.7 mV
    * - test-mode count at nominal code, chosen code
      - trim
      -
-     - 125, (6, 6)
-   * - count against AC f0
+     - 101, (8, 7)
+     - 119, (7, 6)
+     - 143, (7, 4)
+   * - count against AC f0, k_osc = 1
      - trim
      - at most 5 %
-     - 3.15 %
+     - 7.83 %
+     - 6.55 %
+     - 4.72 %
    * - f0 at the chosen code
      - trim
      - 1.7 to 2.3 MHz
-     - 2.017 MHz
-   * - common-mode phase margin, node 1 and node 2
-     - cmfb
-     - at least 45 deg
-     - 80.0, 78.1 deg
+     - 2.135 MHz
+     - 2.149 MHz
+     - 2.068 MHz
 
 Plots
 -----
 
 The plots are made by doc/plots.py from the waveforms of the sign-off run at
-tt_027C_1v80, on the schematic.
+tt_027C_1v80, with Gm3 and Gm4 extracted. The last one is the drawn array, rendered
+by layout/gm_integrator_png.py.
 
 .. image:: ac_response.png
 
 .. image:: osc_startup.png
 
 .. image:: tuning.png
+
+.. image:: gm_integrator_layout.png

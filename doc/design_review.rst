@@ -121,3 +121,90 @@ Cases from the second review
        and alone it exceeds the Q budget.
      - Fixed by the bridged string of DR10, kept as the row sense_loss.
      - sense bench.
+
+Findings after the first cut
+----------------------------
+
+The first cut was read as netlists and waveforms at the three corners, and the
+planned revision was then reviewed by reading. The status column gives the state
+after the revision. Figures come from ``signoff run signoff/orcbiquad.toml`` with
+Gm3 and Gm4 extracted from the drawn array and the other blocks simulated from
+their schematics, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 8 28 26 22 10
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR11
+     - serious
+     - Off units left their tail and cascode sources floating. At ss_n40C_1v62
+       Newton failed for every bench, f0 at four and four units moved with the
+       history (1.1706 against 1.1796 MHz), and tune_step read 12.62 percent.
+     - An off unit has its cascode gate switched to vss by a local PMOS pass and
+       pull-down, and its tail node pulled to vss. The bias start-up pull-up is
+       gated by vbn, so the core cannot rest off (doc/failures.rst, "Bias core
+       resting off").
+     - tune bench row tune_history (four and four units first and after every
+       other code): 0 percent at all three corners. tune_step 11.78 to 11.79
+       percent. The filter's benches converge at every corner.
+     - met, except the sense bench at ss, which still falls back (signoff/pending,
+       operating_point)
+   * - DR12
+     - serious
+     - Amplitude with mismatch fell to 56.6 mV in one sample at a ratio of 1.28.
+     - The ngm tail is four w=1.99 l=4 fingers on vbn, one mirror step from the
+       vbn diode. Against the diode's l=2, the longer device gains current in the
+       cold and loses it in the heat, so the ratio falls with temperature.
+     - osc bench at the three corners: 97.4 (ss), 105.3 (tt), 106.6 (ff) mV. Five
+       mismatch samples: 93.7 to 114.3 mV at tt, 93.2 to 104.1 at ss, 84.7 to 117.0
+       at ff (signoff sim ... osc --samples 5 at each corner). ngm_amplitude
+       block bench (make blocks) prints the amplitude against the ratio.
+     - rows met; 8 mV margin missed at ff in one sample (signoff/pending,
+       amplitude_margin)
+   * - DR13
+     - serious
+     - The common modes sat 13 to 50 mV below vcm, and more error-amplifier gain
+       would cost the node-1 margin.
+     - vbp comes from a replica unit in the bias cell whose drain a slow servo
+       holds at vcm. The replica's controlled loads take their gate from a quarter
+       copy of the cmfb amplifier, so the array loops correct only mismatch.
+     - project row common_mode_static (ac bench, worst of four, six and eight
+       units): 0.12 (ss) to 3.43 (ff) mV. cmfb bench at four, six and eight units:
+       node 1 at least 76.5 degrees, node 2 at least 71.7.
+     - met
+   * - DR14
+     - serious
+     - Test entry swung both common modes by 0.3 to 0.6 V for 3 us, and the
+       preset release removed 3 uA from v1p alone.
+     - Both ngm currents run in both modes and are steered at their drains from
+       one osc_en edge (tail to vdd, supply to vss in normal mode). A 1 uA start
+       finger of the supply moves from v1n to v1p while preset is high, so the
+       start imbalance carries no common mode.
+     - project row test_mode_common_mode (osc bench, entry, preset release and
+       exit): 6.8 to 8.9 mV.
+     - met
+   * - DR15
+     - serious
+     - Pulling the idle ngm's source node to vss would turn the cross pair fully
+       on and latch the filter in normal mode.
+     - The source node is held by a ladder on vbn that passes 1 to 2 nA, never by
+       a rail.
+     - ac bench prints ngm_source_v and ngm_idle_na: 0.48 V and 1.0 nA (ss), 0.58 V
+       and 1.6 nA (tt), 0.73 V and 2.1 nA (ff). Every normal-mode row.
+     - met
+   * - DR16
+     - serious
+     - The w=0.7 input devices could not be split into common-centroid fingers
+       that the KLayout deck accepts.
+     - Two fingers of w=0.42 l=1.25 a side in the unit and in every bias replica.
+       The load pairs are drawn as ABBA groups too, so the schematic carries the
+       same fingers (doc/failures.rst, "Load pairs drawn as fingers").
+     - ac, tune and hd3 at the three corners with the array extracted:
+       f0_typical 1.99 MHz, spans 0.6669 and 1.3334, HD3 -57.3 dBc or better.
+     - met

@@ -240,3 +240,24 @@ ss, a few hundred nA at ff). Over five gmin settings and three codes the filter'
 operating point fell back 9 times in 15 before and 0 times after. The ac, tune and
 cmfb benches converge at every corner. (runs: signoff sim signoff/orcbiquad.toml ac,
 tune and cmfb --corner ss_n40C_1v62)
+
+Amplitude near the top of its window
+------------------------------------
+
+With the servoed vbp and the start-up repair in place, the osc bench read 106.9 (ss),
+116.0 (tt) and 119.9 (ff) mV, and one of five mismatch samples at tt read 124.9 mV,
+inside 80 to 130 mV but not 8 mV inside it. The ngm tail fingers were narrowed from
+w=2.05 to w=1.99 (3 percent), which gives 97.4, 105.3 and 106.6 mV. With mismatch the
+samples read 93.7 to 114.3 mV at tt and 93.2 to 104.1 mV at ss, but 84.7 to 117.0 mV at
+ff, so the 8 mV margin is still missed in one ff sample.
+(runs: signoff sim signoff/orcbiquad.toml osc --samples 5 at the three corners)
+
+Count further below the AC centre frequency
+-------------------------------------------
+
+After the two-finger input devices and the new ngm, the test-mode count at the
+nominal code read 5.4 to 8.7 percent below the AC f0 with k_osc = 1 (2.7 to 3.8
+percent in the first cut), so count_error misses its 5 percent until k_osc comes
+from the model. The oscillation at tt is a clean sine of 105 mV at 1.83 MHz
+against an AC f0 of 1.99 MHz, and the chosen code still lands f0 at 2.135 to 2.149 MHz.
+(run: signoff run signoff/orcbiquad.toml, trim bench)

@@ -28,7 +28,7 @@ def response(build, out):
     axis.set_ylabel("gain (dB)")
     axis.set_ylim(-40, 5)
     axis.grid(True, which="both", alpha=0.3)
-    axis.set_title("bandpass response, nominal code, schematic")
+    axis.set_title("bandpass response, nominal code, Gm3 and Gm4 extracted")
     figure.tight_layout()
     figure.savefig(out / "ac_response.png", dpi=80)
 
@@ -43,7 +43,7 @@ def oscillation(build, out):
     axes[1].plot(comp[:, 0] * 1e6, comp[:, 1], linewidth=0.7)
     axes[1].set_ylabel("comp (V)")
     axes[1].set_xlabel("time (us), test_en at 2.3 us")
-    axes[0].set_title("test-mode start-up, schematic")
+    axes[0].set_title("test-mode start-up, Gm3 and Gm4 extracted")
     figure.tight_layout()
     figure.savefig(out / "osc_startup.png", dpi=80)
 
@@ -59,7 +59,7 @@ def tuning(build, out):
             axis.text(n4, n3, f"{grid[n3 - 4, n4 - 4]:.2f}", ha="center", va="center", fontsize=7, color="w")
     axis.set_xlabel("units in Gm4")
     axis.set_ylabel("units in Gm3")
-    axis.set_title("f0 (MHz) at each code, schematic")
+    axis.set_title("f0 (MHz) at each code, Gm3 and Gm4 extracted")
     figure.colorbar(image, ax=axis)
     figure.tight_layout()
     figure.savefig(out / "tuning.png", dpi=80)

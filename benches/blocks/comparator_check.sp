@@ -1,17 +1,13 @@
 comparator check
-.lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
-.include ../../cells/comparator.spice
-.option temp=27
-.param supply=1.8
 
-vdd vdd 0 {supply}
-vbias bias_supply 0 {supply}
+vdd vdd 0 {vdd}
+vbias bias_supply 0 {vdd}
 
 * shared bias line
 ibias bias_supply vbn 1.85u
 xbias vbn vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.54 as=0.54 pd=4.28 ps=4.28
 
-ven en 0 dc 0 pulse(0 {supply} 1u 2n 2n 6.125u 20u)
+ven en 0 dc 0 pulse(0 {vdd} 1u 2n 2n 6.125u 20u)
 
 * filter node 1 through 1 kohm per side
 vsource_p source_p 0 dc 1 ac 0.5 sin(1 0.025 2e6)
@@ -26,7 +22,7 @@ xdut inp inn out en vbn vdd 0 comparator
 * logic input
 cwire out 0 10f
 abridge [out] [count_in] logic_in
-.model logic_in adc_bridge(in_low={supply/2} in_high={supply/2})
+.model logic_in adc_bridge(in_low={vdd/2} in_high={vdd/2})
 
 .control
 set num_threads=1

@@ -53,6 +53,6 @@ echo "intrinsic_gain = $&intrinsic_gain"
 setplot op1
 print @m.xunit.xtail.msky130_fd_pr__nfet_01v8[vds] @m.xunit.xtail.msky130_fd_pr__nfet_01v8[vdsat]
 print @m.xunit.xinp1.msky130_fd_pr__nfet_01v8[vds] @m.xunit.xinp1.msky130_fd_pr__nfet_01v8[vdsat]
-print @m.xunit.xfixp.msky130_fd_pr__pfet_01v8[vds] @m.xunit.xfixp.msky130_fd_pr__pfet_01v8[vdsat]
+print @m.xunit.xfixp1.msky130_fd_pr__pfet_01v8[vds] @m.xunit.xfixp1.msky130_fd_pr__pfet_01v8[vdsat]
 .endc
 .end

@@ -1,0 +1,126 @@
+Crossings
+=========
+
+The three sign-off corners pair slow devices with cold and low supply and fast
+devices with hot and high supply. The crossings below pair them the other way, and
+put the passives against the transistors, so that a block that depends on one
+pairing shows it. Each block's shortest bench runs once at each crossing:
+
+.. code-block:: sh
+
+   make crossings    # signoff run benches/crossings.toml
+
+Gm3 and Gm4 are simulated extracted from the drawn array, the other blocks from
+their schematics. The figures below come from that run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Process
+     - Temperature
+     - Supply
+     - Resistors, capacitors
+   * - ss_n40C_1v62
+     - ss
+     - -40 C
+     - 1.62 V
+     - typical
+   * - ff_125C_1v62
+     - ff
+     - 125 C
+     - 1.62 V
+     - typical
+   * - ss_027C_1v80_rclow
+     - ss
+     - 27 C
+     - 1.8 V
+     - low
+   * - ff_027C_1v80_rchigh
+     - ff
+     - 27 C
+     - 1.8 V
+     - high
+
+Results
+-------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row (bench)
+     - Limit
+     - ss_n40C_1v62
+     - ff_125C_1v62
+     - ss_027C_1v80_rclow
+     - ff_027C_1v80_rchigh
+   * - untrimmed f0 (ac)
+     - 1.5 to 2.98 MHz
+     - 2.136 MHz
+     - 1.819 MHz
+     - 2.612 MHz
+     - 1.534 MHz
+   * - static common-mode error (ac)
+     - at most 10 mV
+     - 0.09 mV
+     - 4.08 mV
+     - 0.08 mV
+     - 3.20 mV
+   * - common-mode margin, node 1 (cmfb)
+     - at least 45 deg
+     - 57.7 deg
+     - 80.3 deg
+     - 77.1 deg
+     - 82.8 deg
+   * - common-mode margin, node 2 (cmfb)
+     - at least 45 deg
+     - 55.3 deg
+     - 74.8 deg
+     - 71.1 deg
+     - 78.8 deg
+   * - bias settled after a 1 us ramp (bias)
+     - at most 10 us
+     - 2.30 us
+     - 0.72 us
+     - 0.83 us
+     - 0.62 us
+   * - unit gm over output conductance (unit_op)
+     - at least 320
+     - 923
+     - 779
+     - 861
+     - 1226
+   * - comparator edge errors (comparator)
+     - 0
+     - 0
+     - 0
+     - 0
+     - 0
+   * - ngm ratio to gm2 (ngm_ratio)
+     - 1.13 to 1.61
+     - 1.328
+     - 1.067
+     - 1.411
+     - 1.116
+   * - oscillation amplitude (osc)
+     - 80 to 130 mV
+     - 107.5 mV
+     - 71.1 mV
+     - 143.1 mV
+     - 78.2 mV
+
+The filter, its common-mode loops, the bias, the units and the comparator hold
+their rows at every crossing. The test-mode amplitude does not. Gm2 follows 1/R of
+the bias resistor, but the ngm tail, a copy of the core current in moderate
+inversion, follows nearer 1/R^2, so the ratio moves with the resistor corner (1.41
+with resistors low, 1.12 with them high) and with the supply at 125 C (1.07 at
+1.62 V against 1.18 at 1.98 V). The amplitude moves about three times as fast as
+the ratio. A tail current that scales as 1/R, from a weak-inversion copy of the
+core, is the repair. Until then the three misses stay listed in signoff/pending
+(crossing_amplitude). The oscillator starts and the comparator toggles at every
+crossing.
+
+The ngm_ratio and unit_op benches, which hold the bias cell with no filter around
+it, reached their operating points at some crossings only through ngspice's
+transient fallback, as the sense bench does at ss_n40C_1v62 (signoff/pending,
+operating_point). The filter's own benches converged at every crossing.

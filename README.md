@@ -24,54 +24,68 @@ a production tester can choose the tuning code without an AC sweep.
 ```
 
 H(s) = (gm1/C1) s / (s^2 + (gm2/C1) s + gm3 gm4/(C1 C2)), so Q = sqrt(gm3 gm4)/gm2 and
-the peak gain is gm1/gm2. Each integrator holds eight units of about 9 uS onto
-about 4.3 pF differential. Units 0 to 3 are always on and units 4 to 7 follow the
+the peak gain is gm1/gm2. Each integrator holds eight units of about 10 uS onto
+about 4.8 pF differential, wiring included. Units 0 to 3 are always on and units 4 to 7 follow the
 thermometer pins, nominal 0011.
 
 ## Results
 
-Figures at tt_027C_1v80 from the transistor-level schematic (no layout is drawn yet),
-from the run `signoff run signoff/orcbiquad.toml`, which `make test` makes. One bench
-at one corner is `signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
+Worst figure over tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the least and
+greatest, from the sign-off run `signoff run signoff/orcbiquad.toml` that `make test`
+makes on these sources. Gm3 and Gm4 are simulated as extracted from the drawn array
+(layout/gm_integrator.py), every other block from its schematic. The sense and bias
+benches hold no integrator, so their rows are schematic only. One bench at one corner
+is `signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 
-| Figure | Bench | Limit | Schematic, tt |
-|---|---|---|---|
-| f0, nominal code | ac | 1.9 to 2.1 MHz | 2.017 MHz |
-| Q | ac | | 3.01 |
-| Peak gain | ac | | -0.08 dB |
-| f0 at 4 and 4 units / nominal | tune | at most 0.67 | 0.6677 |
-| f0 at 8 and 8 units / nominal | tune | at least 1.33 | 1.3319 |
-| Largest tuning step | tune | at most 12 % | 11.77 % |
-| Output noise, 100 kHz to 10 MHz | noise | at most 250 uV rms | 185 uV rms |
-| HD3 at f0, 100 mVpp in | hd3 | at most -40 dBc | -64.9 dBc |
-| Supply current, test off | idd | at most 100 uA | 80.6 uA |
-| Comparator toggling after test_en | osc | at most 20 us | 4.14 us |
-| Oscillation amplitude | osc | 80 to 130 mV | 102 mV |
-| Common-mode phase margin, node 1 and 2 | cmfb | at least 45 deg | 80.0, 78.1 deg |
-| Common modes after power-up, 4 and 8 units | powerup | at most 50 mV | 12.8 mV |
-| Bias settled after a 1 us ramp | bias | at most 10 us | 0.34 us |
-| Sense-network loss against gm2 | sense | at most 3 % | 2.46 % |
-| Test-mode count, nominal code | trim | | 125, chosen code (6, 6) |
-| Count against AC f0 | trim | at most 5 % | 3.15 % (k_osc = 1) |
-| f0 at the chosen code | trim | 1.7 to 2.3 MHz | 2.017 MHz |
+| Row | Bench | Limit | Worst (corner) | Range over corners | Netlist |
+|---|---|---|---|---|---|
+| f0, typical, nominal code | ac | 1.9 to 2.1 MHz | 1.990 MHz (tt) | | Gm3, Gm4 extracted |
+| f0 at 4 and 4 units / nominal | tune | at most 0.67 | 0.6669 (ss) | 0.6666 to 0.6669 | Gm3, Gm4 extracted |
+| f0 at 8 and 8 units / nominal | tune | at least 1.33 | 1.3334 (ss) | 1.3334 to 1.3340 | Gm3, Gm4 extracted |
+| Largest tuning step | tune | at most 12 % | 11.79 % (ff) | 11.78 to 11.79 % | Gm3, Gm4 extracted |
+| Output noise, 100 kHz to 10 MHz | noise | at most 250 uV | 208 uV (ff) | 156 to 208 uV | Gm3, Gm4 extracted |
+| HD3 at f0, 100 mVpp in | hd3 | at most -40 dBc | -57.3 dBc (ss) | -62.4 to -57.3 dBc | Gm3, Gm4 extracted |
+| Supply current, test mode off | idd | at most 100 uA | 78.4 uA (tt) | | Gm3, Gm4 extracted |
+| Common-mode margin, node 1 (4, 6, 8 units) | cmfb | at least 45 deg | 76.8 deg (ss) | 76.8 to 80.2 deg | Gm3, Gm4 extracted |
+| Common-mode margin, node 2 (4, 6, 8 units) | cmfb | at least 45 deg | 71.5 deg (ff) | 71.5 to 75.2 deg | Gm3, Gm4 extracted |
+| Static common-mode error (4, 6, 8 units) | ac | at most 10 mV | 3.43 mV (ff) | 0.12 to 3.43 mV | Gm3, Gm4 extracted |
+| Common modes after power-up | powerup | at most 50 mV | 3.47 mV (ff) | 0.12 to 3.47 mV | Gm3, Gm4 extracted |
+| Bias settled after the supply ramp | bias | at most 10 us | 2.33 us (ss, 1 us ramp) | 0 to 2.33 us | schematic |
+| Sense-network loss against gm2 | sense | at most 3 % | 2.58 % (ss) | 2.23 to 2.58 % | schematic |
+| f0 at 4 and 4 units, first against later analysis | tune | at most 0.05 % | 0 % | 0 % | Gm3, Gm4 extracted |
+| Comparator toggling after test_en | osc | at most 20 us | 9.16 us (tt) | 4.07 to 9.16 us | Gm3, Gm4 extracted |
+| Oscillation amplitude | osc | 80 to 130 mV | 97.4 mV (ss) | 97.4 to 106.6 mV | Gm3, Gm4 extracted |
+| Start-up, 5 mismatch samples | osc | at most 20 us | 12.5 us (tt) | 7.4 to 12.5 us | Gm3, Gm4 extracted |
+| Amplitude, 5 mismatch samples | osc | 80 to 130 mV | 117.6 mV (tt) | 100.8 to 117.6 mV | Gm3, Gm4 extracted |
+| Common-mode excursion in test mode | osc | at most 100 mV | 8.9 mV (tt) | 6.8 to 8.9 mV | Gm3, Gm4 extracted |
+| Count against AC f0, k_osc = 1 | trim | at most 5 % | 7.83 % (ss), not met | 4.72 to 7.83 % | Gm3, Gm4 extracted |
+| f0 at the chosen code | trim | 1.7 to 2.3 MHz | 2.149 MHz (tt) | 2.068 to 2.149 MHz | Gm3, Gm4 extracted |
+| Logic testbench failures, unknown outputs | logic | 0, 0 | 0, 0 | | RTL |
 
-Over the three corners the same run gives f0 at the chosen code from 2.017 to 2.071 MHz
-and a count error from 2.7 to 3.8 %. Rows not met yet, at every corner and with
-mismatch, are listed with their figures in signoff/pending.
+The count error waits for k_osc from the model. Every row not met yet, the model's
+and the logic flow's rows, and the misses of `make crossings` (doc/crossings.rst)
+are listed with their figures in signoff/pending.
 
 ![Bandpass response](doc/ac_response.png)
 
-The model, the logic's OpenROAD flow and the drawn Gm3 array are not built yet and
-are listed in signoff/pending too.
+The drawn Gm3 and Gm4 array passes its own configuration, `signoff run
+signoff/gm_integrator.toml`: the kit's KLayout deck and Magic's full rules report no
+error, Magic and Netgen match it to cells/gm_integrator.spice, and its transconductance
+at eight units is 2.000 times that at four at all three corners, extracted. It covers
+17515 um2 (127.8 by 137.1 um).
+
+![gm_integrator layout](doc/gm_integrator_layout.png)
 
 ## Use
 
 ```
-make run     # builds the logic for ngspice, then the ac and trim benches at typical
+make run     # draws the array, builds the logic for ngspice, then the ac and trim benches at typical
 make test    # logic testbench, unit tests, then signoff run on every configuration
 ```
 
-`make sim BENCH=osc CORNER=ss_n40C_1v62` runs one bench at one corner.
+`make sim BENCH=osc CORNER=ss_n40C_1v62` runs one bench at one corner. `make layout`
+draws gm_integrator into build/gds, `make blocks` runs the block decks and `make
+crossings` the crossings of the ranges.
 
 ## Sign-off
 
@@ -86,10 +100,11 @@ that failed is on signoff/pending.
 | Folder | Contents |
 |---|---|
 | cells/ | gm_unit, gm_integrator, cmfb, ngm, bias, comparator |
+| layout/ | klayout.db script that draws gm_integrator, and its PNG renderer |
 | top/ | the analog top level and the bench transducer model |
 | rtl/ | orcbiquad_ctrl, its synchroniser and its testbench |
 | benches/ | ngspice decks, the trim command, measurements, d_cosim wrapper |
 | model/ | measurements and the tester procedure |
 | signoff/ | configuration, the copied limits, pending |
 | tests/ | unit tests and planted faults |
-| doc/ | datasheet, design review, design failures |
+| doc/ | datasheet, design review, design failures, crossings, tester procedure |
