@@ -162,11 +162,13 @@ their schematics, unless the row names another run.
        vbn diode. Against the diode's l=2, the longer device gains current in the
        cold and loses it in the heat, so the ratio falls with temperature.
      - osc bench at the three corners: 97.4 (ss), 105.3 (tt), 106.6 (ff) mV. Five
-       mismatch samples: 93.7 to 114.3 mV at tt, 93.2 to 104.1 at ss, 84.7 to 117.0
-       at ff (signoff sim ... osc --samples 5 at each corner). ngm_amplitude
-       block bench (make blocks) prints the amplitude against the ratio.
-     - rows met; 8 mV margin missed at ff in one sample (signoff/pending,
-       amplitude_margin)
+       mismatch samples: 100.8 to 117.6 mV at tt (sign-off run), 97.4 to 107.5 mV
+       at ss and 92.0 to 121.3 mV at ff (signoff sim signoff/orcbiquad.toml osc
+       --samples 5 at each corner), all at least 8 mV inside 80 to 130 mV, the ff
+       sample at 121.3 mV by 0.7 mV. The ngm_amplitude block bench (make blocks)
+       prints the amplitude against the ratio.
+     - met at the three corners; missed at three crossings (doc/crossings.rst,
+       signoff/pending crossing_amplitude)
    * - DR13
      - serious
      - The common modes sat 13 to 50 mV below vcm, and more error-amplifier gain

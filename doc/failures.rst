@@ -247,10 +247,10 @@ Amplitude near the top of its window
 With the servoed vbp and the start-up repair in place, the osc bench read 106.9 (ss),
 116.0 (tt) and 119.9 (ff) mV, and one of five mismatch samples at tt read 124.9 mV,
 inside 80 to 130 mV but not 8 mV inside it. The ngm tail fingers were narrowed from
-w=2.05 to w=1.99 (3 percent), which gives 97.4, 105.3 and 106.6 mV. With mismatch the
-samples read 93.7 to 114.3 mV at tt and 93.2 to 104.1 mV at ss, but 84.7 to 117.0 mV at
-ff, so the 8 mV margin is still missed in one ff sample.
-(runs: signoff sim signoff/orcbiquad.toml osc --samples 5 at the three corners)
+w=2.05 to w=1.99 (3 percent), which gives 97.4, 105.3 and 106.6 mV, and five
+mismatch samples read 100.8 to 117.6 mV at tt, 97.4 to 107.5 mV at ss and 92.0 to
+121.3 mV at ff. (runs: signoff run signoff/orcbiquad.toml, and signoff sim
+signoff/orcbiquad.toml osc --samples 5 at ss_n40C_1v62 and ff_125C_1v98)
 
 Count further below the AC centre frequency
 -------------------------------------------

@@ -22,5 +22,8 @@ Steps
 
 k_osc corrects for the compression of Gm3 and Gm4 at the oscillation amplitude. It
 is one fixed number for every part and corner, set from the model at the typical
-corner. The model is not built yet, so k_osc is 1 and the count reads 3.15 percent
-below the AC centre frequency at the typical corner (trim bench in signoff run, schematic).
+corner. The model is not built yet, so k_osc is 1, and the count reads 6.6 percent
+below the AC centre frequency at the typical corner and 4.7 to 7.8 percent over the
+three corners (trim bench in signoff run signoff/orcbiquad.toml, Gm3 and Gm4
+extracted). Counts of 101 (ss_n40C_1v62), 119 (tt_027C_1v80) and 143 (ff_125C_1v98)
+were read at the nominal code in that run.
