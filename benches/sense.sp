@@ -1,16 +1,24 @@
 orcbiquad sense-network loss against gm2 at 2 mhz
-xbias vbn vbcas vbp vcm vdd 0 bias
+.include ../top/orcbiquad.spice
+.include ../top/transducer.spice
+
+* the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
+vsig sig 0 0
+xsrc inp inn vcm sig transducer
+xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 comp vdd 0 orcbiquad
+cloadp outp 0 100f
+cloadn outn 0 100f
 ecm cmb 0 vcm 0 1
 
 * one sense network, driven differentially about vcm
-xcm sp sn vcm vcmfb vbn vdd 0 cmfb
+xcm sp sn vcm vcmfb xdut.vbn vdd 0 cmfb
 vsp sp cmb dc 0 ac 0.5
 vsn sn cmb dc 0 ac -0.5
 
 * gm2, two units with their outputs held at vcm
-xgm2a gp gn op on vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
-xgm2b gp gn op on vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
+xgm2a gp gn op on vdd xdut.vbn xdut.vbcas xdut.vbp vcmfb vdd 0 gm_unit
+xgm2b gp gn op on vdd xdut.vbn xdut.vbcas xdut.vbp vcmfb vdd 0 gm_unit
 vgp gp cmb dc 0 ac 0.5
 vgn gn cmb dc 0 ac -0.5
 vop op cmb dc 0 ac 0

@@ -122,5 +122,5 @@ crossing.
 
 The ngm_ratio and unit_op benches, which hold the bias cell with no filter around
 it, reached their operating points at some crossings only through ngspice's
-transient fallback, as the sense bench does at ss_n40C_1v62 (signoff/pending,
-operating_point). The filter's own benches converged at every crossing.
+transient fallback (signoff/pending, block_bench_operating_point). The filter's own
+benches converged at every crossing.

@@ -97,8 +97,8 @@ Results
 
 Figures from the run ``signoff run signoff/orcbiquad.toml`` (``make test``) on these
 sources, with Gm3 and Gm4 extracted from the drawn array and every other block
-simulated from its schematic. The sense and bias benches hold no integrator and are
-schematic only. Rows not met yet are listed in signoff/pending.
+simulated from its schematic. The bias bench and the sense bench hold schematic
+blocks only. Rows not met yet are listed in signoff/pending.
 
 .. list-table::
    :header-rows: 1

@@ -152,9 +152,10 @@ their schematics, unless the row names another run.
        resting off").
      - tune bench row tune_history (four and four units first and after every
        other code): 0 percent at all three corners. tune_step 11.78 to 11.79
-       percent. The filter's benches converge at every corner.
-     - met, except the sense bench at ss, which still falls back (signoff/pending,
-       operating_point)
+       percent. No bench of the sign-off run falls back to a transient operating
+       point at any corner.
+     - met for the filter; the bias cell alone in the block decks still falls back
+       at some crossings (signoff/pending, block_bench_operating_point)
    * - DR12
      - serious
      - Amplitude with mismatch fell to 56.6 mV in one sample at a ratio of 1.28.

@@ -261,3 +261,16 @@ percent in the first cut), so count_error misses its 5 percent until k_osc comes
 from the model. The oscillation at tt is a clean sine of 105 mV at 1.83 MHz
 against an AC f0 of 1.99 MHz, and the chosen code still lands f0 at 2.135 to 2.149 MHz.
 (run: signoff run signoff/orcbiquad.toml, trim bench)
+
+Sense bench operating point
+---------------------------
+
+After the start-up repair every bench of the whole filter converged at
+ss_n40C_1v62, but the sense bench, which held the bias cell with one cmfb and two
+gm2 units only, still fell back to a transient operating point there, and the bias
+cell alone fell back 2 or 3 times in 5 over five gmin settings, with or without the
+vbp servo. The sense bench now takes its bias lines from the whole filter at the
+nominal code (xdut.vbn, xdut.vbcas, xdut.vbp and vcm), as the product does, and
+converges at every corner with the same loss (2.59 percent at ss). The Newton path of
+the bias cell alone is still open and stays listed in signoff/pending.
+(run: signoff sim signoff/orcbiquad.toml sense --corner ss_n40C_1v62)

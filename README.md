@@ -33,8 +33,9 @@ thermometer pins, nominal 0011.
 Worst figure over tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the least and
 greatest, from the sign-off run `signoff run signoff/orcbiquad.toml` that `make test`
 makes on these sources. Gm3 and Gm4 are simulated as extracted from the drawn array
-(layout/gm_integrator.py), every other block from its schematic. The sense and bias
-benches hold no integrator, so their rows are schematic only. One bench at one corner
+(layout/gm_integrator.py), every other block from its schematic. The bias bench holds
+no integrator, and the sense bench measures schematic gm2 units and one cmfb on the
+filter's bias lines, so their rows are schematic only. One bench at one corner
 is `signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 
 | Row | Bench | Limit | Worst (corner) | Range over corners | Netlist |
