@@ -259,8 +259,13 @@ After the two-finger input devices and the new ngm, the test-mode count at the
 nominal code read 5.4 to 8.7 percent below the AC f0 with k_osc = 1 (2.7 to 3.8
 percent in the first cut), so count_error misses its 5 percent until k_osc comes
 from the model. The oscillation at tt is a clean sine of 105 mV at 1.83 MHz
-against an AC f0 of 1.99 MHz, and the chosen code still lands f0 at 2.135 to 2.149 MHz.
-(run: signoff run signoff/orcbiquad.toml, trim bench)
+against an AC f0 of 1.99 MHz, and the chosen code still lands f0 at 2.068 to 2.149 MHz.
+The ngm_amplitude block deck at tt_027C_1v80 (schematic array) gives 2.024, 1.957,
+1.881, 1.790 and 1.679 MHz at 67, 101, 130, 160 and 194 mV, so the offset grows
+faster than the square of the amplitude, and the amplitude window leaves no room to
+lower it far enough. A single k_osc equal to the typical corner's ratio would leave
+-1.4 to +1.9 percent over the three corners.
+(runs: signoff run signoff/orcbiquad.toml, trim bench; make blocks, ngm_amplitude)
 
 Sense bench operating point
 ---------------------------

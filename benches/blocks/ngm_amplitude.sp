@@ -83,6 +83,14 @@ foreach percent 70 80 90 100 110 120 130
   let amp = (top-bottom)/2*1e3
   echo "ratio_$percent = $ratio"
   echo "amp_mvpk_$percent = $&amp"
+
+  * oscillation frequency over four periods, where there is an oscillation
+  if amp gt 10
+    meas tran cycle1 when vd=0 rise=1 td=21u
+    meas tran cycle5 when vd=0 rise=5 td=21u
+    let f_osc = 4/(cycle5-cycle1)
+    echo "f_osc_hz_$percent = $&f_osc"
+  end
   setplot const
 end
 .endc
