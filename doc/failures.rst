@@ -264,7 +264,7 @@ The ngm_amplitude block deck at tt_027C_1v80 (schematic array) gives 2.024, 1.95
 1.881, 1.790 and 1.679 MHz at 67, 101, 130, 160 and 194 mV, so the offset grows
 faster than the square of the amplitude, and the amplitude window leaves no room to
 lower it far enough. A single k_osc equal to the typical corner's ratio would leave
--1.4 to +1.9 percent over the three corners.
+-1.4 to +2.0 percent over the three corners.
 (runs: signoff run signoff/orcbiquad.toml, trim bench; make blocks, ngm_amplitude)
 
 Sense bench operating point
