@@ -52,7 +52,7 @@ xrtail3 tail2 tail3 vss sky130_fd_pr__res_high_po_0p35 l=31
 xrtail4 tail3 vss vss sky130_fd_pr__res_high_po_0p35 l=31
 
 * start-up
-xmsp kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up on vbn, so it acts whenever the core is off; 1 to 300 na once xmsn holds kick low
+xmsp kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up on vbn, so it acts whenever the core is off; 1 to 420 na once xmsn holds kick low
 xmsn kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers the pull-up once vbn is up
 xmsk vdd kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; small kick into the core gate
 

@@ -14,13 +14,13 @@ xinn2 dp inn tail vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd
 xcasn outn casg dn vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; lifts intrinsic gain to about 1000
 xcasp outp casg dp vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* fixed loads, 80 percent of the branch current
+* fixed loads, 61 to 69 percent of the branch current
 xfixp1 outp loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; l=8 for output resistance, 2 x w=2 for headroom at 1.62 v and an abba group
 xfixp2 outp loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfixn1 outn loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xfixn2 outn loadg vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* common-mode controlled loads, 20 percent
+* common-mode controlled loads, 31 to 39 percent
 xctlp1 outp ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; range to pull a node out of a common-mode latch at ss, l=2 keeps the cmfb line light
 xctlp2 outp ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xctln1 outn ctlg vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,8 +8,8 @@ xnb v1n v1p ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 p
 * tail on vbn in both modes, steered at the drain
 * Keep the tail at l=4 against the diode's l=2: the longer device gains
 * current in the cold and loses it in the heat, which centres the ratio to gm2
-* in the amplitude window at every corner (1.31, 1.26, 1.18).
-xtail1 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; 4 ua in four fingers, 33 um2 for 1% matching
+* in the amplitude window at every corner.
+xtail1 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; 4 ua in four fingers, 32 um2 for 1% matching
 xtail2 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
 xtail3 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
 xtail4 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56

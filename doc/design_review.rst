@@ -38,7 +38,10 @@ are listed in signoff/pending.
        controlled device (w=2 l=2) is short, so the control line stays light, and
        it can carry twice its nominal share, which the slow corner needs.
      - cmfb bench, Middlebrook probe on each control line, at every corner.
-       powerup bench at four and eight units.
+       powerup bench at four and eight units. Since the loads are drawn as
+       fingers the controlled share is 31 to 39 percent (operating point of the
+       ac deck at the three corners), and the margins stay at 71.5 degrees or
+       more at four, six and eight units.
    * - DR4
      - serious
      - A plain pair at l = 1 to 4 um has an intrinsic gain of 70 to 185, and the

@@ -279,3 +279,17 @@ nominal code (xdut.vbn, xdut.vbcas, xdut.vbp and vcm), as the product does, and
 converges at every corner with the same loss (2.59 percent at ss). The Newton path of
 the bias cell alone is still open and stays listed in signoff/pending.
 (run: signoff sim signoff/orcbiquad.toml sense --corner ss_n40C_1v62)
+
+Controlled share of the load
+----------------------------
+
+With the loads drawn as fingers, the w=1 l=2 controlled fingers carry more current
+per width than the w=10.8 cmfb diode fingers that set their gate, and the vbp servo
+lowers the fixed loads to balance the replica. The controlled loads then carry 34
+percent of a unit's branch current at tt_027C_1v80, 39 percent at ss_n40C_1v62 and
+31 percent at ff_125C_1v98, against the fifth that the loop was sized for. The
+common-mode margins were measured with this share and stay at 71.5 degrees or more
+at four, six and eight units, and 55.3 degrees at the slowest crossing, so the
+devices were kept and the comments give the share as measured.
+(runs: operating point of the ac deck of signoff run signoff/orcbiquad.toml at the
+three corners; cmfb bench; make crossings)
