@@ -5,7 +5,9 @@ CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_ctrl.sv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks crossings pending clean
+RUN ?= build/signoff/orcbiquad
+
+.PHONY: all cosim layout logic pytest sim run test corners blocks crossings flow oscillator-table datasheet pending clean
 
 all: cosim
 
@@ -59,6 +61,19 @@ layout:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	signoff run benches/crossings.toml
+
+# orcbiquad_ctrl through the stock OpenROAD flow, sky130hd at the slow and fast corners
+flow:
+	python3 flow/run.py
+
+# oscillator table from the model at typical, written into model/orcbiquad
+oscillator-table: cosim layout
+	signoff sim $(CONFIG) model --corner tt_027C_1v80 --samples 0 --out build/model_table
+	python3 benches/model.py --table build/model_table
+
+# datasheet tables and plots from a finished sign-off run
+datasheet:
+	python3 doc/datasheet.py $(RUN)
 
 pending:
 	@cat signoff/pending

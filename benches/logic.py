@@ -28,7 +28,7 @@ def run(folder, figure, bench):
                               capture_output=True, text=True)
     if compiled.returncode != 0:
         raise LogicError(f"iverilog failed on {bench.name}: {compiled.stderr.strip()}")
-    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True, timeout=600)
+    result = subprocess.run(["vvp", "-n", str(image)], capture_output=True, text=True)
     (folder / f"{bench.stem}.log").write_text(result.stdout + result.stderr)
     found = re.findall(rf"^{figure} = (\d+)$", result.stdout, flags=re.M)
     if result.returncode != 0 or len(found) != 1:
@@ -47,6 +47,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (LogicError, OSError, subprocess.TimeoutExpired) as error:
+    except (LogicError, OSError) as error:
         print(f"logic: {error}", file=sys.stderr)
         sys.exit(1)

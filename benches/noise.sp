@@ -17,5 +17,9 @@ noise v(outp,outn) vsig dec 50 100k 10meg
 setplot noise2
 let vn_out_uvrms = onoise_total*1e6
 echo "vn_out_uvrms = $&vn_out_uvrms"
+
+* output noise density for the datasheet
+setplot noise1
+wrdata noise_density.txt onoise_spectrum
 .endc
 .end

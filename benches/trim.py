@@ -14,8 +14,7 @@ sys.path.insert(0, str(ROOT / "model"))
 
 from orcbiquad import measure, tester  # noqa: E402
 
-K_OSC = 1.0
-NOMINAL = (6, 6)
+NOMINAL = tester.NOMINAL
 
 
 def deck(template, title, extra=""):
@@ -33,7 +32,7 @@ def simulate(folder, name, text):
     path.write_text(text)
     environment = dict(os.environ, ROOT=str(ROOT))
     result = subprocess.run(["ngspice", "-b", path.name], cwd=folder, env=environment,
-                            capture_output=True, text=True, timeout=1800)
+                            capture_output=True, text=True)
     log = result.stdout + result.stderr
     (folder / f"{name}.log").write_text(log)
     if result.returncode != 0 or re.search(r"^Error|fatal", log, flags=re.M | re.I):
@@ -59,13 +58,13 @@ def main():
         raise measure.MeasureError(f"no valid count: count_valid {counted['count_valid']:g}, "
                                    f"osc_fail {counted['osc_fail']:g}")
 
-    frequency = tester.scaled_frequency(counted["count"], K_OSC)
+    frequency = tester.f0_from_count(counted["count"], NOMINAL)
     n3, n4, predicted = tester.choose_code(frequency)
     f0_nominal = ac_f0(folder, *NOMINAL)
     f0_trimmed = f0_nominal if (n3, n4) == NOMINAL else ac_f0(folder, n3, n4)
 
     print(f"count = {counted['count']:g}")
-    print(f"k_osc = {K_OSC:g}")
+    print(f"k_osc = {tester.K_OSC:g}")
     print(f"f_count_hz = {frequency:.6g}")
     print(f"n3 = {n3}")
     print(f"n4 = {n4}")
@@ -78,7 +77,6 @@ def main():
 if __name__ == "__main__":
     try:
         sys.exit(main())
-    except (measure.MeasureError, tester.TesterError, KeyError, OSError,
-            subprocess.TimeoutExpired) as error:
+    except (measure.MeasureError, tester.TesterError, KeyError, OSError) as error:
         print(f"trim: {error}", file=sys.stderr)
         sys.exit(1)

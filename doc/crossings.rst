@@ -86,10 +86,10 @@ Results
      - 0.62 us
    * - unit gm over output conductance (unit_op)
      - at least 320
-     - 923
+     - 939
      - 779
-     - 861
-     - 1226
+     - 873
+     - 1225
    * - comparator edge errors (comparator)
      - 0
      - 0
@@ -98,7 +98,7 @@ Results
      - 0
    * - ngm ratio to gm2 (ngm_ratio)
      - 1.13 to 1.61
-     - 1.328
+     - 1.327
      - 1.067
      - 1.411
      - 1.116
@@ -120,7 +120,12 @@ core, is the repair. Until then the three misses stay listed in signoff/pending
 (crossing_amplitude). The oscillator starts and the comparator toggles at every
 crossing.
 
-The ngm_ratio and unit_op benches, which hold the bias cell with no filter around
-it, reached their operating points at some crossings only through ngspice's
-transient fallback (signoff/pending, block_bench_operating_point). The filter's own
-benches converged at every crossing.
+The ngm_ratio and unit_op benches once held the bias cell with no filter around it
+and reached their operating points at some crossings only through ngspice's
+transient fallback. They now take their bias lines from a whole filter at its
+nominal code, as the sense bench does, and Newton converges in both at all four
+crossings (dynamic gmin stepping, no transient operating point). The figures of
+both benches above come from that version, run once at each crossing with
+`signoff sim benches/crossings.toml BENCH --corner CROSSING`. The unit's gain moved
+from 923 to 939 at ss_n40C_1v62 and from 861 to 873 with low passives, the ngm
+ratio by 0.001 at most.

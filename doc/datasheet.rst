@@ -1,38 +1,90 @@
-orcbiquad datasheet
-===================
+orcbiquad
+=========
 
-orcbiquad is a fully differential Gm-C bandpass biquad on SKY130 1.8 V devices for
-the receive channel of an ultrasonic flow meter. It is centred at 2.0 MHz with a Q of
-3 and unity peak gain. Two integrators of eight unit transconductors each set the
-centre frequency, and four units of each follow static thermometer pins, so the
-centre frequency spans 0.67 to 1.33 times nominal in steps of 12 percent at most.
-A test mode switches a negative conductance across the first integrator, the filter
-oscillates near its centre frequency, and on-chip logic counts the comparator's
-edges during 64 cycles of a 1 MHz reference clock.
+orcbiquad is a fully differential Gm-C bandpass biquad for the receive channel of an
+ultrasonic flow meter, built from the SKY130 1.8 V devices, res_high_po resistors and
+cap_mim_m3_1 capacitors. It is centred at 2.0 MHz with a Q of 3 and unity peak gain.
+Two integrators of eight unit transconductors each set the centre frequency, and four
+units of each follow static thermometer pins, so the centre frequency can be moved
+from 0.67 to 1.33 times its nominal value in steps of 12 percent at most. A test mode
+turns the filter into an oscillator near its centre frequency, and on-chip logic
+counts the oscillation against a 1 MHz reference clock. A production tester reads
+the count and chooses the tuning code from it, with no AC sweep.
 
-Operation
----------
+.. include:: datasheet_tables.rst
+   :start-after: .. begin run
+   :end-before: .. end run
 
-The filter realises H(s) = (gm1/C1) s / (s^2 + (gm2/C1) s + gm3 gm4/(C1 C2)) with
-C1 = C2. Gm1 and Gm2 are two units each, Gm3 and Gm4 four to eight. A unit is an
-NMOS pair with NMOS cascodes, a PMOS load split into a fixed part on the bias line
-vbp and a part under common-mode control, and an NMOS tail. An off unit has its tail
-node and cascode gate at vss and its load gates at vdd, so none of its nodes floats.
-Its gm is about 10 uS and its intrinsic gain 779 to 1226 at the four crossings of
-doc/crossings.rst. A constant-gm bias whose core device is a replica of the unit's
-input device makes gm track 1/R of a res_high_po resistor, so the untrimmed centre
-frequency follows the product of the resistor and the MIM capacitor. vbp comes from a
-replica unit in the bias cell that a slow servo holds at vcm, so each integrating
-node's own common-mode loop, with its bridged res_high_po sense string, corrects only
-mismatch. Gm3 and Gm4 are one drawn array (layout/gm_integrator.py) with the switched
-units interleaved between the fixed ones and every pair drawn as a common-centroid
-group.
+The netlist column of each table says which netlist a figure was simulated on. "Gm3
+and Gm4 extracted" means that both integrator arrays are the drawn gm_integrator,
+extracted by Magic with wiring capacitance, and every other block is its schematic
+with estimated wire loads. "Schematic" marks a bench that measures no integrator
+array. The bias bench holds the bias cell with its loads, and the sense bench
+measures two schematic units and one cmfb on the bias lines of a filter. "Model"
+marks a figure of the Python model, and "RTL" one of the logic in Icarus.
 
-Ports
------
+Block diagram
+-------------
+
+.. code-block:: text
+
+                       tune3[3:0]                        tune4[3:0]
+                           |                                 |
+     inp ----+      +------v------+    node 2      +---------v---+
+             | Gm1  |  Gm3, 8 x   |   (v2p, v2n)   |  Gm4, 8 x   |
+     inn ----+--->  |  unit + C2  |--------------->|  unit + C1  |--+  inputs crossed
+                |   +-------------+                +-------------+  |
+                |          ^                                        |
+                v          |           node 1 (outp, outn)          |
+        outp, outn <-------+----------------------------------------+
+                |   Gm2, inputs crossed (damping)   cmfb on each node
+                |   ngm, preset (test mode)         bias (constant gm, vcm)
+                +-> comparator --> comp --> orcbiquad_ctrl --> count[9:0],
+                                     osc_en, preset <--   count_valid, osc_fail
 
 .. list-table::
    :header-rows: 1
+   :widths: 18 12 70
+
+   * - Block
+     - Instances
+     - Contents
+   * - gm_unit
+     - 4
+     - Gm1 and Gm2, two units each. NMOS input pair with NMOS cascodes, PMOS loads
+       split into a fixed part on vbp and a part under common-mode control, NMOS tail,
+       enable switches on the gate lines
+   * - gm_integrator
+     - 2
+     - Gm3 with C2 and Gm4 with C1. Eight gm_unit and the integrating MIM capacitor
+       as two cross-connected halves. Drawn by layout/gm_integrator.py
+   * - cmfb
+     - 2
+     - Common-mode loop of each integrating node. Segmented res_high_po sense string
+       with bridging capacitors, NMOS error pair, diode-connected PMOS driving the
+       controlled load gates
+   * - ngm
+     - 1
+     - Cross-connected NMOS pair on node 1 with its steered tail, the preset switches
+       across C1 and C2 and the start imbalance
+   * - bias
+     - 1
+     - Constant-gm core with res_high_po and start-up, the vbn, vbcas and vcm lines,
+       and vbp from a replica unit servoed to vcm
+   * - comparator
+     - 1
+     - Two-stage open-loop comparator with an inverter buffer, powered only in test
+       mode, output held low when off
+   * - orcbiquad_ctrl
+     - 1
+     - Test sequencer and edge counter (SystemVerilog)
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 14 66
 
    * - Pin
      - Direction
@@ -42,10 +94,10 @@ Ports
      - 1.62 to 1.98 V
    * - inp, inn
      - analog in
-     - differential input, common mode at vcm, from a 1 kOhm differential source
+     - differential input, common mode at vcm
    * - outp, outn
      - analog out
-     - bandpass output (node 1), at most 100 fF per side
+     - bandpass output (node 1)
    * - vcm
      - analog out
      - common-mode reference for the source stage, high impedance
@@ -57,154 +109,250 @@ Ports
      - test mode, asynchronous
    * - clk_ref
      - in
-     - 1 MHz reference clock, used in test mode
+     - 1 MHz reference clock, used in test mode only
    * - rst_n
      - in
      - logic reset, active low, asynchronous
    * - count[9:0]
      - out
-     - comparator rising edges in the 64-cycle gate, saturating
+     - rising comparator edges in the 64-cycle gate, saturating at 1023
    * - count_valid
      - out
-     - count is final and belongs to the latest run
+     - count is final and belongs to the present test-mode run
    * - osc_fail
      - out
-     - the latest run has no complete count
+     - the present run has no complete count
+
+osc_en, preset and comp connect the analog core to orcbiquad_ctrl and are not pins of
+the IP.
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 12 12 12 18
+
+   * - Condition
+     - Min
+     - Typ
+     - Max
+     - Unit
+   * - Supply, vdd
+     - 1.62
+     - 1.80
+     - 1.98
+     - V
+   * - Temperature
+     - -40
+     - 27
+     - 125
+     - C
+   * - Source impedance, differential
+     -
+     - 1
+     -
+     - kOhm
+   * - Load on outp and on outn
+     -
+     -
+     - 100
+     - fF
+   * - clk_ref frequency
+     -
+     - 1
+     -
+     - MHz
+
+Every figure in this manual is simulated at the three corners below. The slow corner
+pairs slow transistors with the cold end, the low supply and the high resistor and
+capacitor values, and the fast corner pairs fast transistors with the hot end, the
+high supply and the low values. The other pairings, and the passives against the
+transistors, are covered in the Crossings document.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin corners
+   :end-before: .. end corners
+
+Characteristics
+---------------
+
+Every row of the specification, and each row that the project adds, is given below
+with the least, typical and greatest figure over the corners. A row is met when its
+figure holds at every corner that it names. A row that the run holds no figure for
+is shown as not run, and its status says why it is open. The rows that depend on
+the test mode are described under Test mode.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin rows
+   :end-before: .. end rows
+
+Normal operation
+----------------
+
+The filter realises H(s) = (gm1/C1) s / (s^2 + (gm2/C1) s + gm3 gm4/(C1 C2)) with
+C1 = C2 = C. For unit transconductance Gu and n3 and n4 units in Gm3 and Gm4, the
+centre frequency is f0 = sqrt(n3 n4) Gu / (2 pi C), Q is sqrt(n3 n4)/n2 and the peak
+gain is n1/n2. Gm1 and Gm2 hold two units each, so Q is 3 and the gain is 1 at the
+nominal six and six units. Gm2 has its inputs crossed onto its own outputs and acts
+as the damping conductance. Gm4 has crossed inputs and closes the resonator loop.
+
+The constant-gm bias makes Gu track 1/R of a res_high_po resistor, so the untrimmed
+centre frequency follows the product of that resistor and the MIM capacitor. This
+product sets the spread over the corners, which the tuning removes.
+
+Each integrating node has its own common-mode loop. vbp comes from a replica unit in
+the bias cell that a slow servo holds at vcm, so the two loops correct only mismatch.
+An off unit has its tail node and
+cascode gate at vss and its load gates at vdd, so none of its nodes floats and the
+operating point does not depend on the tuning history.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin response
+   :end-before: .. end response
+
+The output noise is taken from .noise at nominal code. It is the noise of the filter
+in normal mode, where no clocked circuit runs.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin noise
+   :end-before: .. end noise
+
+Tuning
+------
+
+Units 0 to 3 of each array are always on. Units 4 to 7 of Gm3 follow tune3[0] to
+tune3[3], and those of Gm4 follow tune4[0] to tune4[3], so n3 is four plus the number
+of ones in tune3. Because the units are identical, any pattern with the same number
+of ones gives the same unit count. The table uses the thermometer code filled from
+bit 0, which the tester procedure applies. The pins are static and must be settled
+before a measurement. Every code is simulated, not computed from the nominal one.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin codes
+   :end-before: .. end codes
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin tuneplot
+   :end-before: .. end tuneplot
 
 Test mode
 ---------
 
-test_en passes two clk_ref flip-flops. From the first synchronised cycle osc_en
-powers the negative-conductance cell and the comparator, and preset shorts C2 and
-shorts C1 through a switch crossed by a built-in imbalance current for two cycles,
-so the oscillation starts from the same state in every run. Twenty cycles after the
-start a gate opens for exactly 64 clk_ref cycles. The gate is synchronised into the
-comparator's clock domain, where rising comparator edges are counted, so the count
-starts and stops on counted edges. 2.0 MHz reads as 128. Once the gate has come
-back low in the clk_ref domain, the count is latched and count_valid rises. If the
-comparator stops, or stops inside the gate, count_valid rises within eight cycles of
-the gate closing with osc_fail set and the count at zero. test_en low or rst_n low
-clears every output at once, even with clk_ref stopped.
+When test_en is raised, the negative-conductance cell is switched across the first
+integrator while Gm2 stays in place. Its gm exceeds that of Gm2, so the filter
+oscillates near its centre frequency, and the tanh limiting of its weakly inverted
+pair holds the amplitude within the 80 to 130 mV peak differential of the amplitude
+row. The comparator
+squares node 1, and orcbiquad_ctrl counts its rising edges over 64 cycles of clk_ref.
+A count of 128 corresponds to 2.0 MHz.
 
-The oscillation runs a few percent below the AC centre frequency because Gm3 and
-Gm4 compress at its amplitude. The tester scales the count by k_osc/(64 us) and
-chooses the unit counts n3 and n4 whose ideal ratio sqrt(n3 n4)/6 brings the scaled
-frequency closest to 2.0 MHz. k_osc is 1 in this release, because the model that
-sets it is not built yet.
-
-Results
--------
-
-Figures from the run ``signoff run signoff/orcbiquad.toml`` (``make test``) on these
-sources, with Gm3 and Gm4 extracted from the drawn array and every other block
-simulated from its schematic. The bias bench and the sense bench hold schematic
-blocks only. Rows not met yet are listed in signoff/pending.
+The sequence is timed in clk_ref cycles from the rising edge on which test_en has
+passed its two-stage synchroniser. test_en itself is asynchronous and must be held
+high for the whole run.
 
 .. list-table::
    :header-rows: 1
+   :widths: 60 40
 
-   * - Figure
-     - Bench
-     - Limit
-     - ss_n40C_1v62
-     - tt_027C_1v80
-     - ff_125C_1v98
-   * - f0, nominal code
-     - ac
-     - 1.9 to 2.1 MHz at tt
-     - 1.712 MHz
-     - 1.990 MHz
-     - 2.345 MHz
-   * - Q
-     - ac
-     -
-     - 3.05
-     - 3.07
-     - 3.08
-   * - span, 4 and 4 / 8 and 8 units over nominal
-     - tune
-     - at most 0.67 / at least 1.33
-     - 0.6669 / 1.3334
-     - 0.6668 / 1.3335
-     - 0.6666 / 1.3340
-   * - largest tuning step
-     - tune
-     - at most 12 %
-     - 11.78 %
-     - 11.78 %
-     - 11.79 %
-   * - output noise, 100 kHz to 10 MHz
-     - noise
-     - at most 250 uV rms
-     - 156 uV
-     - 177 uV
-     - 208 uV
-   * - HD3 at f0, 100 mVpp differential input
-     - hd3
-     - at most -40 dBc
-     - -57.3 dBc
-     - -59.5 dBc
-     - -62.4 dBc
-   * - supply current, test mode off
-     - idd
-     - at most 100 uA at tt
-     -
-     - 78.4 uA
-     -
-   * - static common-mode error, 4 to 8 units
-     - ac
-     - at most 10 mV
-     - 0.12 mV
-     - 0.19 mV
-     - 3.43 mV
-   * - comparator toggling after test_en
-     - osc
-     - at most 20 us
-     - 7.71 us
-     - 9.16 us
-     - 4.07 us
-   * - oscillation amplitude, peak differential
-     - osc
-     - 80 to 130 mV
-     - 97.4 mV
-     - 105.3 mV
-     - 106.6 mV
-   * - common-mode excursion in test mode
-     - osc
-     - at most 100 mV
-     - 6.8 mV
-     - 8.9 mV
-     - 8.7 mV
-   * - test-mode count at nominal code, chosen code
-     - trim
-     -
-     - 101, (8, 7)
-     - 119, (7, 6)
-     - 143, (7, 4)
-   * - count against AC f0, k_osc = 1
-     - trim
-     - at most 5 %
-     - 7.83 %
-     - 6.55 %
-     - 4.72 %
-   * - f0 at the chosen code
-     - trim
-     - 1.7 to 2.3 MHz
-     - 2.135 MHz
-     - 2.149 MHz
-     - 2.068 MHz
+   * - Event
+     - clk_ref rising edge
+   * - test_en synchronised, osc_en and preset rise
+     - 0 (the second edge after test_en rises)
+   * - preset falls, the oscillation starts
+     - 2
+   * - gate opens
+     - 20
+   * - gate closes, exactly 64 cycles later
+     - 84
+   * - count latched, count_valid rises
+     - 87 to 89
+   * - count_valid and osc_fail rise if no count has been latched
+     - 92
 
-Plots
------
+While preset is high, C2 is shorted and C1 is shorted through a switch that a
+built-in imbalance current crosses, so the oscillation starts from the same state in
+every run. The gate is passed into the comparator's clock domain through two of its
+own flip-flops, and the count starts and stops on counted edges. Once the gate has
+come back low through two more clk_ref flip-flops, the count is latched and
+count_valid rises. This takes three to five cycles after the gate closes for an
+oscillation of 1.5 to 2.5 MHz, so count_valid rises about 90 us after test_en.
 
-The plots are made by doc/plots.py from the waveforms of the sign-off run at
-tt_027C_1v80, with Gm3 and Gm4 extracted. The last one is the drawn array, rendered
-by layout/gm_integrator_png.py.
+If the comparator never toggles, or stops inside the gate, the gate never comes back
+low. count_valid then rises at edge 92 with osc_fail set and count at zero. count
+saturates at 1023. The outputs hold until test_en falls. test_en low or rst_n low
+turns the oscillator off and clears count, count_valid and osc_fail at once, even
+with clk_ref stopped.
 
-.. image:: ac_response.png
+The oscillation runs a few percent below the AC centre frequency because Gm3 and
+Gm4 compress at its amplitude. The tester therefore scales the count to a frequency
+as k_osc x count / 64 us, where k_osc is one fixed number for every part, and then
+chooses the unit counts n3 and n4 whose ideal ratio sqrt(n3 n4)/6 brings the scaled
+frequency closest to 2.0 MHz. The steps are given in the Tester procedure document.
+The trim bench follows the same steps at each corner. The table gives its count at
+nominal code, the k_osc it used, the chosen code and the AC centre frequency at both
+codes.
 
-.. image:: osc_startup.png
+.. include:: datasheet_tables.rst
+   :start-after: .. begin count
+   :end-before: .. end count
 
-.. image:: tuning.png
+.. include:: datasheet_tables.rst
+   :start-after: .. begin startup
+   :end-before: .. end startup
 
-.. image:: gm_integrator_layout.png
+Model against transistors
+-------------------------
+
+The Python model of the filter's errors and noise takes unit gm, output conductance
+and capacitance from block simulations at each corner. Its figures are printed by the
+model bench of the same run and are given beside the transistor figures that they
+predict. The transistor figure beside the Q shift is the sense-network loss as a
+share of gm2, which accounts for most of that shift. The one beside k_osc is the AC
+centre frequency over the count frequency at nominal code, the factor that a perfect
+k_osc would equal at that corner.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin model
+   :end-before: .. end model
+
+Supply current and area
+-----------------------
+
+The supply current is taken from a transient from power-up at nominal code with test
+mode off. The current in test mode is not measured by any bench of the sign-off run.
+Only gm_integrator is drawn so far, and its figures come from its own sign-off run
+(``signoff run signoff/gm_integrator.toml``), which holds the drawn array's DRC, LVS
+and extraction. The area of the whole IP is not known until the other blocks are
+drawn.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin supply
+   :end-before: .. end supply
+
+.. figure:: gm_integrator_layout.png
+   :alt: gm integrator layout
+   :width: 60%
+
+   The drawn gm_integrator as built by ``make layout`` from layout/gm_integrator.py,
+   rendered by layout/gm_integrator_png.py. The switched units are interleaved
+   between the fixed ones, and every pair is a common-centroid group.
+
+Sign-off status
+---------------
+
+Only a sign-off run whose last line is SIGNOFF PASS is signed off. A run that ends
+in SIGNOFF OPEN has failed only on rows that stand in signoff/pending, and no release
+is cut from it.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin status
+   :end-before: .. end status
+
+The tables and plots of this manual are generated from a sign-off run:
+
+.. code-block:: sh
+
+   signoff run signoff/orcbiquad.toml
+   signoff run signoff/gm_integrator.toml
+   make datasheet RUN=build/signoff/orcbiquad

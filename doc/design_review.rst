@@ -28,8 +28,10 @@ are listed in signoff/pending.
        percent below the AC centre frequency.
      - The tester scales the count by k_osc = 1/(1 - d), one fixed number from the
        model at the typical corner.
-     - trim prints k_osc and count_error_pct. The model is not built yet, so k_osc
-       is 1 and the row stands on the raw count.
+     - trim prints k_osc and count_error_pct. k_osc = 1.06417 from the filter
+       model at tt_027C_1v80 (model/orcbiquad/oscillator_table.py, with the
+       model's ratio at all 25 codes). count_error 0.56 (tt), 1.92 (ss) and 1.40
+       (ff) percent, Gm3 and Gm4 extracted.
    * - DR3
      - serious
      - With the whole load under common-mode control the node-1 loop has a second
@@ -63,8 +65,11 @@ are listed in signoff/pending.
      - Asynchronous clear of the count domain by rst_n and test_en low, count
        cleared when the synchronised gate rises, count_valid only after the
        returned gate was seen high then low, osc_fail on time-out.
-     - rtl/tb/orcbiquad_ctrl_tb.sv cases: static comparator, test_en dropped in the
-       gate, reset during a run. failures = 0.
+     - rtl/tb/orcbiquad_ctrl_tb.sv against its reference model, every output
+       every 250 ns: static comparator, test_en dropped at each cycle from 0 to 96
+       and raised again, reset during a run, 24 seeded random comparator
+       frequencies. failures = 0, and 269 with the planted one-flop gate
+       synchroniser.
    * - DR7
      - moderate
      - A preset that holds node 1 while Gm3 integrates it onto node 2 starts the
@@ -157,8 +162,9 @@ their schematics, unless the row names another run.
        other code): 0 percent at all three corners. tune_step 11.78 to 11.79
        percent. No bench of the sign-off run falls back to a transient operating
        point at any corner.
-     - met for the filter; the bias cell alone in the block decks still falls back
-       at some crossings (signoff/pending, block_bench_operating_point)
+     - met. The unit_op and ngm_ratio block decks now take their bias lines from
+       a whole filter and converge at every crossing (doc/failures.rst, "Block
+       decks on the bias cell alone").
    * - DR12
      - serious
      - Amplitude with mismatch fell to 56.6 mV in one sample at a ratio of 1.28.
@@ -171,7 +177,9 @@ their schematics, unless the row names another run.
        --samples 5 at each corner), all at least 8 mV inside 80 to 130 mV, the ff
        sample at 121.3 mV by 0.7 mV. The ngm_amplitude block bench (make blocks)
        prints the amplitude against the ratio.
-     - met at the three corners; missed at three crossings (doc/crossings.rst,
+     - met at the three corners; missed at three crossings, and a 1/R tail
+       reference that mends them spreads the amplitude over 54.6 to 226.8 mV with
+       mismatch (doc/failures.rst, "Amplitude at the crossings with a 1/R tail";
        signoff/pending crossing_amplitude)
    * - DR13
      - serious

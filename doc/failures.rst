@@ -276,9 +276,22 @@ gm2 units only, still fell back to a transient operating point there, and the bi
 cell alone fell back 2 or 3 times in 5 over five gmin settings, with or without the
 vbp servo. The sense bench now takes its bias lines from the whole filter at the
 nominal code (xdut.vbn, xdut.vbcas, xdut.vbp and vcm), as the product does, and
-converges at every corner with the same loss (2.59 percent at ss). The Newton path of
-the bias cell alone is still open and stays listed in signoff/pending.
+converges at every corner with the same loss (2.59 percent at ss).
 (run: signoff sim signoff/orcbiquad.toml sense --corner ss_n40C_1v62)
+
+Block decks on the bias cell alone
+----------------------------------
+
+The unit_op and ngm_ratio block decks held the bias cell with one unit or one ngm
+and no filter, and reached their operating points at some crossings only through
+ngspice's transient fallback, as the sense bench did. The bias cell has no load in
+those decks that the product has, so its Newton path there tells nothing of the
+product. Both decks now take their bias lines from a whole filter at the nominal code,
+and Newton converges at all four crossings with gmin stepping and no transient
+operating point. The unit's gain over output conductance reads 939 at
+ss_n40C_1v62 (923 before) and the ngm ratios are within 0.001 of their earlier
+values. (runs: signoff sim benches/crossings.toml unit_op and ngm_ratio at each
+crossing)
 
 Controlled share of the load
 ----------------------------
@@ -293,3 +306,90 @@ at four, six and eight units, and 55.3 degrees at the slowest crossing, so the
 devices were kept and the comments give the share as measured.
 (runs: operating point of the ac deck of signoff run signoff/orcbiquad.toml at the
 three corners; cmfb bench; make crossings)
+
+Amplitude at the crossings with a 1/R tail
+------------------------------------------
+
+The amplitude missed 80 to 130 mV at three crossings (71.1 mV at ff_125C_1v62,
+143.1 mV at ss_027C_1v80_rclow, 78.2 mV at ff_027C_1v80_rchigh) because the ngm tail,
+a copy of the constant-gm core's current, follows about 1/R^1.4 of the bias resistor
+while gm2 follows 1/R^0.9. Three attempts gave the ngm a tail reference of its own, a
+weak-inversion beta multiplier (n vt ln 8 over a 78 kOhm res_high_po string, started
+by a trickle from vbn) mirrored from a w=1.85 l=2 diode into four long tail fingers,
+whose length sets the temperature slope.
+
+1. Tail fingers w=3.7 l=10: 102.4, 104.9 and 94.3 mV at ss_n40C_1v62, tt_027C_1v80
+   and ff_125C_1v98, and 98.1, 81.2, 107.3 and 108.9 mV at the four crossings. The
+   resistor corners no longer move the ratio, but the hot end sits low.
+2. Fingers w=2.82 l=7: 101.5, 109.8 and 108.4 mV, and 97.9 to 116.6 mV at the
+   crossings (l=6 and l=8 gave 117.6 and 100.1 mV at ff_125C_1v98).
+3. Fingers w=2.78 l=7: 97.2, 104.7 and 102.0 mV, and 88.3 to 110.8 mV at the
+   crossings. Five mismatch samples at ff_125C_1v98 then read 54.6 to 226.8 mV.
+
+The third attempt shows why the repair fails. The constant-gm core's own mismatch
+moves gm2 from 15.7 to 20.8 uS over five samples at ff_125C_1v98. With the tail on
+the core, the ngm current moves with it and the ratio spread is 0.044 (sigma, 1.075 to
+1.181). With a reference of its own the tail holds 4.76 to 4.99 uA and the ratio
+spreads by 0.139 (1.078 to 1.400). A tail that follows 1/R must therefore also follow
+the core's mismatch. For a 2 percent gm spread (11 percent now) the core would need
+about 30 times its replica area at the same current density, so over 100 uA in the
+core alone against the 100 uA supply limit. The ngm keeps
+its tail on vbn, and the three crossing misses stay listed in signoff/pending
+(crossing_amplitude) with these records. (runs: signoff sim signoff/orcbiquad.toml
+osc, signoff sim benches/crossings.toml osc and signoff sim
+benches/blocks/blocks.toml ngm_ratio --samples 5 on copies with each tail reference)
+
+Reset test blind to an early unknown
+------------------------------------
+
+The reset test read unknown_outputs = 0 on a copy of orcbiquad_ctrl that left
+preset_done out of the sequencer's clear, although preset was unknown for the first
+two cycles of the first run, because it checked the outputs at four instants only.
+It now checks every output bit every 50 ns from reset on, and the same copy reads
+unknown_outputs = 40. (run: signoff sim signoff/orcbiquad.toml logic)
+
+Testbench blind to a one-flop gate synchroniser
+-----------------------------------------------
+
+The logic testbench passed a one-flop gate synchroniser, because it compared count,
+count_valid and osc_fail only at the end of each run, and a single flop leaves the
+count unchanged while count_valid rises one cycle early. Every output is now compared
+with the reference model every 250 ns, with test_en dropped at each cycle of a run,
+and tests/faults/gate_single_flop_synchroniser.patch reads failures = 269.
+(run: signoff sim signoff/orcbiquad.toml logic)
+
+Flow's corner report
+--------------------
+
+The flow stopped at its final report with STA-0562, because this OpenROAD times
+corners as scenes and its report_worst_slack has no -corner option. The report hook
+(flow/corner_slack.tcl) reads sta::worst_slack_scene for each corner.
+(run: make flow)
+
+Unit curve by DC sweep
+----------------------
+
+The model's 161-point DC sweep of one unit took 43 s in plain ngspice, but under
+sign-off's start-up file every point needed dynamic gmin stepping, and the bench
+was still in the sweep after 4.4 CPU minutes at tt_027C_1v80. The curve now comes
+from a 10 us transient ramp of the input, and the unit deck takes 14 s.
+(run: signoff sim signoff/orcbiquad.toml model --corner tt_027C_1v80)
+
+Cascode fault too weak for the Q row
+------------------------------------
+
+A planted fault that tied the gm_unit cascode gates to en raised a unit's output
+conductance from 8.4 to 70 nS at tt_027C_1v80 and 113 nS at ff_125C_1v98, but moved
+q_shift_pct only to 4.1 and 4.8 percent, because only Gm1 and Gm2 come from
+cells/gm_unit.spice while Gm3 and Gm4 come from the drawn array. The planted model
+fault draws the sense segments at 1.41 um width instead (q_shift_pct 8.2 to 8.3
+percent at the three corners). (run: signoff sim signoff/orcbiquad.toml model on a
+patched copy)
+
+Extracted integrators in one deck
+---------------------------------
+
+Four extracted gm_integrator instances in one model deck took 78 s of subcircuit
+expansion at tt_027C_1v80. One instance whose tuning pins and drives are altered
+between analyses gives the same figures in about 25 s.
+(run: signoff sim signoff/orcbiquad.toml model --corner tt_027C_1v80)

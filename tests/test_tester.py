@@ -5,17 +5,35 @@ import pytest
 from orcbiquad import tester
 
 
-def test_scaled_frequency():
-    assert tester.scaled_frequency(128, 1.0) == pytest.approx(2.0e6)
-    assert tester.scaled_frequency(120, 1.05) == pytest.approx(1.05 * 120 / 64e-6)
+def test_f0_from_count():
+    assert tester.f0_from_count(128, ratio={(6, 6): 1.0}) == pytest.approx(2.0e6)
+    assert tester.f0_from_count(120, ratio={(6, 6): 0.95}) == pytest.approx(120 / 64e-6 / 0.95)
+    assert tester.f0_from_count(100, (5, 7), {(5, 7): 0.8, (6, 6): 0.9}) == pytest.approx(100 / 64e-6 / 0.8)
 
 
-def test_scaled_frequency_rejects_no_count():
+def test_f0_from_count_rejects_no_count_and_bad_ratio():
     for count in (0, 1023):
         with pytest.raises(tester.TesterError):
-            tester.scaled_frequency(count, 1.0)
+            tester.f0_from_count(count)
     with pytest.raises(tester.TesterError):
-        tester.scaled_frequency(128, 3.0)
+        tester.f0_from_count(128, (6, 6), {(6, 6): 3.0})
+    with pytest.raises(tester.TesterError):
+        tester.f0_from_count(128, (6, 9))
+
+
+def test_oscillator_table_is_whole_and_matches_k_osc():
+    assert set(tester.RATIO) == {(a, b) for a in range(4, 9) for b in range(4, 9)}
+    assert all(0.8 < value < 1.0 for value in tester.RATIO.values())
+    assert tester.K_OSC == pytest.approx(1 / tester.RATIO[(6, 6)], rel=2e-5)
+    assert tester.f0_from_count(119) == pytest.approx(tester.K_OSC * 119 / 64e-6, rel=2e-5)
+
+
+def test_count_at_another_code():
+    # a count at (8, 8) gives f0 there, and the same part's nominal f0 is 6/8 of it
+    f0_88 = tester.f0_from_count(170, (8, 8))
+    n3, n4, predicted = tester.choose_code(f0_88, code=(8, 8))
+    assert predicted == pytest.approx(f0_88 * math.sqrt(n3 * n4) / 8)
+    assert (n3, n4) == tester.choose_code(f0_88 * 6 / 8)[:2]
 
 
 def test_nominal_part_keeps_nominal_code():

@@ -1,8 +1,20 @@
 gm_unit operating point on the bias block's lines
-xbias vbn vbcas vbp vcm vdd 0 bias
+.include ../../top/orcbiquad.spice
+.include ../../top/transducer.spice
+
+* the filter at its nominal code supplies the bias lines
+* Newton finds the bias cell's operating point at every corner with the filter
+* around it, and falls back to a transient one at ss with the cell alone.
 vsupply vdd 0 {vdd}
+vsig sig 0 0
+xsrc fip fin vcm sig transducer
+xdut fip fin fop fon vcm vdd vdd 0 0 vdd vdd 0 0 0 0 fcomp vdd 0 orcbiquad
+cfop fop 0 100f
+cfon fon 0 100f
 ecm cmb 0 vcm 0 1
-xunit inp inn outp outn vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
+
+* unit under test
+xunit inp inn outp outn vdd xdut.vbn xdut.vbcas xdut.vbp vcmfb vdd 0 gm_unit
 vinp inp cmb dc 0 ac 0.5
 vinn inn cmb dc 0 ac -0.5
 voutp outp cmb dc 0 ac 0
@@ -10,7 +22,6 @@ voutn outn cmb dc 0 ac 0
 
 * cmfb line at the level that balances the branch
 vctl vcmfb 0 0.6
-.nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
 
 .control
 set num_threads=1

@@ -1,11 +1,20 @@
 ngm conductance against gm2
-xbias vbn vbcas vbp vcm vdd 0 bias
+.include ../../top/orcbiquad.spice
+.include ../../top/transducer.spice
+
+* the filter at its nominal code supplies the bias lines
+* Newton finds the bias cell's operating point at every corner with the filter
+* around it, and falls back to a transient one at ss with the cell alone.
 vsupply vdd 0 {vdd}
+vsig sig 0 0
+xsrc fip fin vcm sig transducer
+xdut fip fin fop fon vcm vdd vdd 0 0 vdd vdd 0 0 0 0 fcomp vdd 0 orcbiquad
+cfop fop 0 100f
+cfon fon 0 100f
 ecm cmb 0 vcm 0 1
-.nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
 
 * negative conductance, powered, inputs held about vcm
-xngm np nn v2p v2n en 0 vbn vdd 0 ngm
+xngm np nn v2p v2n en 0 xdut.vbn vdd 0 ngm
 ven en 0 {vdd}
 vnp np cmb dc 0 ac 0.5
 vnn nn cmb dc 0 ac -0.5
@@ -13,8 +22,8 @@ v2p v2p cmb 0
 v2n v2n cmb 0
 
 * gm2, two units
-xgm2a gp gn op on vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
-xgm2b gp gn op on vdd vbn vbcas vbp vcmfb vdd 0 gm_unit
+xgm2a gp gn op on vdd xdut.vbn xdut.vbcas xdut.vbp vcmfb vdd 0 gm_unit
+xgm2b gp gn op on vdd xdut.vbn xdut.vbcas xdut.vbp vcmfb vdd 0 gm_unit
 vctl vcmfb 0 {vdd/3}
 vgp gp cmb dc 0 ac 0.5
 vgn gn cmb dc 0 ac -0.5

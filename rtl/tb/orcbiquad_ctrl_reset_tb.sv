@@ -46,6 +46,23 @@ module orcbiquad_ctrl_reset_tb;
   always #500 clk_ref = (clk_ref === 1'b0);
   always #250 comp = (comp === 1'b0);
 
+  // every output bit every 50 ns once reset is asserted, so an unknown state
+  // between the checks below is counted too
+  integer unknown_strobed = 0;
+
+  initial begin
+    #15;
+    forever begin
+      for (int bit_index = 0; bit_index < 14; bit_index++)
+        if (outputs[bit_index] !== 1'b0 && outputs[bit_index] !== 1'b1) begin
+          unknown_strobed = unknown_strobed + 1;
+          if (unknown_strobed <= 20)
+            $display("unknown output bit %0d at %0t ns", bit_index, $time);
+        end
+      #50;
+    end
+  end
+
   initial begin
     // inputs leave x as the supply comes up, with reset asserted
     clk_ref = 1'bx;
@@ -69,7 +86,7 @@ module orcbiquad_ctrl_reset_tb;
     #2000 rst_n = 1'b1;
     #100000 check("a full run after reset", 0);
 
-    $display("unknown_outputs = %0d", unknown);
+    $display("unknown_outputs = %0d", unknown + unknown_strobed);
     $display("reset_checks = %0d", checks);
     $finish;
   end

@@ -1,0 +1,76 @@
+gm_integrator transconductance and admittances at four and eight units on the filter's bias lines
+.include ../../top/orcbiquad.spice
+.include ../../top/transducer.spice
+
+* the filter at its nominal code supplies the bias lines
+vsupply vdd 0 {vdd}
+vsig sig 0 0
+xsrc inp inn vcm sig transducer
+xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 comp vdd 0 orcbiquad
+cloadp outp 0 100f
+cloadn outn 0 100f
+ecm cmb 0 vcm 0 1
+
+* One instance serves all four runs, since each extracted copy costs ngspice
+* about 20 s of subcircuit expansion.
+xint ap an aop aon tune tune tune tune xdut.vbn xdut.vbcas xdut.vbp xdut.vcmfb1 vdd 0 gm_integrator
+vtune tune 0 0
+vgain drive_gain 0 dc 0 ac 1
+vout drive_out 0 dc 0 ac 0
+eapx apx cmb drive_gain 0 0.5
+eanx anx cmb drive_gain 0 -0.5
+eaopx aopx cmb drive_out 0 0.5
+eaonx aonx cmb drive_out 0 -0.5
+vap apx ap 0
+van anx an 0
+vaop aop aopx 0
+vaon aon aonx 0
+
+.control
+set num_threads=1
+let supply = @vsupply[dc]
+
+* four units: inputs driven, then outputs driven
+ac lin 1 2meg 2meg
+let gm = (i(vaop)-i(vaon))/2
+let yin = (i(vap)-i(van))/2
+let gm4_re = real(gm)
+echo "integrator_gm4_re = $&gm4_re"
+let gm4_im = imag(gm)
+echo "integrator_gm4_im = $&gm4_im"
+let yin4_re = real(yin)
+echo "integrator_yin4_re = $&yin4_re"
+let yin4_im = imag(yin)
+echo "integrator_yin4_im = $&yin4_im"
+alter vgain ac = 0
+alter vout ac = 1
+ac lin 1 2meg 2meg
+let yout = -(i(vaop)-i(vaon))/2
+let yout4_re = real(yout)
+echo "integrator_yout4_re = $&yout4_re"
+let yout4_im = imag(yout)
+echo "integrator_yout4_im = $&yout4_im"
+
+* eight units: outputs driven, then inputs driven
+alter vtune dc = $&supply
+ac lin 1 2meg 2meg
+let yout = -(i(vaop)-i(vaon))/2
+let yout8_re = real(yout)
+echo "integrator_yout8_re = $&yout8_re"
+let yout8_im = imag(yout)
+echo "integrator_yout8_im = $&yout8_im"
+alter vgain ac = 1
+alter vout ac = 0
+ac lin 1 2meg 2meg
+let gm = (i(vaop)-i(vaon))/2
+let yin = (i(vap)-i(van))/2
+let gm8_re = real(gm)
+echo "integrator_gm8_re = $&gm8_re"
+let gm8_im = imag(gm)
+echo "integrator_gm8_im = $&gm8_im"
+let yin8_re = real(yin)
+echo "integrator_yin8_re = $&yin8_re"
+let yin8_im = imag(yin)
+echo "integrator_yin8_im = $&yin8_im"
+.endc
+.end

@@ -1,0 +1,224 @@
+import json
+import math
+
+import numpy as np
+import pytest
+
+from orcbiquad import filter as model
+from orcbiquad import parameters
+
+GU = 10e-6
+C = 4.8e-12
+F_REF = 2e6
+TAIL = 4e-6
+
+
+def ideal(unit_curve=None, ngm_ratio=1.5):
+    """An ideal biquad: lossless capacitors, real transconductances, nothing else."""
+    omega = 2 * math.pi * F_REF
+    v = np.linspace(-0.4, 0.4, 161)
+    curve = unit_curve(v) if unit_curve else GU * v
+    return {
+        "corner": "ideal",
+        "conditions": {"frequency_hz": F_REF, "temperature_c": 27.0, "vdd": 1.8},
+        "unit": {"gm": [GU, 0.0], "y_in": [0.0, 0.0], "y_out": [0.0, 0.0]},
+        "integrator": {"gm_4": [4 * GU, 0.0], "gm_8": [8 * GU, 0.0],
+                       "y_in_4": [0.0, 0.0], "y_in_8": [0.0, 0.0],
+                       "y_out_4": [0.0, omega * C], "y_out_8": [0.0, omega * C]},
+        "sense": {"y": [0.0, 0.0]},
+        "ngm": {"y_node1_idle": [0.0, 0.0], "y_node2_idle": [0.0, 0.0],
+                "y_node1_on": [-ngm_ratio * 2 * GU, 0.0], "y_node2_on": [0.0, 0.0], "tail_a": TAIL},
+        "comparator": {"y_off": [0.0, 0.0], "y_on_high": [0.0, 0.0], "y_on_low": [0.0, 0.0]},
+        "wiring": {"node1_f": 0.0, "node2_f": 0.0, "load_node1_f": 0.0},
+        "unit_curve": {"v": v.tolist(), "i": curve.tolist()},
+        "unit_noise": {"frequency_hz": np.geomspace(1e4, 1e8, 9).tolist(),
+                       "current_a2_per_hz": [1e-24] * 9},
+    }
+
+
+def loaded(values):
+    return parameters.validate(values)
+
+
+@pytest.mark.parametrize("n3, n4", [(6, 6), (4, 8), (8, 4), (5, 7)])
+def test_ideal_biquad_f0_q_gain(n3, n4):
+    f = model.Filter(loaded(ideal()), n3, n4)
+    assert f.f0() == pytest.approx(math.sqrt(n3 * n4) * GU / (2 * math.pi * C), rel=1e-5)
+    assert f.q() == pytest.approx(math.sqrt(n3 * n4) / 2, rel=1e-5)
+    assert f.peak_gain() == pytest.approx(1.0, rel=1e-6)
+
+
+def test_gm2_damps_and_sets_the_gain():
+    values = ideal()
+    values["unit"]["gm"] = [2 * GU, 0.0]
+    f = model.Filter(loaded(values))
+    # gm1 and gm2 both double: Q halves, the gain stays at one
+    assert f.q() == pytest.approx(1.5, rel=1e-5)
+    assert f.peak_gain() == pytest.approx(1.0, rel=1e-6)
+    # |H| is the same with Gm2's sign swapped, the phase at f0 is not
+    assert f.response(f.f0()).real > 0
+
+
+def test_node_conductance_lowers_q():
+    values = ideal()
+    values["sense"]["y"] = [0.1 * 2 * GU, 0.0]
+    f = model.Filter(loaded(values))
+    # G on both nodes: s^2 C^2 + s C (2 G + gm2) + G (G + gm2) + gm3 gm4
+    g, gm2 = 0.2 * GU, 2 * GU
+    assert f.q() == pytest.approx(math.sqrt(g * (g + gm2) + (6 * GU) ** 2) / (2 * g + gm2), rel=5e-3)
+    unloaded = model.Filter(loaded(values), loaded=False)
+    assert unloaded.q() == pytest.approx(3.0, rel=1e-5)
+
+
+def test_error_pct_either_order():
+    assert model.error_pct(2.06e6, 2.0e6) == pytest.approx(3.0)
+    assert model.error_pct(1.94e6, 2.0e6) == pytest.approx(3.0)
+
+
+@pytest.mark.parametrize("g", [0.05 * GU, -0.05 * GU])
+def test_q_shift_either_way(g):
+    values = ideal()
+    values["sense"]["y"] = [g, 0.0]
+    gm2 = 2 * GU
+    q = math.sqrt(g * (g + gm2) + (6 * GU) ** 2) / (2 * g + gm2)
+    assert model.summary(loaded(values))["q_shift_pct"] == pytest.approx(abs(q / 3 - 1) * 100, rel=5e-3)
+
+
+def test_noise_of_white_unit_currents():
+    f = model.Filter(loaded(ideal()))
+    # both node impedances integrate to 1 / (4 gm2 C) over all frequencies in Hz when
+    # gm3 = gm4, with ten units on node 1 and six on node 2
+    density = 1e-24
+    total = f.output_noise(band_hz=(1e3, 1e9)) ** 2
+    assert total == pytest.approx((10 + 6) * density / (4 * 2 * GU * C), rel=0.01)
+
+
+def test_third_harmonic_of_a_cubic():
+    g1, g3, amplitude = 1e-5, -2e-4, 0.1
+    unit = model.Compression(np.linspace(-0.4, 0.4, 161),
+                             g1 * np.linspace(-0.4, 0.4, 161) + g3 * np.linspace(-0.4, 0.4, 161) ** 3)
+    assert unit.gain(amplitude) == pytest.approx(1 + 0.75 * g3 / g1 * amplitude ** 2, rel=1e-4)
+    assert unit.third(amplitude) == pytest.approx(0.25 * g3 / g1 * amplitude ** 3, rel=1e-3)
+
+
+def test_hd3_rises_40_db_a_decade():
+    values = loaded(ideal(lambda v: GU * (v - 3 * v ** 3)))
+    f = model.Filter(values)
+    low, high = f.hd3_dbc(0.01), f.hd3_dbc(0.02)
+    assert high - low == pytest.approx(20 * math.log10(4), abs=0.05)
+    assert -120 < low < -60
+
+
+def test_linear_hd3_is_negligible():
+    assert model.Filter(loaded(ideal())).hd3_dbc(0.05) < -150
+
+
+def test_tanh_describing_function():
+    ngm = model.TanhConductance(30e-6, TAIL)
+    amplitude = 0.1
+    theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
+    current = 0.5 * TAIL * np.tanh(amplitude * np.cos(theta) / ngm.limit_v)
+    fundamental = 2 * abs(np.fft.rfft(current)[1]) / theta.size
+    assert ngm.gain(amplitude) * ngm.conductance * amplitude == pytest.approx(fundamental, rel=1e-6)
+    assert ngm.gain(1e-6) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_ideal_oscillator_amplitude_and_frequency():
+    # linear units: the tanh alone limits, at the nominal frequency
+    ratio = 1.05
+    values = loaded(ideal(ngm_ratio=ratio))
+    oscillator = model.Oscillator(values)
+    amplitude, frequency = oscillator.solve()
+    limit = TAIL / (2 * ratio * 2 * GU)
+    # small-swing tanh: g (1 - (A / V_L)^2 / 4) = gm2
+    assert amplitude == pytest.approx(2 * limit * math.sqrt(1 - 1 / ratio), rel=0.06)
+    assert frequency == pytest.approx(6 * GU / (2 * math.pi * C), rel=1e-6)
+    assert oscillator.ratio() == pytest.approx(1.0, rel=1e-6)
+
+
+def test_compressed_integrators_slow_the_oscillator():
+    values = loaded(ideal(lambda v: GU * (v - 3 * v ** 3)))
+    amplitude, frequency = model.Oscillator(values).solve()
+    assert frequency < 6 * GU / (2 * math.pi * C)
+    assert amplitude > 0
+
+
+def test_no_oscillation_without_enough_ngm():
+    with pytest.raises(model.ModelError):
+        model.Oscillator(loaded(ideal(ngm_ratio=0.9))).solve()
+
+
+def test_parameter_file_round_trip(tmp_path):
+    path = tmp_path / parameters.FILE_NAME
+    parameters.dump(path, ideal())
+    values = parameters.load(path)
+    assert values["unit"]["gm"] == complex(GU, 0.0)
+
+
+def test_missing_parameter_file_fails(tmp_path):
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(tmp_path / "parameters.json")
+
+
+def test_garbled_parameter_file_fails(tmp_path):
+    path = tmp_path / parameters.FILE_NAME
+    path.write_text('{"corner": "tt", "unit": {"gm": [1e-5, ')
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+
+
+@pytest.mark.parametrize("group, key", [("unit", "gm"), ("integrator", "y_out_8"),
+                                        ("ngm", "tail_a"), ("wiring", "node2_f"),
+                                        ("unit_noise", "current_a2_per_hz")])
+def test_missing_key_fails(tmp_path, group, key):
+    values = ideal()
+    del values[group][key]
+    path = tmp_path / parameters.FILE_NAME
+    path.write_text(json.dumps(values))
+    with pytest.raises(parameters.ParameterError):
+        parameters.load(path)
+
+
+def test_bad_values_fail():
+    for change in (lambda v: v["unit"].update(gm=[float("nan"), 0.0]),
+                   lambda v: v["unit"].update(gm=["1e-5", 0.0]),
+                   lambda v: v["integrator"].update(gm_8=[1e-6, 0.0]),
+                   lambda v: v["unit_curve"].update(i=[0.0] * 5)):
+        values = ideal()
+        change(values)
+        with pytest.raises(parameters.ParameterError):
+            parameters.validate(values)
+
+
+def test_curve_reach_is_the_shorter_side():
+    for low, high in ((-0.3, 0.4), (-0.4, 0.3)):
+        v = np.linspace(low, high, 141)
+        assert model.Compression(v, GU * v).reach == pytest.approx(0.3)
+
+
+def test_wiring_capacitance_from_a_netlist(tmp_path):
+    import model as bench
+
+    netlist = tmp_path / "top.spice"
+    netlist.write_text(
+        ".subckt top outp outn v2p v2n vdd vss\n"
+        "cwp outp vss 20f\ncwn outn vss 20f\ncfly outp outn 1p   ; floating\n"
+        "csupply outn vdd 4f\ncinput inp vss 2f\n.ends top\n"
+        ".subckt other outp outn vss\ncx outp vss 1n\n.ends other\n"
+        "cload outp 0 0.1p\ncloadn outn 0 100f\n")
+    inside = bench.capacitors(netlist, "top")
+    assert bench.differential_capacitance(inside, "outp", "outn") == pytest.approx(1e-12 + 11e-15)
+    assert bench.differential_capacitance(inside, "v2p", "v2n") == 0.0
+    everything = bench.capacitors(netlist)
+    assert bench.differential_capacitance(everything, "outp", "outn") == pytest.approx(
+        1e-12 + 11e-15 + 0.25e-9 + 50e-15)
+    assert bench.spice_number("1meg") == 1e6
+    with pytest.raises(bench.measure.MeasureError):
+        bench.spice_number("12x")
+
+
+def test_transient_fallback_is_seen():
+    import model as bench
+
+    assert bench.FALLBACK.search("Warning: source stepping failed\nNote: Transient op started\n")
+    assert not bench.FALLBACK.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
