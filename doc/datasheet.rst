@@ -236,6 +236,13 @@ before a measurement. Every code is simulated, not computed from the nominal one
    :start-after: .. begin tuneplot
    :end-before: .. end tuneplot
 
+The untrimmed centre frequency also moves with mismatch, mostly through the bias
+core. Five samples of the ac bench at tt_027C_1v80 read 1.49 to 2.14 MHz (sigma 14
+percent, schematic bias with Gm3 and Gm4 extracted, `signoff sim
+signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 5`). A part can be tuned
+into 1.7 to 2.3 MHz when its nominal-code centre frequency lies between 1.275 and
+3.45 MHz, that is, for nominal-code counts of 77 to 207.
+
 Test mode
 ---------
 
@@ -348,6 +355,14 @@ is cut from it.
 .. include:: datasheet_tables.rst
    :start-after: .. begin status
    :end-before: .. end status
+
+Outside the sign-off run, the test-mode amplitude misses 80 to 130 mV at three
+crossings of the ranges (71.1 mV at ff, 125 C and 1.62 V with typical passives, 143.1
+mV at ss with low passives and 78.2 mV at ff with high passives, `make crossings`,
+schematic bias and ngm with Gm3 and Gm4 extracted). This stands in signoff/pending
+as out of reach in this bias, with the three attempts in the design failures. The
+untrimmed centre frequency spreads by about 14 percent (one sigma) with mismatch,
+as the tuning section gives.
 
 The tables and plots of this manual are generated from a sign-off run:
 

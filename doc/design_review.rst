@@ -222,3 +222,47 @@ their schematics, unless the row names another run.
      - ac, tune and hd3 at the three corners with the array extracted:
        f0_typical 1.99 MHz, spans 0.6669 and 1.3334, HD3 -57.3 dBc or better.
      - met
+
+Findings after the model
+------------------------
+
+These were found while the model and the crossings were run against the revised
+circuit. Figures are schematic for the bias and the ngm, with Gm3 and Gm4 extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 40 34 20
+
+   * - No.
+     - Case
+     - Outcome
+     - Test or run
+   * - M1
+     - The constant-gm core's own mismatch moves every unit's gm. Over five samples
+       of the ac bench at tt_027C_1v80 the untrimmed f0 reads 1.49 to 2.14 MHz
+       (sigma 14 percent), and the core current 1.11 to 1.60 uA. A part can be tuned
+       into 1.7 to 2.3 MHz only if its nominal-code f0 lies between 1.275 and 3.45
+       MHz, so about two sigma below nominal at the slow corner falls outside.
+     - Open. A core with 32 replica fingers against 2 (a ratio of sixteen), a
+       1.8 times longer degeneration string and no added current halves the
+       spread (1.78 to 2.10 MHz, sigma 7.3 percent), but Newton lost its operating
+       point in one mismatch sample at tt_027C_1v80, so it was not adopted
+       (doc/failures.rst, "Bias core mismatch").
+     - signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 5,
+       on the present core and on a copy with the wider one.
+   * - M2
+     - The test-mode amplitude follows the bias resistor's corner, because the ngm
+       tail follows about 1/R^1.4 and gm2 1/R^0.9, and misses 80 to 130 mV at three
+       crossings.
+     - Out of reach in this bias after three recorded attempts: a 1/R tail
+       reference of the ngm's own mends the crossings but no longer follows the
+       core's mismatch of M1, and the amplitude then spreads over 54.6 to 226.8 mV.
+     - make crossings; doc/failures.rst, "Amplitude at the crossings with a 1/R
+       tail"; signoff/pending, crossing_amplitude.
+   * - M3
+     - The static common-mode error of the two integrating nodes, 10 mV or less at
+       every corner without mismatch, reads 2.8 to 12.8 mV over five mismatch
+       samples at tt_027C_1v80.
+     - Open, and its cause was not traced. No row holds the common modes with
+       mismatch.
+     - signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 5.

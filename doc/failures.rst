@@ -393,3 +393,25 @@ Four extracted gm_integrator instances in one model deck took 78 s of subcircuit
 expansion at tt_027C_1v80. One instance whose tuning pins and drives are altered
 between analyses gives the same figures in about 25 s.
 (run: signoff sim signoff/orcbiquad.toml model --corner tt_027C_1v80)
+
+Bias core mismatch
+------------------
+
+Five mismatch samples of the ac bench at tt_027C_1v80 put the untrimmed f0 at 1.49
+to 2.14 MHz (sigma 14 percent). The constant-gm core's two replica fingers against
+eight (a ratio of four) leave 56 to 77 mV of degeneration, so a few millivolts of
+threshold offset between the two sides move the core current from 1.11 to 1.60 uA
+and every unit's gm with it. A core with 32 fingers on the degenerated side (a ratio
+of sixteen), a degeneration string 1.8 times as long and the cascode gates 0.13 V
+above ngate (0.1 V before) put 105 to 163 mV across the string at the same current
+density and no added current. Five samples with the same seeds then read 1.78 to
+2.10 MHz (sigma 7.3 percent), and with ngm tail fingers of w=2.02 the amplitudes
+read 88.1 to 110.1, 95.7 to 118.3 and 95.9 to 121.4 mV over five samples at the
+three corners. The wide side sits in weak inversion, though, and Newton lost the
+operating point of the whole filter in one of the five mismatch samples at
+tt_027C_1v80 (the ac and osc benches fell back to a transient operating point),
+and at ss_n40C_1v62 with four and four units when the cascode gates sat 0.16 V
+above ngate. A raised iteration limit (itl1=400) did not help. The present core was
+kept, and the spread stays open in the design review (M1).
+(runs: signoff sim signoff/orcbiquad.toml ac --samples 5 and osc --samples 5 at each
+corner, and make test, on a copy with the wider core)

@@ -45,20 +45,11 @@ def corner_slacks(reports):
     return slacks
 
 
-def route_violations(logs):
-    metrics = json.loads((logs / "5_2_route.json").read_text())
-    key = "detailedroute__route__drc_errors"
+def metric(path, key):
+    metrics = json.loads(path.read_text())
     if key not in metrics:
-        raise FlowError(f"{key} missing from 5_2_route.json")
-    return int(metrics[key])
-
-
-def cell_area(logs):
-    metrics = json.loads((logs / "6_report.json").read_text())
-    key = "finish__design__instance__area"
-    if key not in metrics:
-        raise FlowError(f"{key} missing from 6_report.json")
-    return float(metrics[key])
+        raise FlowError(f"{key} missing from {path.name}")
+    return metrics[key]
 
 
 def main():
@@ -70,8 +61,8 @@ def main():
 
     tail = Path("sky130hd") / "orcbiquad_ctrl" / "base"
     slacks = corner_slacks(work / "reports" / tail)
-    violations = route_violations(work / "logs" / tail)
-    area = cell_area(work / "logs" / tail)
+    violations = int(metric(work / "logs" / tail / "5_2_route.json", "detailedroute__route__drc_errors"))
+    area = float(metric(work / "logs" / tail / "6_report.json", "finish__design__instance__area"))
 
     for corner in CORNERS:
         setup, hold = slacks[corner]

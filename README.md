@@ -31,12 +31,15 @@ thermometer pins, nominal 0011.
 ## Results
 
 Worst figure over tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the least and
-greatest, from the sign-off run `signoff run signoff/orcbiquad.toml` that `make test`
-makes on these sources. Gm3 and Gm4 are simulated as extracted from the drawn array
-(layout/gm_integrator.py), every other block from its schematic. The bias bench holds
-no integrator, and the sense bench measures schematic gm2 units and one cmfb on the
-filter's bias lines, so their rows are schematic only. One bench at one corner
-is `signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
+greatest, from `signoff run signoff/orcbiquad.toml --release` on these sources (the
+same checks that `make test` runs). Gm3 and Gm4 are simulated as extracted from the
+drawn array (layout/gm_integrator.py), every other block from its schematic. The
+bias bench holds no integrator, and the sense bench measures schematic gm2 units and
+one cmfb on the filter's bias lines, so their rows are schematic only. Model rows
+come from the Python model with parameters from block simulations at the same
+corner. The run ended in SIGNOFF PASS with every row met and its three planted faults
+caught. One bench at one corner is `signoff sim signoff/orcbiquad.toml BENCH
+--corner tt_027C_1v80 --samples 0`.
 
 | Row | Bench | Limit | Worst (corner) | Range over corners | Netlist |
 |---|---|---|---|---|---|
@@ -47,25 +50,32 @@ is `signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 | Output noise, 100 kHz to 10 MHz | noise | at most 250 uV | 208 uV (ff) | 156 to 208 uV | Gm3, Gm4 extracted |
 | HD3 at f0, 100 mVpp in | hd3 | at most -40 dBc | -57.3 dBc (ss) | -62.4 to -57.3 dBc | Gm3, Gm4 extracted |
 | Supply current, test mode off | idd | at most 100 uA | 78.4 uA (tt) | | Gm3, Gm4 extracted |
+| Q shift from loading | model | at most 5 % | 3.35 % (ss) | 3.06 to 3.35 % | model |
+| Model f0 against the transistors | model | at most 3 % | 0.087 % (ff) | 0.045 to 0.087 % | model, Gm3, Gm4 extracted |
 | Common-mode margin, node 1 (4, 6, 8 units) | cmfb | at least 45 deg | 76.8 deg (ss) | 76.8 to 80.2 deg | Gm3, Gm4 extracted |
 | Common-mode margin, node 2 (4, 6, 8 units) | cmfb | at least 45 deg | 71.5 deg (ff) | 71.5 to 75.2 deg | Gm3, Gm4 extracted |
 | Static common-mode error (4, 6, 8 units) | ac | at most 10 mV | 3.43 mV (ff) | 0.12 to 3.43 mV | Gm3, Gm4 extracted |
 | Common modes after power-up | powerup | at most 50 mV | 3.47 mV (ff) | 0.12 to 3.47 mV | Gm3, Gm4 extracted |
 | Bias settled after the supply ramp | bias | at most 10 us | 2.33 us (ss, 1 us ramp) | 0 to 2.33 us | schematic |
-| Sense-network loss against gm2 | sense | at most 3 % | 2.58 % (ss) | 2.23 to 2.58 % | schematic |
+| Sense-network loss against gm2 | sense | at most 3 % | 2.59 % (ss) | 2.23 to 2.59 % | schematic |
 | f0 at 4 and 4 units, first against later analysis | tune | at most 0.05 % | 0 % | 0 % | Gm3, Gm4 extracted |
 | Comparator toggling after test_en | osc | at most 20 us | 9.16 us (tt) | 4.07 to 9.16 us | Gm3, Gm4 extracted |
 | Oscillation amplitude | osc | 80 to 130 mV | 97.4 mV (ss) | 97.4 to 106.6 mV | Gm3, Gm4 extracted |
 | Start-up, 5 mismatch samples | osc | at most 20 us | 12.5 us (tt) | 7.4 to 12.5 us | Gm3, Gm4 extracted |
 | Amplitude, 5 mismatch samples | osc | 80 to 130 mV | 117.6 mV (tt) | 100.8 to 117.6 mV | Gm3, Gm4 extracted |
 | Common-mode excursion in test mode | osc | at most 100 mV | 8.9 mV (tt) | 6.8 to 8.9 mV | Gm3, Gm4 extracted |
-| Count against AC f0, k_osc = 1 | trim | at most 5 % | 7.83 % (ss), not met | 4.72 to 7.83 % | Gm3, Gm4 extracted |
-| f0 at the chosen code | trim | 1.7 to 2.3 MHz | 2.149 MHz (tt) | 2.068 to 2.149 MHz | Gm3, Gm4 extracted |
+| Count against AC f0, k_osc = 1.06417 | trim | at most 5 % | 1.92 % (ss) | 0.56 to 1.92 % | Gm3, Gm4 extracted |
+| f0 at the chosen code | trim | 1.7 to 2.3 MHz | 1.954 MHz (ff) | 1.954 to 1.998 MHz | Gm3, Gm4 extracted |
 | Logic testbench failures, unknown outputs | logic | 0, 0 | 0, 0 | | RTL |
+| Setup and hold slack, slow and fast, 5 % derate | flow | at least 0 ns | 49.2 ns, 0.126 ns | | sky130hd, routed |
+| Detailed-routing violations | flow | 0 | 0 | | sky130hd, routed |
 
-The count error waits for k_osc from the model. Every row not met yet, the model's
-and the logic flow's rows, and the misses of `make crossings` (doc/crossings.rst)
-are listed with their figures in signoff/pending.
+Stretch rows: the count error also meets its 2 % (1.92 % at ss), and HD3 its
+-50 dBc. The untrimmed output offset is 3.58 mV (sigma of 10 samples at tt). The
+model's noise, HD3 and amplitude beside the transistors' are in doc/model.rst and
+the datasheet. The one entry of signoff/pending is the test-mode amplitude at three
+crossings of the ranges (doc/crossings.rst), which three recorded attempts showed out
+of reach in this bias.
 
 ![Bandpass response](doc/ac_response.png)
 
@@ -85,16 +95,20 @@ make test    # logic testbench, unit tests, then signoff run on every configurat
 ```
 
 `make sim BENCH=osc CORNER=ss_n40C_1v62` runs one bench at one corner. `make layout`
-draws gm_integrator into build/gds, `make blocks` runs the block decks and `make
+draws gm_integrator into build/gds, `make flow` takes orcbiquad_ctrl through the
+stock OpenROAD flow, `make oscillator-table` regenerates the model's test-mode
+ratios and k_osc, and `make datasheet` regenerates the datasheet's tables and plots
+from a finished sign-off run. `make blocks` runs the block decks and `make
 crossings` the crossings of the ranges.
 
 ## Sign-off
 
 The project needs `signoff`, the sign-off command installed on the design machines,
-together with ngspice 45 with its Icarus shim, Icarus Verilog and the SKY130 kit under
-PDK_ROOT. `make test` runs `signoff run` on each configuration in signoff/. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything
-that failed is on signoff/pending.
+together with ngspice 45 with its Icarus shim, Icarus Verilog, KLayout, Magic and
+Netgen, the stock OpenROAD flow at FLOW_HOME with OpenROAD and Yosys, and the SKY130
+kit under PDK_ROOT. `make test` runs `signoff run` on each configuration in signoff/.
+Only a run whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that
+everything that failed is on signoff/pending.
 
 ## Files
 
@@ -103,9 +117,10 @@ that failed is on signoff/pending.
 | cells/ | gm_unit, gm_integrator, cmfb, ngm, bias, comparator |
 | layout/ | klayout.db script that draws gm_integrator, and its PNG renderer |
 | top/ | the analog top level and the bench transducer model |
-| rtl/ | orcbiquad_ctrl, its synchroniser and its testbench |
-| benches/ | ngspice decks, the trim command, measurements, d_cosim wrapper |
-| model/ | measurements and the tester procedure |
+| rtl/ | orcbiquad_ctrl, its synchroniser, its testbench and reset test |
+| flow/ | OpenROAD configuration, constraints and the flow bench |
+| benches/ | ngspice decks, the trim and model commands, block decks, d_cosim wrapper |
+| model/ | the filter model, measurements, the tester procedure and its oscillator table |
 | signoff/ | configuration, the copied limits, pending |
 | tests/ | unit tests and planted faults |
-| doc/ | datasheet, design review, design failures, crossings, tester procedure |
+| doc/ | datasheet and its generator, model, design review, design failures, crossings, tester procedure |
