@@ -1,45 +1,75 @@
 .subckt bias vbn vbcas vbp vcm vdd vss
 
 * constant-gm core
-xmp1 pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for headroom at 1.62 v
-xmp2 pright pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmp1
-xmp3 ncascode pcascode pleft vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; same as the mirror so vsd tracks
-xmp4 pgate pcascode pright vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; matches xmp3
+xmp1a pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; four fingers of w=20 l=4, the old w=20 l=1 at 16 times the area
+xmp1b pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp1c pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp1d pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2a pright pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2b pright pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2c pright pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp2d pright pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmp3 ncascode pcascode pleft vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; holds the mirror at about 0.1 v of vsd
+xmp4 pgate pcascode pright vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmn3 ngate ncascode nleft vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak inversion for low vgs
 xmn4 pgate ncascode nright vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; matches xmn3
-xmn1a nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; replica of the unit input device, two fingers
-xmn1b nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2a1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; four replicas set the ratio, two fingers each
-xmn2a2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2b1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2b2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2c1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2c2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2d1 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmn2d2 nright ngate degen vss sky130_fd_pr__nfet_01v8 w=0.42 l=1.25 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xrdegen1 degen degen1 vss sky130_fd_pr__res_high_po_0p35 l=14.8 ; sets gm to 18 us
-xrdegen2 degen1 degen2 vss sky130_fd_pr__res_high_po_0p35 l=14.8
-xrdegen3 degen2 vss vss sky130_fd_pr__res_high_po_0p35 l=14.8
+xmn1a nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; the unit input finger scaled by five in w and l, same inversion level
+xmn1b nleft ngate vss vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2a nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78 ; sixteen fingers, a ratio of eight
+xmn2b nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2c nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2d nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2e nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2f nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2g nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2h nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2i nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2j nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2k nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2l nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2m nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2n nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2o nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xmn2p nright ngate degen vss sky130_fd_pr__nfet_01v8 w=2.1 l=6.25 ad=0.609 as=0.609 pd=4.78 ps=4.78
+xrdegen1 degen degen1 vss sky130_fd_pr__res_high_po_0p69 l=33 ; sets the units' gm
+xrdegen2 degen1 degen2 vss sky130_fd_pr__res_high_po_0p69 l=33
+xrdegen3 degen2 degen3 vss sky130_fd_pr__res_high_po_0p69 l=33
+xrdegen4 degen3 vss vss sky130_fd_pr__res_high_po_0p69 l=33
 
-* The nmos cascode gates sit 0.1 v above ngate so that xmn1 and the xmn2
-* group keep about 0.25 v of drain voltage.
-xrshift1 ncascode shift1 vss sky130_fd_pr__res_high_po_0p35 l=27 ; 0.1 v at the core current
-xrshift2 shift1 ngate vss sky130_fd_pr__res_high_po_0p35 l=27
+* The nmos cascode gates sit 0.11 v above ngate so that xmn1 and the xmn2
+* group keep their drain voltage with the larger degeneration drop.
+xrshift1 ncascode shift1 vss sky130_fd_pr__res_high_po_0p35 l=37 ; 0.11 v at the core current
+xrshift2 shift1 ngate vss sky130_fd_pr__res_high_po_0p35 l=37
 
 * pmos cascode gate
 xmpc pcascode pcascode vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; long for a large vsg
 xmnc pcascode ngate vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; long for about 0.25 ua
 
 * vbn
-xmpn pvbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp1
+xmpn1 pvbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp1
+xmpn2 pvbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpn3 pvbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmpn4 pvbn pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xmpnc vbn pcascode pvbn vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp3
-xmnn vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28 ; half of a unit tail
+* Two strings of four unit-tail fingers in series make half a tail, so the
+* tail to diode ratio holds over the corners.
+xmnna1 vbn vbn diodea1 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98 ; same finger as the unit tail
+xmnna2 diodea1 vbn diodea2 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmnna3 diodea2 vbn diodea3 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmnna4 diodea3 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmnnb1 vbn vbn diodeb1 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmnnb2 diodeb1 vbn diodeb2 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmnnb3 diodeb2 vbn diodeb3 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
+xmnnb4 diodeb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
 
 * vbp from a replica unit held at vcm
 xservo vbn vbcas vcm vbp vbp vdd vss vbp_servo
 
 * vcm and vbcas
-xmpr vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=1 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp1, no room for a cascode
+xmpra vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp1, no room for a cascode
+xmprb vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmprc vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xmprd vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xrcas1 vbcas cascode1 vss sky130_fd_pr__res_high_po_0p35 l=37 ; 0.29 v above vcm
 xrcas2 cascode1 cascode2 vss sky130_fd_pr__res_high_po_0p35 l=37
 xrcas3 cascode2 cascode3 vss sky130_fd_pr__res_high_po_0p35 l=37

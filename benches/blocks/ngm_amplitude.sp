@@ -61,9 +61,9 @@ von on cmb dc 0 ac 0
 set num_threads=1
 save v1p v1n vhp#branch vop#branch
 
-* the vbn diode's own current sets the nominal line
+* the vbn diode's own current, both strings, sets the nominal line
 op
-let nominal = @m.xbias.xmnn.msky130_fd_pr__nfet_01v8[id]
+let nominal = @m.xbias.xmnna1.msky130_fd_pr__nfet_01v8[id] + @m.xbias.xmnnb1.msky130_fd_pr__nfet_01v8[id]
 set nominal = "$&nominal"
 echo "line_nominal_ua = $&nominal"
 
