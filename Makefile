@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks crossings flow oscillator-table datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings flow oscillator-table datasheet pending clean
 
 all: cosim
 
@@ -51,6 +51,15 @@ blocks:
 	  signoff sim benches/blocks/blocks.toml unit_op --corner $$corner --samples 0 --schematic --out build/blocks/unit_op_$$corner || exit 1; \
 	  signoff sim benches/blocks/blocks.toml ngm_ratio --corner $$corner --samples 0 --schematic --out build/blocks/ngm_ratio_$$corner || exit 1; \
 	  signoff sim benches/blocks/blocks.toml ngm_amplitude --corner $$corner --samples 0 --schematic --out build/blocks/ngm_amplitude_$$corner || exit 1; \
+	done
+
+# threshold and current spread of each device geometry in the f0 path, two mismatch draws at each corner
+benches/blocks/device_mismatch.sp: benches/blocks/device_mismatch.py
+	python3 benches/blocks/device_mismatch.py
+
+mismatch-budget: benches/blocks/device_mismatch.sp
+	for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
+	  signoff sim benches/blocks/blocks.toml device_mismatch --corner $$corner --samples 2 -j 1 --schematic --out build/mismatch/$$corner || exit 1; \
 	done
 
 # gm_integrator drawn by its klayout.db script
