@@ -243,13 +243,15 @@ circuit. Figures are schematic for the bias and the ngm, with Gm3 and Gm4 extrac
        (sigma 14 percent), and the core current 1.11 to 1.60 uA. A part can be tuned
        into 1.7 to 2.3 MHz only if its nominal-code f0 lies between 1.275 and 3.45
        MHz, so about two sigma below nominal at the slow corner falls outside.
-     - Open. A core with 32 replica fingers against 2 (a ratio of sixteen), a
-       1.8 times longer degeneration string and no added current halves the
-       spread (1.78 to 2.10 MHz, sigma 7.3 percent), but Newton lost its operating
-       point in one mismatch sample at tt_027C_1v80, so it was not adopted
-       (doc/failures.rst, "Bias core mismatch").
-     - signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 5,
-       on the present core and on a copy with the wider one.
+     - Fixed. The core fingers are the unit input finger scaled by five in w and l,
+       sixteen against two (a ratio of eight), the PMOS mirrors four fingers of
+       w=20 l=4 (sixteen times the former area at the same W/L), and the vbn diode
+       two strings of four unit-tail fingers, with no added current (79.7 uA at
+       tt_027C_1v80). Ten samples read 1.32, 1.52 and 1.11 percent sigma at tt, ss
+       and ff, and mean less 3 sigma is 1.504 MHz at ss_n40C_1v62
+       (doc/mismatch.rst).
+     - Rows f0_spread and f0_coverage: signoff sim signoff/orcbiquad.toml ac
+       --corner CORNER --samples 10 at the three corners.
    * - M2
      - The test-mode amplitude follows the bias resistor's corner, because the ngm
        tail follows about 1/R^1.4 and gm2 1/R^0.9, and misses 80 to 130 mV at three

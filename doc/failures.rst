@@ -411,7 +411,40 @@ three corners. The wide side sits in weak inversion, though, and Newton lost the
 operating point of the whole filter in one of the five mismatch samples at
 tt_027C_1v80 (the ac and osc benches fell back to a transient operating point),
 and at ss_n40C_1v62 with four and four units when the cascode gates sat 0.16 V
-above ngate. A raised iteration limit (itl1=400) did not help. The present core was
-kept, and the spread stays open in the design review (M1).
-(runs: signoff sim signoff/orcbiquad.toml ac --samples 5 and osc --samples 5 at each
-corner, and make test, on a copy with the wider core)
+above ngate. A raised iteration limit (itl1=400) did not help, and that core was
+not adopted. (runs: signoff sim signoff/orcbiquad.toml ac --samples 5 and osc
+--samples 5 at each corner, and make test, on a copy with the wider core)
+
+The threshold spread of the kit's nfet grows for narrow gates, and a w=0.42 l=1.25
+finger reads 8.2 mV sigma in the device_mismatch deck, so the former core's two
+sides differed by about 6 mV sigma, and its w=20 l=1 PMOS mirrors at a gm/Id of 17
+added 3 percent of current error in each step. The core fingers are now the unit
+finger scaled by five in w and l (1.04 mV), sixteen against two (a ratio of eight,
+96 mV across the degeneration), the PMOS mirrors four fingers of w=20 l=4 each, and
+the vbn diode two strings of four unit-tail fingers. Newton finds every operating
+point with this core, because the wide side stays at a gm/Id of 21 (tt_027C_1v80),
+short of weak inversion. Ten samples read 1.32, 1.52 and 1.11 percent sigma at
+tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98 (doc/mismatch.rst).
+(runs: signoff sim signoff/orcbiquad.toml ac --samples 10 at each corner)
+
+Tail to diode ratio over the corners
+------------------------------------
+
+The vbn diode of two strings of four unit-tail fingers was meant to give each tail
+exactly twice the copied core current at every corner. It gives 2.034, 2.139 and
+2.250 times at ss_n40C_1v62, tt_027C_1v80 and ff_125C_1v98, a drift of 10.6
+percent. Two fingers in series read 1.974 to 2.135, and the former w=1.85 diode
+2.110 to 1.940 in the opposite direction. A single unit-tail finger at a tail's
+current reads 0.923 to 0.959, and 0.9997 to 0.9998 once its drain is held at the
+tail's voltage, so the drift comes from the tail's low drain voltage (0.155 to
+0.252 V, near its saturation voltage) and from the stack's longer effective
+channel, not from the finger itself. A diode that holds the ratio would be whole
+unit-tail fingers at a tail's current with their drains held by a replica of the
+input pair. One such finger needs about 1.7 uA more supply current and leaves 1.2
+percent of f0 sigma, over its 1 percent budget, and two fingers need about 5 uA.
+The stack was kept, because it adds no current and its share of f0 sigma is 0.37
+percent. This drift, with the matched core that follows the resistor and capacitor
+corners more closely, widens the spread of the nominal-code f0 over the corners
+(1.574 and 2.580 MHz at ss and ff, 1.712 and 2.345 MHz before), which the tuning
+still covers. (runs: signoff sim benches/blocks/blocks.toml diode_ratio --schematic at
+each corner, build/blocks/diode_ratio_CORNER)

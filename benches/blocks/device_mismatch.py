@@ -65,17 +65,12 @@ def deck():
                 lines.append(f'ed_{name} d_{name} 0 vdd 0 1')
                 lines.append(f'vd_{name} d_{name} d_{name}x {{vd_{name}}}')
         for index in range(INSTANCES):
-            drain = f'd_{name}x' if vds[1] is not None else gate
-            if vds[1] is None:
-                drain = f'dd_{name}_{index}'
-                lines.append(f'vm_{name}_{index} d_{name}x {drain} 0')
-            else:
-                lines.append(f'vm_{name}_{index} d_{name}x dd_{name}_{index} 0')
-                drain = f'dd_{name}_{index}'
+            drain = f'dd_{name}_{index}'
+            lines.append(f'vm_{name}_{index} d_{name}x {drain} 0')
             group(lines, f'{name}{index}', kind, drain, gate, source, w, l, series, parallel)
         lines.append('')
         model = 'msky130_fd_pr__%sfet_01v8' % kind
-        top = f'x{name}0_0_0'
+        reference = f'@m.xref_{name}_0_0.{model}'
         control.append(f'let id_{name} = vector({INSTANCES})')
         control.append(f'let vt_{name} = vector({INSTANCES})')
         for index in range(INSTANCES):
@@ -85,12 +80,14 @@ def deck():
         control.append(f'let sigma_i_pct = 100*sqrt(mean((id_{name}-mean_i)^2))/mean_i')
         control.append(f'let mean_vt = mean(vt_{name})')
         control.append(f'let sigma_vt_mv = 1e3*sqrt(mean((vt_{name}-mean_vt)^2))')
-        control.append(f'let gm_id = @m.{top.replace("x" + name + "0", "xref_" + name)}.{model}[gm]/@m.{top.replace("x" + name + "0", "xref_" + name)}.{model}[id]')
+        if series == 1:
+            control.append(f'let gm_id = {reference}[gm]/{reference}[id]')
         control.append('let mean_ua = 1e6*mean_i')
         control.append(f'echo "{name}_i_ua = $&mean_ua"')
         control.append(f'echo "{name}_sigma_i_pct = $&sigma_i_pct"')
         control.append(f'echo "{name}_sigma_vt_mv = $&sigma_vt_mv"')
-        control.append(f'echo "{name}_gm_id = $&gm_id"')
+        if series == 1:
+            control.append(f'echo "{name}_gm_id = $&gm_id"')
     control += ['.endc', '.end']
     return '\n'.join(lines + control) + '\n'
 
