@@ -448,3 +448,19 @@ corners more closely, widens the spread of the nominal-code f0 over the corners
 (1.574 and 2.580 MHz at ss and ff, 1.712 and 2.345 MHz before), which the tuning
 still covers. (runs: signoff sim benches/blocks/blocks.toml diode_ratio --schematic at
 each corner, build/blocks/diode_ratio_CORNER)
+
+Amplitude at the fast corner with the matched core
+--------------------------------------------------
+
+With the matched core and the stacked vbn diode, the osc bench read 135.5 mV at
+ff_125C_1v98, over its 130 mV limit (106.6 mV before), and 91.7 and 110.5 mV at
+ss_n40C_1v62 and tt_027C_1v80. The ngm tail still hangs on vbn. Its ratio to a
+unit tail stays at 1.22 (1.226 before), but both currents rose by 20 percent at
+ff_125C_1v98 (ngm tail 5.99 against 5.03 uA, unit tail 4.91 against 4.10 uA),
+because the stack's ratio is highest there. The weak-inversion ngm pair's gm follows
+its tail current one for one and gm2 follows it less, so their ratio and the
+amplitude rise. A tail reference of the ngm's own is a separate change, so the ngm
+was not resized with the core, and the row stays missed at ff_125C_1v98 with the
+tail on vbn.
+(runs: signoff sim signoff/orcbiquad.toml osc at each corner; operating point of
+the ac deck at ff_125C_1v98 before and after)
