@@ -237,9 +237,11 @@ before a measurement. Every code is simulated, not computed from the nominal one
    :end-before: .. end tuneplot
 
 The untrimmed centre frequency also moves with mismatch, mostly through the bias
-core. Five samples of the ac bench at tt_027C_1v80 read 1.49 to 2.14 MHz (sigma 14
-percent, schematic bias with Gm3 and Gm4 extracted, `signoff sim
-signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 5`). A part can be tuned
+core and its mirrors. Ten samples of the ac bench read 1.32, 1.52 and 1.11 percent
+sigma at tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, and mean less three sigma is
+1.504 MHz at ss_n40C_1v62, mean plus three sigma 2.663 MHz at ff_125C_1v98
+(schematic bias with Gm3 and Gm4 extracted, `signoff sim signoff/orcbiquad.toml ac
+--corner CORNER --samples 10`, budget in doc/mismatch.rst). A part can be tuned
 into 1.7 to 2.3 MHz when its nominal-code centre frequency lies between 1.275 and
 3.45 MHz, that is, for nominal-code counts of 77 to 207.
 
@@ -361,7 +363,7 @@ crossings of the ranges (71.1 mV at ff, 125 C and 1.62 V with typical passives, 
 mV at ss with low passives and 78.2 mV at ff with high passives, `make crossings`,
 schematic bias and ngm with Gm3 and Gm4 extracted). This stands in signoff/pending
 as out of reach in this bias, with the three attempts in the design failures. The
-untrimmed centre frequency spreads by about 14 percent (one sigma) with mismatch,
+untrimmed centre frequency spreads by 1.1 to 1.5 percent (one sigma) with mismatch,
 as the tuning section gives.
 
 The tables and plots of this manual are generated from a sign-off run:

@@ -114,10 +114,10 @@ r predict.
      - 1.40 %
      - (5, 5), 1.954 MHz
 
-One count is 0.8 percent of the nominal frequency. Note that the bias core's
-mismatch moves the untrimmed centre frequency by about 14 percent (one sigma) at
-tt_027C_1v80 (1.49 to 2.14 MHz over five samples of the ac bench), so a part at
-the slow corner can fall below the window.
+One count is 0.8 percent of the nominal frequency. Mismatch moves the untrimmed
+centre frequency by 1.1 to 1.5 percent (one sigma over ten samples of the ac bench
+at each corner), and mean less three sigma at ss_n40C_1v62 is 1.504 MHz, inside the
+window from which the trim reaches 1.7 to 2.3 MHz (doc/mismatch.rst).
 
 osc_fail
 --------
