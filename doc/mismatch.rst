@@ -57,19 +57,19 @@ of the tail current moves f0 by 0.557 percent.
      - 1.04 mV (left), 1.06 mV (right)
      - 0.881 % per mV
      - 0.69 %
-     - 2 % with the
+     - 2 % for the core
    * - core PMOS ratio, 4 against 4 fingers
      - w=20 l=4
      - 0.66 mV
      - 1.154 % per mV
      - 0.54 %
-     - two rows below
+     - in the core's 2 %
    * - degeneration, four segments
      - w=0.69 l=33
      - 0.22 % of R (kit formula)
      - 1.05 % per %
      - 0.23 %
-     -
+     - in the core's 2 %
    * - PMOS copy step
      - w=20 l=4
      - 0.66 mV
@@ -87,13 +87,13 @@ of the tail current moves f0 by 0.557 percent.
      - 1.44 mV
      - 0.557 % per %
      - 0.35 %
-     - 1 % with the
+     - 1 % with the input fingers
    * - unit input fingers
      - w=0.42 l=1.25
      - 8.2 mV
      - second order
      - below 0.05 %
-     - row above
+     - in the tails' 1 %
    * - C1, C2
      - MIM, 31.5 um halves
      - 0.015 % a half (kit formula)
@@ -107,10 +107,17 @@ of the tail current moves f0 by 0.557 percent.
      - 1.14 %
      - 3 %
 
-The core's share is 0.91 percent with its resistor. The spread of one input finger
+The core's share is 0.91 percent with its resistor. The sum, 1.14 percent, lies
+within the reach of ten samples, which measured 1.32 percent at tt_027C_1v80 (a
+sigma from ten samples is good to about 25 percent). The spread of one input finger
 is large (8.2 mV, because the kit's threshold spread grows for gates this narrow),
 but an offset within a pair changes the pair's gm only in second order at a fixed
-tail current. The row figures (build/mismatch/tt_027C_1v80, schematic):
+tail current. The deck's figures at tt_027C_1v80 follow, from two draws of 100
+instances (build/mismatch/tt_027C_1v80, schematic). Its gm/Id is that of a reference
+device at the operating current and lies within 5 percent of the ac deck's operating
+point. At ss_n40C_1v62 every gm/Id is 25 to 30 percent higher, and so is each share.
+
+
 
 .. list-table:: Device spreads from the device_mismatch deck
    :header-rows: 1
@@ -132,7 +139,7 @@ tail current. The row figures (build/mismatch/tt_027C_1v80, schematic):
      - 0.66 mV a finger
      - 0.58 %
    * - vbn diode, 2 x 4 fingers
-     - 
+     - stack
      - 1.1 to 1.2 mV a finger
      - 0.59 to 0.73 %
    * - unit tail
@@ -176,8 +183,9 @@ Ten mismatch samples
      - 2.663 MHz
 
 Each corner is `signoff sim signoff/orcbiquad.toml ac --corner CORNER --samples 10`
-(runs build/runs/ac_tt_s10, ac_ss_s10 and ac_ff_s10). With the former core the same
-rows read 9.4 percent at tt, 11.8 percent at ss and 7.1 percent at ff.
+(runs build/runs/ac_tt_s10, ac_ss_s10 and ac_ff_s10). With the former core, ten
+samples of other seeds read 9.4 percent at tt, 11.8 percent at ss and 7.1 percent
+at ff.
 
 The matched core follows the resistor and capacitor corners more closely than the
 former one, whose narrow diode and short core devices happened to offset part of
