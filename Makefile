@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks crossings flow oscillator-table datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks crossings trim-mismatch flow oscillator-table datasheet pending clean
 
 all: cosim
 
@@ -61,6 +61,10 @@ layout:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	signoff run benches/crossings.toml
+
+# the trim with five mismatch samples at the slow and fast corners, outside CI
+trim-mismatch: cosim layout
+	signoff run benches/trim_mismatch.toml
 
 # orcbiquad_ctrl through the stock OpenROAD flow, sky130hd at the slow and fast corners
 flow:
