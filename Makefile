@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks crossings trim-mismatch flow oscillator-table datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks crossings trim-mismatch cm-trace flow oscillator-table datasheet pending clean
 
 all: cosim
 
@@ -52,6 +52,10 @@ blocks:
 	  signoff sim benches/blocks/blocks.toml ngm_ratio --corner $$corner --samples 0 --schematic --out build/blocks/ngm_ratio_$$corner || exit 1; \
 	  signoff sim benches/blocks/blocks.toml ngm_amplitude --corner $$corner --samples 0 --schematic --out build/blocks/ngm_amplitude_$$corner || exit 1; \
 	done
+
+# common-mode shift per millivolt of threshold offset of each device, at typical
+cm-trace:
+	signoff sim benches/blocks/blocks.toml cm_trace --corner tt_027C_1v80 --samples 0 --schematic --out build/blocks/cm_trace
 
 # gm_integrator drawn by its klayout.db script
 layout:

@@ -415,3 +415,32 @@ above ngate. A raised iteration limit (itl1=400) did not help. The present core 
 kept, and the spread stays open in the design review (M1).
 (runs: signoff sim signoff/orcbiquad.toml ac --samples 5 and osc --samples 5 at each
 corner, and make test, on a copy with the wider core)
+
+Common modes with mismatch
+--------------------------
+
+Ten mismatch samples of the ac bench at tt_027C_1v80 put the static common-mode
+error at 2.27 to 14.27 mV, seven of them above 10 mV. A trace that raised the
+threshold of each device by 1 mV in turn (the method of make cm-trace, run on the
+cells before the fix) gave 5.2 mV of common-mode
+shift per mV on the bias block's replica tail, because the replica sets vbp for
+all twenty units, and 0.55 to 0.93 mV per mV on each unit tail, 1.0 on each half
+of the error pair and 1.4 to 1.5 on the replica's quarter cmfb. Weighted by the
+kit's threshold spread of each geometry they add to about 10 mV sigma at node 1,
+of which the replica is 9.3 mV. The correction currents behind this error are
+fixed by the units, and a higher loop gain would cost the margin that the
+controlled share was sized for. The fix is in the next note.
+(run: signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 10)
+
+Trim pair in the cmfb amplifier
+-------------------------------
+
+A first integrator steered two of the four cmfb tail fingers between the diode and
+the dummy, so that the vcmfb level stayed where the bias block copies it. The
+error pair then ran at half its current, its crossover fell from 1.4 to 0.8 MHz,
+and the margin fell to 57 and 50 degrees at tt_027C_1v80 (80 and 75 before),
+because the sense string's lead sits above the lower crossover. With the
+integrator's output on the error pair's reference gate instead, the pair keeps its
+whole tail and the margins read 67.6 (tt), 74.8 (ss) and 63.5 (ff) degrees, worst of
+four, six and eight units. (run: signoff sim signoff/orcbiquad.toml cmfb at the
+three corners)
