@@ -7,7 +7,7 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings flow oscillator-table datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings trim-mismatch cm-trace flow oscillator-table datasheet pending clean
 
 all: cosim
 
@@ -62,6 +62,10 @@ mismatch-budget: benches/blocks/device_mismatch.sp
 	  signoff sim benches/blocks/blocks.toml device_mismatch --corner $$corner --samples 2 -j 1 --schematic --out build/mismatch/$$corner || exit 1; \
 	done
 
+# common-mode shift per millivolt of threshold offset of each device, at typical
+cm-trace:
+	signoff sim benches/blocks/blocks.toml cm_trace --corner tt_027C_1v80 --samples 0 --schematic --out build/blocks/cm_trace
+
 # gm_integrator drawn by its klayout.db script
 layout:
 	mkdir -p build/gds
@@ -70,6 +74,10 @@ layout:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	signoff run benches/crossings.toml
+
+# the trim with five mismatch samples at the slow and fast corners, outside CI
+trim-mismatch: cosim layout
+	signoff run benches/trim_mismatch.toml
 
 # orcbiquad_ctrl through the stock OpenROAD flow, sky130hd at the slow and fast corners
 flow:
