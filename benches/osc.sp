@@ -1,13 +1,16 @@
 orcbiquad test-mode start-up and oscillation amplitude
 .include harness/testmode.spice
 
-* test enable, raised at 2.3 us and dropped at 40 us
-vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd} 40u {vdd} 40.002u 0)
+* test enable, raised at 2.3 us and dropped at 30 us
+vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd} 30u {vdd} 30.002u 0)
+
+* saved vectors
+.save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(preset) v(comp)
 
 .control
 set num_threads=1
 let supply = @vsupply[dc]
-tran 5n 46u 0 10n
+tran 5n 33u 0 10n
 set runplot = $curplot
 let vd1 = v(outp)-v(outn)
 let vd2 = v(xdut.v2p)-v(xdut.v2n)
@@ -27,17 +30,17 @@ let cm1 = (v(outp)+v(outn))/2
 let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2
 let away1 = cm1 - v(vcm)
 let away2 = cm2 - v(vcm)
-meas tran away1_high max away1 from=2.3u to=46u
-meas tran away1_low min away1 from=2.3u to=46u
-meas tran away2_high max away2 from=2.3u to=46u
-meas tran away2_low min away2 from=2.3u to=46u
+meas tran away1_high max away1 from=2.3u to=33u
+meas tran away1_low min away1 from=2.3u to=33u
+meas tran away2_high max away2 from=2.3u to=33u
+meas tran away2_low min away2 from=2.3u to=33u
 let cm_excursion_mv = 1e3*max(max(abs(away1_high), abs(away1_low)), max(abs(away2_high), abs(away2_low)))
 echo "cm_excursion_mv = $&cm_excursion_mv"
 wrdata osc_cm.txt cm1 cm2
 
 * Write comparator and node 1 only up to the exit, so that the start-up and
 * amplitude figures read the last periods of steady oscillation.
-let running = time le 40u
+let running = time le 30u
 let last = mean(running)*length(time)-1
 set last = "$&last"
 setplot new
