@@ -19,6 +19,9 @@ vt41 t41 0 {n4 > 5 ? vdd : 0}
 vt42 t42 0 {n4 > 6 ? vdd : 0}
 vt43 t43 0 {n4 > 7 ? vdd : 0}
 
+* saved vectors
+.save v(outp) v(outn)
+
 .control
 set num_threads=1
 ac dec 200 200k 20meg
