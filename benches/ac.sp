@@ -19,6 +19,9 @@ vt41 t41 0 {vdd}
 vt42 t42 0 0
 vt43 t43 0 0
 
+* saved vectors
+.save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(xdut.xngm.ts)
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

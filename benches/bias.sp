@@ -25,6 +25,9 @@ xsense sensedrain vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 p
 .option method=gear noinit
 .csparam tramp={tramp}
 
+* saved vectors
+.save i(vsense)
+
 .control
 set num_threads=1
 let tstop = tramp + 30u

@@ -44,6 +44,9 @@ vt1 t1 0 0
 vt2 t2 0 0
 vt3 t3 0 0
 
+* saved vectors
+.save v(d1) v(d2) i(vprobe1) i(vprobe2)
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

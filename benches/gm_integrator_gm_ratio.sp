@@ -23,6 +23,9 @@ vt1 tune1 0 0
 vt2 tune2 0 0
 vt3 tune3 0 0
 
+* saved vectors
+.save i(voutp) i(voutn)
+
 .control
 set num_threads=1
 ac lin 1 2meg 2meg

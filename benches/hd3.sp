@@ -11,6 +11,9 @@ vt4 t4on 0 {vdd}
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* saved vectors
+.save v(outp) v(outn)
+
 .control
 set num_threads=1
 

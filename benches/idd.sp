@@ -11,6 +11,9 @@ et4 t4on 0 vdd 0 1
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* saved vectors
+.save v(outp) v(outn) i(vsupply)
+
 .control
 set num_threads=1
 tran 20n 60u uic

@@ -24,6 +24,9 @@ vgn gn cmb dc 0 ac -0.5
 vop op cmb dc 0 ac 0
 von on cmb dc 0 ac 0
 
+* saved vectors
+.save i(vsp) i(vop)
+
 .control
 set num_threads=1
 ac lin 1 2meg 2meg

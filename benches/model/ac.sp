@@ -9,6 +9,9 @@ xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 comp vdd 0 orcbiquad
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* saved vectors
+.save v(outp) v(outn) onoise_spectrum onoise_total
+
 .control
 set num_threads=1
 ac dec 200 200k 20meg

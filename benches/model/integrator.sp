@@ -26,6 +26,9 @@ van anx an 0
 vaop aop aopx 0
 vaon aon aonx 0
 
+* saved vectors
+.save i(vaop) i(vaon) i(vap) i(van)
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

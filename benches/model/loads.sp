@@ -83,6 +83,9 @@ vlono lono cmb 0.05
 vlop lopx lop 0
 vlon lonx lon 0
 
+* saved vectors
+.save i(vsp) i(vsn) i(vi1p) i(vi1n) i(vj2p) i(vj2n) i(vk1p) i(vk1n) i(vl2p) i(vl2n) i(vcop) i(vcon) i(vhip) i(vhin) i(vlop) i(vlon) v(cout_hi) v(cout_lo)
+
 .control
 set num_threads=1
 ac lin 1 2meg 2meg

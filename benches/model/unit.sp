@@ -35,6 +35,9 @@ voin oin cmb 0
 hnp np 0 vgop 1meg
 hnn nn 0 vgon 1meg
 
+* saved vectors
+.save v(drive_gain) onoise_spectrum onoise_total i(vgop) i(vgon) i(vgp) i(vgn) i(voop) i(voon)
+
 .control
 set num_threads=1
 set wr_singlescale
