@@ -11,6 +11,9 @@ vt4 t4on 0 {vdd}
 cloadp outp 0 100f
 cloadn outn 0 100f
 
+* saved vectors
+.save onoise_spectrum onoise_total
+
 .control
 set num_threads=1
 noise v(outp,outn) vsig dec 50 100k 10meg
