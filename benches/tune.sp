@@ -18,9 +18,16 @@ vt41 t41 0 0
 vt42 t42 0 0
 vt43 t43 0 0
 
+* saved vectors
+.save v(outp) v(outn)
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]
+
+* Each sweep covers 0.6 to 6 MHz, which holds f0 at every code and corner. It
+* starts on a point of a sweep from 200 kHz at 200 points a decade, so it reads
+* the same points that the full sweep does near f0.
 foreach n3 4 5 6 7 8
   foreach n4 4 5 6 7 8
 
@@ -42,7 +49,7 @@ foreach n3 4 5 6 7 8
     let p = ($n4 gt 7)*supply
     alter vt43 dc = $&p
 
-    ac dec 200 200k 20meg
+    ac dec 200 603990.3440804067 6.04meg
     let fpeak = 0
     let hm = mag(v(outp)-v(outn))
     let slope = deriv(hm)
@@ -55,7 +62,7 @@ end
 foreach pin vt30 vt31 vt32 vt33 vt40 vt41 vt42 vt43
   alter $pin dc = 0
 end
-ac dec 200 200k 20meg
+ac dec 200 603990.3440804067 6.04meg
 let hm = mag(v(outp)-v(outn))
 let slope = deriv(hm)
 meas ac fagain when slope=0 fall=1
