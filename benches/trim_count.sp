@@ -23,6 +23,8 @@ set xtrtol=7
 * same edge as count_valid.
 stop when v(count_valid) > $&half
 tran 5n 100u 0 10n
+
+* delete all drops the stop, and also the save list, which the plot already holds
 let t_valid = time[length(time) - 1]
 if t_valid < 99.5u
   delete all
