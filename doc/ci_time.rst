@@ -1,0 +1,415 @@
+CI time
+=======
+
+The CI run (``make test``) runs the logic testbench and the unit tests, then ``signoff
+run`` on signoff/orcbiquad.toml and signoff/gm_integrator.toml. Every row runs its
+bench at the three corners, a row with samples runs its bench once for each sample,
+and a planted fault reruns its row at each corner of that row. The project's budget
+is 180 CPU-minutes in all and 30 minutes on 8 cores, so that the same run also lands
+within 120 minutes on 2 cores.
+
+The figures below are user plus system CPU seconds from ``/usr/bin/time``, which
+counts ngspice and every other child of ``signoff sim``, including signoff's
+extraction of the drawn array. The machine was shared with other jobs during these
+runs, which raises CPU time as well as wall time, so a difference of a few percent
+between two runs can come from the load alone. Gm3 and Gm4 are extracted in every
+run.
+
+Bench times
+-----------
+
+One run of each bench at tt_027C_1v80, ``signoff sim signoff/orcbiquad.toml BENCH
+--corner tt_027C_1v80 --samples 0`` (gm_ratio from signoff/gm_integrator.toml). The
+logic and flow benches have no corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - CPU before (s)
+     - CPU after (s)
+     - Wall before (s)
+     - Wall after (s)
+   * - trim
+     - 3
+     - 1031.8
+     - 489.7
+     - 1058.4
+     - 500.3
+   * - osc
+     - 8 (3 corners, 5 samples)
+     - 408.3
+     - 294.2
+     - 430.2
+     - 300.2
+   * - hd3
+     - 3
+     - 266.1
+     - 242.9
+     - 276.4
+     - 250.3
+   * - tune
+     - 3
+     - 234.4
+     - 141.0
+     - 241.2
+     - 140.7
+   * - flow
+     - 1
+     - 206.0
+     - not rerun
+     - 169.5
+     -
+   * - model
+     - 6 (3 corners, fault q_loading at 3)
+     - 127.3
+     - 95.9
+     - 127.9
+     - 96.8
+   * - cmfb
+     - 3
+     - 114.4
+     - 87.8
+     - 124.8
+     - 88.7
+   * - idd
+     - 11 (tt, 10 samples)
+     - 87.3
+     - 78.1
+     - 90.9
+     - 80.1
+   * - powerup
+     - 3
+     - 63.1
+     - 44.6
+     - 66.1
+     - 44.9
+   * - ac
+     - 4 (3 corners, fault f0_typical)
+     - 53.3
+     - 42.3
+     - 54.3
+     - 42.4
+   * - sense
+     - 3
+     - 15.8
+     - 14.0
+     - 17.0
+     - 14.1
+   * - noise
+     - 3
+     - 14.4
+     - 12.8
+     - 15.8
+     - 12.4
+   * - bias (both ramps)
+     - 3
+     - 10.0
+     - 8.9
+     - 9.3
+     - 7.3
+   * - gm_ratio
+     - 3
+     - 4.2
+     - 4.2
+     - 4.6
+     - 4.1
+   * - logic
+     - 2 (bench, fault logic_bench)
+     - 3.9
+     - not rerun
+     - 4.4
+     -
+
+The osc bench took 352.0 s before and 273.7 s after at ss_n40C_1v62, and 425.5 s
+before and 318.8 s after at ff_125C_1v98. The trim bench took 473.9 s after at
+ss_n40C_1v62 and 500.1 s at ff_125C_1v98.
+
+Count transient
+---------------
+
+The trim bench counts the comparator's edges in a transient of the whole filter with
+the logic in d_cosim. Its time went as follows at tt_027C_1v80, from ngspice's
+``rusage all``: 4213 circuit equations, 24234 time points of which 4653 were rejected,
+and 99760 Newton iterations (4.1 a point) in 1030 s of transient analysis. Device
+load took 62 percent of that, LU factorisation 21 percent, the solve 8 percent and
+the truncation-error check 3 percent. XSPICE devices make ngspice lower trtol from 7
+to 1 ("Reducing trtol to 1 for xspice 'A' devices" in the log), so the step was held
+by the truncation error near 5 ns and never reached the 10 ns maximum step. This is
+why a maximum step of 20 ns did not change the time.
+
+``set xtrtol=7`` restores the analog default. The run then takes 71 percent of its
+points at the 10 ns maximum step (87 of the 100 us), and 2214 points lie within 5 ns
+of one of the 352 comparator and 200 clk_ref crossings. Each setting was run at
+tt_027C_1v80 on the same netlist.
+
+.. list-table::
+   :header-rows: 1
+
+   * - trtol
+     - Maximum step
+     - End
+     - Accepted points
+     - Rejected points
+     - Iterations
+     - Analysis (s)
+     - Comparator frequency
+     - Count
+   * - 1
+     - 10 ns
+     - 100 us
+     - 19581
+     - 4653
+     - 99760
+     - 1038
+     - 1.8573 MHz (osc bench)
+     - 119
+   * - 7
+     - 10 ns
+     - 100 us
+     - 12298
+     - 607
+     - 47643
+     - 539
+     - 1.8571 MHz
+     - 119
+   * - 7
+     - 20 ns
+     - 100 us
+     - 7551
+     - 604
+     - 33400
+     - 409
+     - 1.8524 MHz
+     - 118
+   * - 7
+     - 10 ns
+     - 92.5 us
+     - 11383
+     - 557
+     - 43986
+     - 474
+     - not saved
+     - 119
+
+The comparator frequency is taken from its rising edges between 24 and 88 us. At
+20 ns the trapezoidal steps lower the oscillation frequency by 0.25 percent and the
+count falls to 118, so the maximum step stays at 10 ns. At 10 ns and trtol 7 the
+frequency moves by 0.01 percent, and the count stays at 119. The first row is the
+trim bench as it was, with every vector kept and ``rusage all`` added to its deck.
+The second and third are its count deck run alone with ngspice, saving only the
+vectors that it reads, and the last is the trim bench as it is now.
+
+The deck also stops 0.5 us after count_valid rises instead of at 100 us. count_valid
+and the count bits change on the same clock edge, about 92 us after the start for a
+valid count and at 96 us for osc_fail, and a run in which count_valid never rises
+still lasts the whole 100 us.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Count before
+     - Count after
+     - count_error after
+     - f0_trimmed after
+   * - tt_027C_1v80
+     - 119
+     - 119
+     - 0.5564 %
+     - 1.990 MHz
+   * - ss_n40C_1v62
+     - 101
+     - 101
+     - 1.915 %
+     - 1.997 MHz
+   * - ff_125C_1v98
+     - 143
+     - 143
+     - 1.395 %
+     - 1.954 MHz
+
+The counts before are those of the sign-off run in doc/tester_procedure.rst, and at
+tt_027C_1v80 also of the first row above.
+
+Osc run length
+--------------
+
+The osc bench raises test_en at 2.3 us and now drops it at 30 us (40 us before), and
+the transient ends at 33 us (46 us before). Start-up must come within 20 us of test
+enable, and the start-up measurement needs eight steady comparator periods after it,
+which ends by 28.2 us at the slowest oscillation seen (1.37 MHz, in a mismatch
+sample at tt_027C_1v80). The
+amplitude is read over the last four periods before the exit, and the common-mode
+excursion from test enable to the end of the run, which covers entry, preset release
+and exit. The common modes settle within 2 us of the exit at every corner.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Amplitude, exit at 40 us
+     - Amplitude, exit at 30 us
+     - Start-up, both runs
+     - Common-mode excursion, both runs
+   * - tt_027C_1v80
+     - 105.272 mV
+     - 105.270 mV
+     - 9.161 us
+     - 8.899 mV
+   * - ss_n40C_1v62
+     - 97.426 mV
+     - 97.422 mV
+     - 7.710 us
+     - 6.768 mV
+   * - ff_125C_1v98
+     - 106.599 mV
+     - 106.635 mV
+     - 4.068 us
+     - 8.657 mV
+
+The amplitude read over four periods ending at 26, 28 and 30 us of the 46 us runs was
+105.260, 105.263 and 105.270 mV at tt_027C_1v80, 97.422, 97.416 and 97.422 mV at
+ss_n40C_1v62 and 106.567, 106.595 and 106.635 mV at ff_125C_1v98, where the
+oscillation grows slowest. 
+
+Five mismatch samples at tt_027C_1v80 read start-up 7.404 to 12.473 us and
+amplitude 100.68 to 117.68 mV with the exit at 30 us, against 7.404 to 12.47 us and
+100.8 to 117.6 mV in the 46 us runs of the sign-off run (doc/datasheet_tables.rst).
+The two samples that start last (12.47 and 11.74 us) still grow where the amplitude
+is read. The first, which oscillates at 1.37 MHz, read 99.99, 100.50 and 100.68 mV
+over four periods ending at 26, 28 and 30 us, about 0.1 mV under its settled value,
+and the second 102.07, 102.21 and 102.24 mV.
+
+The osc bench keeps the trtol of 1 that XSPICE sets. At trtol 7 it took 139.5 s in
+place of 294.2 s at tt_027C_1v80, but start-up read 10.19 us in place of 9.16 us and
+the common-mode excursion 9.12 mV in place of 8.90 mV, because the growth of the
+oscillation from the preset follows the integration error. The count, which needs
+only the mean frequency over 64 us, does not.
+
+Saved vectors
+-------------
+
+Every deck of the sign-off run saves only the vectors that it reads (.save ahead of
+.control), and the decks of the model bench do the same. Device quantities read
+through @ name (the idle ngm current, the ngm tail) are read from the device and need
+no save. A noise analysis that keeps none of its own vectors stops with "no data
+saved", so the noise decks save onoise_spectrum and onoise_total. Every figure that
+the benches print at tt_027C_1v80 is the same with and without the saves, to the
+printed digits. The saves alone took the tune bench from 234.4 to 184.4 s, cmfb
+from 114.4 to 87.8 s, powerup from 63.1 to 44.6 s and the model bench from 127.3 to
+95.9 s, although part of that can be the changing load of the machine.
+
+Tune sweep
+----------
+
+The tune bench sweeps 0.6 to 6 MHz in place of 0.2 to 20 MHz, at the same 200
+points a decade and starting on a point of the old sweep, so that the points near
+every f0 are those of the full sweep. f0 lies between 1.17 MHz (four and four units,
+ss_n40C_1v62) and 3.13 MHz (eight and eight units, ff_125C_1v98). All 26 frequencies
+and the four figures at tt_027C_1v80 are unchanged, and the bench takes 141.0 s.
+At ss_n40C_1v62 and ff_125C_1v98 it reads 0.6669, 1.3334 and 11.78 percent, and
+0.6666, 1.3340 and 11.79 percent (tune_low, tune_high, tune_step), as in the sign-off
+run of README.md, in 159.7 and 163.3 s.
+
+Whole run
+---------
+
+The number of runs of each bench follows from the rows of signoff/orcbiquad.toml and
+its limits: the three corners for every row, ten idd samples for output_offset, five
+osc samples, both supply ramps inside each bias run, and the planted faults, which
+rerun f0_typical (ac at tt_027C_1v80), q_loading (model at the three corners) and
+logic_bench. Rows on the same bench, corner and sample are taken to share one run.
+The runs at ss_n40C_1v62 and ff_125C_1v98 are counted at their tt_027C_1v80 time,
+except those of osc and trim and the tune runs after the change, which were
+measured. Before the changes the bench runs sum to 177 CPU-minutes, close to the
+180 CPU-minutes summed over the run folders of a CI run, which also holds DRC, LVS
+and extraction of the drawn array, its planted layout fault and the unit tests.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Before (CPU-min)
+     - After (CPU-min)
+   * - trim
+     - 3
+     - 51.6
+     - 24.4
+   * - osc, corners
+     - 3
+     - 19.8
+     - 14.8
+   * - osc, samples
+     - 5
+     - 34.0
+     - 20.3
+   * - idd
+     - 11
+     - 16.0
+     - 14.3
+   * - hd3
+     - 3
+     - 13.3
+     - 12.1
+   * - model
+     - 6
+     - 12.7
+     - 9.6
+   * - tune
+     - 3
+     - 11.7
+     - 7.7
+   * - cmfb
+     - 3
+     - 5.7
+     - 4.4
+   * - ac
+     - 4
+     - 3.5
+     - 2.8
+   * - flow
+     - 1
+     - 3.4
+     - 3.4
+   * - powerup
+     - 3
+     - 3.2
+     - 2.2
+   * - sense
+     - 3
+     - 0.8
+     - 0.7
+   * - noise
+     - 3
+     - 0.7
+     - 0.6
+   * - bias
+     - 3
+     - 0.5
+     - 0.4
+   * - gm_ratio
+     - 3
+     - 0.2
+     - 0.2
+   * - logic
+     - 2
+     - 0.1
+     - 0.1
+   * - total
+     - 59
+     - 177.3
+     - 118.2
+
+The osc samples are counted at 243.1 s a run, the mean of the six runs of
+``signoff sim signoff/orcbiquad.toml osc --corner tt_027C_1v80 --samples 5 -j 1``.
+The single run at tt_027C_1v80 took 294.2 s, which shows the spread that the load
+gives, and at that time a run the total is 122.4 CPU-minutes. Ten mismatch samples of
+the ac bench at the three corners would add 30 runs of about 42 s, 21 CPU-minutes at
+its present length. The longest single run is now the count transient of the trim
+bench, about 8 minutes, against 17 minutes before. At the 1.5 times slowdown of runs
+in parallel, 118 to 122 CPU-minutes give about 22 to 23 minutes on 8 cores, and on 2
+cores about 60 to 90 minutes depending on that slowdown. These wall times are
+estimates, since no whole run was made.

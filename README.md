@@ -123,4 +123,4 @@ everything that failed is on signoff/pending.
 | model/ | the filter model, measurements, the tester procedure and its oscillator table |
 | signoff/ | configuration, the copied limits, pending |
 | tests/ | unit tests and planted faults |
-| doc/ | datasheet and its generator, model, design review, design failures, crossings, tester procedure |
+| doc/ | datasheet and its generator, model, design review, design failures, crossings, tester procedure, CI time |
