@@ -11,9 +11,10 @@ within 120 minutes on 2 cores.
 The figures below are user plus system CPU seconds from ``/usr/bin/time``, which
 counts ngspice and every other child of ``signoff sim``, including signoff's
 extraction of the drawn array. The machine was shared with other jobs during these
-runs, which raises CPU time as well as wall time, so a difference of a few percent
-between two runs can come from the load alone. Gm3 and Gm4 are extracted in every
-run.
+runs, which raises CPU time as well as wall time. The osc bench at tt_027C_1v80, for
+example, took 294.2 s in one run and 243.1 s a run over six runs with mismatch
+samples, so a difference of up to a fifth between two runs can come from the load.
+Gm3 and Gm4 are extracted in every run.
 
 Bench times
 -----------
