@@ -124,8 +124,8 @@ logic and flow benches have no corners.
      -
 
 The osc bench took 352.0 s before and 273.7 s after at ss_n40C_1v62, and 425.5 s
-before and 318.8 s after at ff_125C_1v98. The trim bench took 473.9 s after at
-ss_n40C_1v62 and 500.1 s at ff_125C_1v98.
+before and 318.8 s after at ff_125C_1v98. The trim bench took 872.4 s before and
+473.9 s after at ss_n40C_1v62, and 500.1 s after at ff_125C_1v98.
 
 Count transient
 ---------------
@@ -231,8 +231,10 @@ still lasts the whole 100 us.
      - 1.395 %
      - 1.954 MHz
 
-The counts before are those of the sign-off run in doc/tester_procedure.rst, and at
-tt_027C_1v80 also of the first row above.
+The counts before are those of the sign-off run in doc/tester_procedure.rst. The
+trim bench as it was gave the same count, count_error and f0_trimmed at
+tt_027C_1v80 and ss_n40C_1v62 in this session, and count_valid was 1 with osc_fail
+0 in every run.
 
 Osc run length
 --------------
@@ -323,8 +325,9 @@ osc samples, both supply ramps inside each bias run, and the planted faults, whi
 rerun f0_typical (ac at tt_027C_1v80), q_loading (model at the three corners) and
 logic_bench. Rows on the same bench, corner and sample are taken to share one run.
 The runs at ss_n40C_1v62 and ff_125C_1v98 are counted at their tt_027C_1v80 time,
-except those of osc and trim and the tune runs after the change, which were
-measured. Before the changes the bench runs sum to 177 CPU-minutes, close to the
+except those of osc, of trim (ff_125C_1v98 before the change excepted) and of tune
+after the change, which were measured. Before the changes the bench runs sum to
+175 CPU-minutes, close to the
 180 CPU-minutes summed over the run folders of a CI run, which also holds DRC, LVS
 and extraction of the drawn array, its planted layout fault and the unit tests.
 
@@ -337,7 +340,7 @@ and extraction of the drawn array, its planted layout fault and the unit tests.
      - After (CPU-min)
    * - trim
      - 3
-     - 51.6
+     - 48.9
      - 24.4
    * - osc, corners
      - 3
@@ -401,7 +404,7 @@ and extraction of the drawn array, its planted layout fault and the unit tests.
      - 0.1
    * - total
      - 59
-     - 177.3
+     - 174.7
      - 118.2
 
 The osc samples are counted at 243.1 s a run, the mean of the six runs of
