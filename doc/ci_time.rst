@@ -61,7 +61,7 @@ logic and flow benches have no corners.
      - 206.0
      - not rerun
      - 169.5
-     -
+     - not rerun
    * - model
      - 6 (3 corners, fault q_loading at 3)
      - 127.3
@@ -121,7 +121,7 @@ logic and flow benches have no corners.
      - 3.9
      - not rerun
      - 4.4
-     -
+     - not rerun
 
 The osc bench took 352.0 s before and 273.7 s after at ss_n40C_1v62, and 425.5 s
 before and 318.8 s after at ff_125C_1v98. The trim bench took 872.4 s before and
