@@ -5,14 +5,142 @@
 xna v1p v1n ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; w/l 30 for weak inversion, tanh limiting
 xnb v1n v1p ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58
 
-* tail on vbn in both modes, steered at the drain
-* Keep the tail at l=4 against the diode's l=2: the longer device gains
-* current in the cold and loses it in the heat, which centres the ratio to gm2
-* in the amplitude window at every corner.
-xtail1 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; 4 ua in four fingers, 32 um2 for 1% matching
-xtail2 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
-xtail3 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
-xtail4 td vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56
+* tail reference, a weak-inversion beta multiplier
+* Its current is n vt ln 8 over a res_high_po string, so the pair's gm follows
+* 1/R as gm2 does, and not the constant-gm core's 1/R^1.4.
+xba1 rg rg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 100 um2, 0.35 mv of offset against xbb
+xba2 rg rg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb1 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; eight times xba
+xbb2 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb3 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb4 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb5 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb6 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb7 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb8 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb9 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb10 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb11 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb12 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb13 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb14 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb15 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb16 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=41.6   ; about 80 kohm, 0.9 ua at 27 c
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=41.6
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=41.6
+xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=41.6
+xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; two rows of two, 512 um2 a branch
+xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb11 rg rp pmb vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb12 rg rp pmb vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy into the tail diode
+xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+
+* reference start-up
+* The kick pulls the pmos line down only while the tail diode is off, so it
+* adds nothing to the running reference.
+xkp1 kick tg kick1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak pull-up, two in series
+xkp2 kick1 tg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkn kick tg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; overpowers the pull-up once tg is up
+xks rp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* tail diode, six rows of six
+* Against the tail's l=8 the diode's l=2 fingers make the ratio fall with
+* temperature, as the real loop's amplitude needs. Wider fingers or one long
+* device lose most of that slope.
+xtd11 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28   ; 133 um2, same w bin as the tail, so the ratio holds over process
+xtd12 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd13 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd14 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd15 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd16 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd21 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd22 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd23 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd24 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd25 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd26 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd31 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd32 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd33 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd34 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd35 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd36 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd41 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd42 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd43 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd44 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd45 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd46 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd51 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd52 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd53 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd54 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd55 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd56 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd61 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd62 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd63 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd64 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd65 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xtd66 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+
+* tail, 24 columns of two, in both modes, steered at the drain
+xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; 764 um2 against the diode's 133
+xtail12 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail13 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail14 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail15 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail16 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail17 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail18 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail19 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail110 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail111 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail112 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail113 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail114 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail115 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail116 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail117 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail118 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail119 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail120 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail121 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail122 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail123 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail124 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail21 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail22 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail23 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail24 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail25 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail26 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail27 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail28 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail29 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail210 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail211 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail212 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail213 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail214 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail215 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail216 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail217 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail218 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail219 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail220 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail221 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail222 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail223 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xtail224 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
 xton td osc_en ts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xtoff vdd osc_enb td vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
@@ -28,7 +156,18 @@ xidle5 idle4 vbn ladder vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122
 * by the two sources has no defined voltage and stalls Newton. The start
 * finger moves from v1n to v1p while preset, which unbalances node 1 without
 * moving its common mode.
-xref pd vbn vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; one tail finger
+xref11 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56   ; six tail columns, a quarter of the tail
+xref12 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref13 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref14 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref15 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref16 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref21 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref22 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref23 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref24 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref25 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
+xref26 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.99 l=8 ad=0.577 as=0.577 pd=4.56 ps=4.56
 xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38   ; 5% narrow, so the supply meets the tail at its lower drain voltage
 xsp sp pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; half the tail
 xsn sn pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the tail less the start finger
