@@ -6,8 +6,9 @@ RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_ctrl.sv
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
+JOBS ?= 2
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks crossings flow oscillator-table datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks crossings osc-mismatch flow oscillator-table datasheet pending clean
 
 all: cosim
 
@@ -61,6 +62,12 @@ layout:
 # each block's shortest bench at the crossings of the ranges, outside CI
 crossings: cosim layout
 	signoff run benches/crossings.toml
+
+# test-mode start-up and amplitude in five mismatch samples at each corner, outside CI
+osc-mismatch: cosim layout
+	for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
+	  signoff sim $(CONFIG) osc --corner $$corner --samples 5 -j $(JOBS) --out build/osc_mismatch/$$corner || exit 1; \
+	done
 
 # orcbiquad_ctrl through the stock OpenROAD flow, sky130hd at the slow and fast corners
 flow:

@@ -6,7 +6,7 @@ vsupply vdd 0 {vdd}
 ecm cmb 0 vcm 0 1
 .nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
 
-* the filter as in the top level, with the ngm on its own tail line
+* the filter as in the top level
 xgm1a inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm1b inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2a v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
@@ -15,7 +15,7 @@ xgm3 v1p v1n v2p v2n vdd vdd 0 0 vbn vbcas vbp l2 vdd 0 gm_integrator
 xgm4 v2n v2p v1p v1n vdd vdd 0 0 vbn vbcas vbp l1 vdd 0 gm_integrator
 xcm1 v1p v1n vcm l1 vbn vdd 0 cmfb
 xcm2 v2p v2n vcm l2 vbn vdd 0 cmfb
-xngm v1p v1n v2p v2n en pre line vdd 0 ngm
+xngm v1p v1n v2p v2n en pre vbn vdd 0 ngm
 xcomp v1p v1n comp en vbn vdd 0 comparator
 cu1p v1p 0 8f
 cu1n v1n 0 8f
@@ -34,17 +34,17 @@ cloadp v1p 0 100f
 cloadn v1n 0 100f
 ccomp comp 0 10f
 
-* tail line, a copy of the vbn diode on a scaled copy of its current
-iline vdd line 1.5u
-xline line line 0 0 sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-cwline line 0 50f
+* The tail is swept by a bench current that takes from or adds to the
+* reference's copy in each ngm's tail diode.
+iline xngm.tg 0 0
+ilineh xngmh.tg 0 0
 
 * test mode at 1 us, preset released at 3 us
 ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vpre pre 0 pwl(0 0 1u 0 1.002u {vdd} 3u {vdd} 3.002u 0)
 
 * held ngm and gm2 for the ratio, on the same lines
-xngmh hp hn h2p h2n vdd 0 line vdd 0 ngm
+xngmh hp hn h2p h2n vdd 0 vbn vdd 0 ngm
 vhp hp cmb dc 0 ac 0.5
 vhn hn cmb dc 0 ac -0.5
 vh2p h2p cmb 0
@@ -61,16 +61,18 @@ von on cmb dc 0 ac 0
 set num_threads=1
 save v1p v1n vhp#branch vop#branch
 
-* the vbn diode's own current sets the nominal line
+* the reference's copy into the tail diode sets the nominal
 op
-let nominal = @m.xbias.xmnn.msky130_fd_pr__nfet_01v8[id]
+let nominal = -@m.xngm.xpc11.msky130_fd_pr__pfet_01v8[id]-@m.xngm.xpc12.msky130_fd_pr__pfet_01v8[id]
 set nominal = "$&nominal"
-echo "line_nominal_ua = $&nominal"
+let nominal_ua = nominal*1e6
+echo "diode_nominal_ua = $&nominal_ua"
 
-* tail line from 70 to 130 percent of nominal
+* tail from 70 to 130 percent of nominal
 foreach percent 70 80 90 100 110 120 130
-  let current = $nominal*$percent/100
+  let current = $nominal*(100-$percent)/100
   alter iline dc = $&current
+  alter ilineh dc = $&current
 
   ac lin 1 2meg 2meg
   let ratio = real(i(vhp))/real(i(vop))
