@@ -1,4 +1,4 @@
-orcbiquad common modes after power-up at four and eight units
+orcbiquad common modes and ngm reference after power-up at four and eight units
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
 
@@ -23,5 +23,15 @@ meas tran cm2_hi max cm2 from=30u to=40u
 let worst = max(max(abs(cm1_lo), abs(cm1_hi)), max(abs(cm2_lo), abs(cm2_hi)))
 let cm_error_mv = worst*1e3
 echo "cm_error_mv = $&cm_error_mv"
+
+* ngm tail reference, its diode within 1 mv (about 2 % of current) of the end
+meas tran ngm_final find v(xdut.xngm.tg) at=39u
+let ngm_error = abs(v(xdut.xngm.tg) - ngm_final)
+meas tran ngm_settled when ngm_error=1m cross=last to=39u
+let ngm_start_us = (ngm_settled - 1u)*1e6
+if ngm_start_us < 0
+  let ngm_start_us = 0
+end
+echo "ngm_start_us = $&ngm_start_us"
 .endc
 .end
