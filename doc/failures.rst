@@ -411,7 +411,56 @@ three corners. The wide side sits in weak inversion, though, and Newton lost the
 operating point of the whole filter in one of the five mismatch samples at
 tt_027C_1v80 (the ac and osc benches fell back to a transient operating point),
 and at ss_n40C_1v62 with four and four units when the cascode gates sat 0.16 V
-above ngate. A raised iteration limit (itl1=400) did not help. The present core was
-kept, and the spread stays open in the design review (M1).
-(runs: signoff sim signoff/orcbiquad.toml ac --samples 5 and osc --samples 5 at each
-corner, and make test, on a copy with the wider core)
+above ngate. A raised iteration limit (itl1=400) did not help, and that core was
+not adopted. (runs: signoff sim signoff/orcbiquad.toml ac --samples 5 and osc
+--samples 5 at each corner, and make test, on a copy with the wider core)
+
+The threshold spread of the kit's nfet grows for narrow gates, and a w=0.42 l=1.25
+finger reads 8.2 mV sigma in the device_mismatch deck, so the former core's two
+sides differed by about 6 mV sigma, and its w=20 l=1 PMOS mirrors at a gm/Id of 17
+added 3 percent of current error in each step. The core fingers are now the unit
+finger scaled by five in w and l (1.04 mV), sixteen against two (a ratio of eight,
+96 mV across the degeneration), the PMOS mirrors four fingers of w=20 l=4 each, and
+the vbn diode two strings of four unit-tail fingers. Newton finds every operating
+point with this core, because the wide side stays at a gm/Id of 21 (tt_027C_1v80),
+short of weak inversion. Ten samples read 1.32, 1.52 and 1.11 percent sigma at
+tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98 (doc/mismatch.rst).
+(runs: signoff sim signoff/orcbiquad.toml ac --samples 10 at each corner)
+
+Tail to diode ratio over the corners
+------------------------------------
+
+The vbn diode of two strings of four unit-tail fingers was meant to give each tail
+exactly twice the copied core current at every corner. It gives 2.034, 2.139 and
+2.250 times at ss_n40C_1v62, tt_027C_1v80 and ff_125C_1v98, a drift of 10.6
+percent. Two fingers in series read 1.974 to 2.135, and the former w=1.85 diode
+2.110 to 1.940 in the opposite direction. A single unit-tail finger at a tail's
+current reads 0.923 to 0.959, and 0.9997 to 0.9998 once its drain is held at the
+tail's voltage, so the drift comes from the tail's low drain voltage (0.155 to
+0.252 V, near its saturation voltage) and from the stack's longer effective
+channel, not from the finger itself. A diode that holds the ratio would be whole
+unit-tail fingers at a tail's current with their drains held by a replica of the
+input pair. One such finger needs about 1.7 uA more supply current and leaves 1.2
+percent of f0 sigma, over its 1 percent budget, and two fingers need about 5 uA.
+The stack was kept, because it adds no current and its share of f0 sigma is 0.37
+percent. This drift, with the matched core that follows the resistor and capacitor
+corners more closely, widens the spread of the nominal-code f0 over the corners
+(1.574 and 2.580 MHz at ss and ff, 1.712 and 2.345 MHz before), which the tuning
+still covers. (runs: signoff sim benches/blocks/blocks.toml diode_ratio --schematic at
+each corner, build/blocks/diode_ratio_CORNER)
+
+Amplitude at the fast corner with the matched core
+--------------------------------------------------
+
+With the matched core and the stacked vbn diode, the osc bench read 135.5 mV at
+ff_125C_1v98, over its 130 mV limit (106.6 mV before), and 91.7 and 110.5 mV at
+ss_n40C_1v62 and tt_027C_1v80. The ngm tail still hangs on vbn. Its ratio to a
+unit tail stays at 1.22 (1.226 before), but both currents rose by 20 percent at
+ff_125C_1v98 (ngm tail 5.99 against 5.03 uA, unit tail 4.91 against 4.10 uA),
+because the stack's ratio is highest there. The weak-inversion ngm pair's gm follows
+its tail current one for one and gm2 follows it less, so their ratio and the
+amplitude rise. A tail reference of the ngm's own is a separate change, so the ngm
+was not resized with the core, and the row stays missed at ff_125C_1v98 with the
+tail on vbn.
+(runs: signoff sim signoff/orcbiquad.toml osc at each corner; operating point of
+the ac deck at ff_125C_1v98 before and after)
