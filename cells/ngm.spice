@@ -26,10 +26,10 @@ xbb13 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=
 xbb14 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbb15 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbb16 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=42.4   ; about 80 kohm, 0.9 ua at 27 c
-xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=42.4
-xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=42.4
-xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=42.4
+xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=40.2   ; about 80 kohm, 0.9 ua at 27 c
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=40.2
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=40.2
+xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=40.2
 xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; two rows of two, 512 um2 a branch
 xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -52,7 +52,7 @@ xkn kick tg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2
 xks rp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * tail diode, six rows of six
-* Against the tail's l=8 the diode's l=2 fingers make the ratio fall with
+* Against the tail's l=6 the diode's l=2 fingers make the ratio fall with
 * temperature, as the real loop's amplitude needs. Wider fingers or one long
 * device lose most of that slope.
 xtd11 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28   ; 133 um2, same w bin as the tail, so the ratio holds over process
@@ -92,42 +92,90 @@ xtd64 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.2
 xtd65 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
 xtd66 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
 
-* tail, 16 columns of two, in both modes, steered at the drain
-* The fingers are wider than the diode's, which lowers the mirror ratio by
-* about 2 % at the fast corner and raises it at the slow one, where the loop
-* at a given ratio runs lower.
-xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38   ; 742 um2 against the diode's 133
-xtail12 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail13 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail14 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail15 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail16 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail17 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail18 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail19 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail110 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail111 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail112 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail113 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail114 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail115 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail116 td tg ta vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail21 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail22 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail23 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail24 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail25 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail26 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail27 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail28 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail29 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail210 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail211 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail212 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail213 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail214 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail215 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xtail216 ta tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
+* tail, 40 columns of two, in both modes, steered at the drain
+* The fingers are narrower than the diode's, which raises the mirror ratio by
+* about 5 % at the fast corner and lowers it at the slow one, as the unit tails
+* on the vbn stack move gm2.
+xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; 504 um2 against the diode's 133
+xtail12 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail13 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail14 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail15 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail16 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail17 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail18 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail19 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail110 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail111 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail112 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail113 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail114 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail115 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail116 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail117 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail118 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail119 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail120 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail121 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail122 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail123 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail124 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail125 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail126 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail127 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail128 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail129 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail130 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail131 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail132 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail133 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail134 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail135 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail136 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail137 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail138 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail139 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail140 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail21 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail22 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail23 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail24 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail25 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail26 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail27 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail28 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail29 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail210 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail211 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail212 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail213 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail214 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail215 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail216 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail217 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail218 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail219 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail220 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail221 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail222 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail223 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail224 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail225 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail226 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail227 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail228 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail229 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail230 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail231 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail232 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail233 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail234 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail235 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail236 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail237 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail238 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail239 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtail240 ta tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xton td osc_en ts vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xtoff vdd osc_enb td vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
@@ -143,14 +191,26 @@ xidle5 idle4 vbn ladder vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122
 * by the two sources has no defined voltage and stalls Newton. The start
 * finger moves from v1n to v1p while preset, which unbalances node 1 without
 * moving its common mode.
-xref11 pd tg qa vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38   ; four tail columns, a quarter of the tail
-xref12 pd tg qa vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xref13 pd tg qa vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xref14 pd tg qa vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xref21 qa tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xref22 qa tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xref23 qa tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
-xref24 qa tg vss vss sky130_fd_pr__nfet_01v8 w=2.9 l=8 ad=0.841 as=0.841 pd=6.38 ps=6.38
+xref11 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; ten tail columns, a quarter of the tail
+xref12 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref13 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref14 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref15 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref16 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref17 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref18 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref19 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref110 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref21 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref22 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref23 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref24 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref25 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref26 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref27 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref28 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref29 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref210 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38   ; 5% narrow, so the supply meets the tail at its lower drain voltage
 xsp sp pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; half the tail
 xsn sn pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the tail less the start finger

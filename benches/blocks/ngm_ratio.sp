@@ -42,7 +42,7 @@ echo "gngm_us = $&gngm_us"
 echo "gm2_us = $&gm2_us"
 echo "ngm_ratio = $&ngm_ratio"
 op
-let tail = @m.xngm.xtail11.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail12.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail13.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail14.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail15.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail16.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail17.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail18.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail19.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail110.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail111.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail112.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail113.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail114.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail115.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail116.msky130_fd_pr__nfet_01v8[id]
+let tail = @m.xngm.xtail11.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail12.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail13.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail14.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail15.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail16.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail17.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail18.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail19.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail110.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail111.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail112.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail113.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail114.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail115.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail116.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail117.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail118.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail119.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail120.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail121.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail122.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail123.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail124.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail125.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail126.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail127.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail128.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail129.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail130.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail131.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail132.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail133.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail134.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail135.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail136.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail137.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail138.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail139.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xtail140.msky130_fd_pr__nfet_01v8[id]
 let reference = @m.xngm.xbb1.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb2.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb3.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb4.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb5.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb6.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb7.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb8.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb9.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb10.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb11.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb12.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb13.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb14.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb15.msky130_fd_pr__nfet_01v8[id]+@m.xngm.xbb16.msky130_fd_pr__nfet_01v8[id]
 let tail_ua = tail*1e6
 let common_na = (i(vnp)+i(vnn))*1e9
