@@ -98,27 +98,38 @@ Results
      - 0
    * - ngm ratio to gm2 (ngm_ratio)
      - 1.13 to 1.61
-     - 1.327
-     - 1.067
-     - 1.411
-     - 1.116
+     - 1.299
+     - 1.108
+     - 1.281
+     - 1.255
    * - oscillation amplitude (osc)
      - 80 to 130 mV
-     - 107.5 mV
-     - 71.1 mV
-     - 143.1 mV
-     - 78.2 mV
+     - 106.5 mV
+     - 89.0 mV
+     - 114.6 mV
+     - 120.9 mV
+   * - ngm reference settled after a 1 us ramp (powerup)
+     - at most 10 us
+     - S_SS
+     - S_FF62
+     - S_RCLOW
+     - S_RCHIGH
 
 The filter, its common-mode loops, the bias, the units and the comparator hold
-their rows at every crossing. The test-mode amplitude does not. Gm2 follows 1/R of
-the bias resistor, but the ngm tail, a copy of the core current in moderate
-inversion, follows nearer 1/R^2, so the ratio moves with the resistor corner (1.41
-with resistors low, 1.12 with them high) and with the supply at 125 C (1.07 at
-1.62 V against 1.18 at 1.98 V). The amplitude moves about three times as fast as
-the ratio. A tail current that scales as 1/R, from a weak-inversion copy of the
-core, is the repair. Until then the three misses stay listed in signoff/pending
-(crossing_amplitude). The oscillator starts and the comparator toggles at every
-crossing.
+their rows at every crossing. The ngm tail takes its current from a weak-inversion
+reference of its own, n vt ln 8 over a res_high_po string, so the pair's gm follows
+1/R of the resistor corner as gm2 does, and the amplitude holds its window at every
+crossing. The ratio at ff_125C_1v62 stays below the 1.13 of crossing_ngm_ratio,
+because gm2 at 125 C follows the supply and the resistor corner less than the
+reference does (1.108 there against 1.169 at ff_125C_1v98), and the amplitude there
+is the lowest of all, 89.0 mV. The oscillator starts and the comparator toggles at
+every crossing.
+
+The ngm ratio, amplitude and reference rows above come from the design with the
+matched bias core and the ngm's own reference, each bench run once at each crossing
+with `signoff sim benches/crossings.toml BENCH --corner CROSSING`. The other rows
+come from the earlier run of `make crossings` with the former core and were not run
+again.
 
 The ngm_ratio and unit_op benches once held the bias cell with no filter around it
 and reached their operating points at some crossings only through ngspice's

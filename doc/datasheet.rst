@@ -65,8 +65,8 @@ Block diagram
        controlled load gates
    * - ngm
      - 1
-     - Cross-connected NMOS pair on node 1 with its steered tail, the preset switches
-       across C1 and C2 and the start imbalance
+     - Cross-connected NMOS pair on node 1 with its steered tail on a 1/R reference
+       of its own, the preset switches across C1 and C2 and the start imbalance
    * - bias
      - 1
      - Constant-gm core with res_high_po and start-up, the vbn, vbcas and vcm lines,
@@ -358,12 +358,11 @@ is cut from it.
    :start-after: .. begin status
    :end-before: .. end status
 
-Outside the sign-off run, the test-mode amplitude misses 80 to 130 mV at three
-crossings of the ranges (71.1 mV at ff, 125 C and 1.62 V with typical passives, 143.1
-mV at ss with low passives and 78.2 mV at ff with high passives, `make crossings`,
-schematic bias and ngm with Gm3 and Gm4 extracted). This stands in signoff/pending
-as out of reach in this bias, with the three attempts in the design failures. The
-untrimmed centre frequency spreads by 1.1 to 1.5 percent (one sigma) with mismatch,
+Outside the sign-off run, the test-mode amplitude holds 80 to 130 mV at the four
+crossings of the ranges (89.0 to 120.9 mV, `make crossings` benches, schematic bias
+and ngm with Gm3 and Gm4 extracted). The ngm ratio to gm2 reads 1.108 at ff, 125 C
+and 1.62 V with typical passives, under the 1.13 of its crossing row, which stands
+in signoff/pending. The untrimmed centre frequency spreads by 1.1 to 1.5 percent (one sigma) with mismatch,
 as the tuning section gives.
 
 The tables and plots of this manual are generated from a sign-off run:

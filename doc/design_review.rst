@@ -168,19 +168,19 @@ their schematics, unless the row names another run.
    * - DR12
      - serious
      - Amplitude with mismatch fell to 56.6 mV in one sample at a ratio of 1.28.
-     - The ngm tail is four w=1.99 l=4 fingers on vbn, one mirror step from the
-       vbn diode. Against the diode's l=2, the longer device gains current in the
-       cold and loses it in the heat, so the ratio falls with temperature.
-     - osc bench at the three corners: 97.4 (ss), 105.3 (tt), 106.6 (ff) mV. Five
-       mismatch samples: 100.8 to 117.6 mV at tt (sign-off run), 97.4 to 107.5 mV
-       at ss and 92.0 to 121.3 mV at ff (signoff sim signoff/orcbiquad.toml osc
-       --samples 5 at each corner), all at least 8 mV inside 80 to 130 mV, the ff
-       sample at 121.3 mV by 0.7 mV. The ngm_amplitude block bench (make blocks)
-       prints the amplitude against the ratio.
-     - met at the three corners; missed at three crossings, and a 1/R tail
-       reference that mends them spreads the amplitude over 54.6 to 226.8 mV with
-       mismatch (doc/failures.rst, "Amplitude at the crossings with a 1/R tail";
-       signoff/pending crossing_amplitude)
+     - The ngm tail takes its current from a weak-inversion beta multiplier of its
+       own, n vt ln 8 over a res_high_po string, so the pair's gm follows 1/R as
+       gm2 does. The tail's l=6 fingers against the diode's l=2 make the ratio fall
+       with temperature, and their narrower width makes it follow gm2 over process.
+     - osc bench with the matched core: 106.5 (ss), 113.7 (tt), 112.8 (ff) mV, and
+       89.0, 114.6 and 120.9 mV at ff_125C_1v62 and the low and high passives
+       (signoff sim benches/crossings.toml osc at each crossing). Osc with five
+       mismatch samples on the matched core was not run. The ngm_ratio deck's
+       five samples spread the ratio by 2.8 percent sigma at tt_027C_1v80 and 2.1
+       percent at ff_125C_1v98.
+     - met at the three corners and the four crossings without mismatch; the
+       mismatch rows wait for their runs (doc/failures.rst, "Ngm tail on a
+       reference of its own")
    * - DR13
      - serious
      - The common modes sat 13 to 50 mV below vcm, and more error-amplifier gain
@@ -256,11 +256,11 @@ circuit. Figures are schematic for the bias and the ngm, with Gm3 and Gm4 extrac
      - The test-mode amplitude follows the bias resistor's corner, because the ngm
        tail follows about 1/R^1.4 and gm2 1/R^0.9, and misses 80 to 130 mV at three
        crossings.
-     - Out of reach in this bias after three recorded attempts: a 1/R tail
-       reference of the ngm's own mends the crossings but no longer follows the
-       core's mismatch of M1, and the amplitude then spreads over 54.6 to 226.8 mV.
-     - make crossings; doc/failures.rst, "Amplitude at the crossings with a 1/R
-       tail"; signoff/pending, crossing_amplitude.
+     - Fixed with the matched core of M1: the ngm tail has a 1/R reference of its
+       own, sized for about 1 percent of current spread, and the amplitude reads
+       89.0 to 120.9 mV at the four crossings. The ratio at ff_125C_1v62 is
+       1.108, below the 1.13 of crossing_ngm_ratio.
+     - make crossings; doc/failures.rst, "Ngm tail on a reference of its own".
    * - M3
      - The static common-mode error of the two integrating nodes, 10 mV or less at
        every corner without mismatch, reads 2.8 to 12.8 mV over five mismatch

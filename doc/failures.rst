@@ -464,3 +464,86 @@ was not resized with the core, and the row stays missed at ff_125C_1v98 with the
 tail on vbn.
 (runs: signoff sim signoff/orcbiquad.toml osc at each corner; operating point of
 the ac deck at ff_125C_1v98 before and after)
+
+Ngm tail on a reference of its own
+----------------------------------
+
+The ngm tail takes its current from a weak-inversion beta multiplier inside the ngm
+cell (two w=20 l=2.5 fingers against sixteen, a res_high_po_0p69 string of four
+l=40.2 segments), copied by PMOS rows of w=8 l=16 into a diode of six rows of six
+w=1.85 l=2 fingers, and from there into the tail columns. The current is n vt ln 8
+over the string, so the weak-inversion pair's gm follows 1/R as gm2 does. A kick
+gated by the tail diode pulls the PMOS line down while the reference is off.
+
+The first cut, with the diode as eight rows of two and the tail as eight columns of
+four w=1.99 l=4 fingers, held the ratio to gm2 at 1.364 and 1.363 at both resistor
+crossings against 1.350 at tt_027C_1v80, but the ratio rose with temperature (1.283
+at ss_n40C_1v62, 1.383 at ff_125C_1v98), where the amplitude window needs it to
+fall. The diode in moderate inversion against l=4 tail fingers gives too little
+slope. A diode in weaker inversion (six rows of six) against tail columns of two
+l=8 fingers gave 1.327, 1.308 and 1.240. In a scratch deck of the reference and
+its mirror alone (not kept), a diode of w=3.7 l=4 fingers lost most of that slope,
+which comes from the l=2 fingers, so the matching area is bought with more fingers
+of the same size. With the string
+trimmed, the osc bench read 101.0, 116.5 and 125.9 mV at the three corners, and
+109.8, 112.0 and 131.2 mV at ff_125C_1v62 and the low and high passives. At the same
+ratio the fast corners oscillate higher than the slow ones.
+
+The matched bias core then moved gm2 by -8 percent at ss_n40C_1v62 and +10 percent at
+ff_125C_1v98 (16.31 and 21.38 uS against 17.74 and 19.44 uS), because its vbn stack
+gives the unit tails about 5 percent more current at ff and less at ss, and the
+ratio read 1.419 (ss), 1.257 (tt) and 1.072 (ff). The tail is now forty columns of
+two w=1.05 l=6 fingers, narrower than the diode's, which raise the mirror ratio at
+the fast corner and lower it at the slow one, as gm2 moves.
+(runs: signoff sim benches/blocks/blocks.toml ngm_ratio --schematic at the three
+corners and signoff sim benches/crossings.toml ngm_ratio at the four crossings, for
+each version; signoff sim signoff/orcbiquad.toml osc and signoff sim
+benches/crossings.toml osc)
+
+With that tail the osc bench reads the figures below (schematic ngm and bias, Gm3
+and Gm4 extracted), and the supply current at tt_027C_1v80 with test mode off is
+82.4 uA (idd bench). The ratio at ff_125C_1v62 stays under the 1.13 of
+crossing_ngm_ratio, because gm2 there follows the supply and the resistor corner
+less than the reference does, while the amplitude holds its window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Ratio
+     - Amplitude
+     - Start-up
+   * - ss_n40C_1v62
+     - 1.299
+     - 106.5 mV
+     - 8.75 us
+   * - tt_027C_1v80
+     - 1.254
+     - 113.7 mV
+     - 9.15 us
+   * - ff_125C_1v98
+     - 1.169
+     - 112.8 mV
+     - 4.04 us
+   * - ff_125C_1v62
+     - 1.108
+     - 89.0 mV
+     - 4.12 us
+   * - ss_027C_1v80_rclow
+     - 1.281
+     - 114.6 mV
+     - 6.07 us
+   * - ff_027C_1v80_rchigh
+     - 1.255
+     - 120.9 mV
+     - 12.24 us
+
+Five mismatch samples of the ngm_ratio deck spread the tail current by 1.6 percent
+sigma at tt_027C_1v80 and 1.2 percent at ff_125C_1v98, the reference current by 0.7
+and 0.5 percent, gm2 by 1.9 and 1.5 percent, and the ratio by 2.8 and 2.1 percent
+(1.197 to 1.280 and 1.129 to 1.187). The narrow tail fingers put the mirror above
+its 1 percent share. The osc bench with mismatch on the matched core was not run.
+(runs: signoff sim benches/blocks/blocks.toml ngm_ratio --samples 5 --schematic at
+tt_027C_1v80 and ff_125C_1v98; signoff sim signoff/orcbiquad.toml idd --corner
+tt_027C_1v80)
+

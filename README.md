@@ -73,9 +73,9 @@ caught. One bench at one corner is `signoff sim signoff/orcbiquad.toml BENCH
 Stretch rows: the count error also meets its 2 % (1.92 % at ss), and HD3 its
 -50 dBc. The untrimmed output offset is 3.58 mV (sigma of 10 samples at tt). The
 model's noise, HD3 and amplitude beside the transistors' are in doc/model.rst and
-the datasheet. The one entry of signoff/pending is the test-mode amplitude at three
-crossings of the ranges (doc/crossings.rst), which three recorded attempts showed out
-of reach in this bias.
+the datasheet. The table above predates the matched bias core and the ngm's own tail
+reference. The one entry of signoff/pending is the ngm ratio at one crossing of the
+ranges (doc/crossings.rst), where the test-mode amplitude itself holds its window.
 
 ![Bandpass response](doc/ac_response.png)
 
