@@ -26,7 +26,7 @@ xbb13 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=
 xbb14 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbb15 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbb16 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=40.2   ; about 80 kohm, 0.9 ua at 27 c
+xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=40.2   ; about 76 kohm, 0.87 ua at 27 c
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=40.2
 xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=40.2
 xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=40.2

@@ -110,10 +110,10 @@ Results
      - 120.9 mV
    * - ngm reference settled after a 1 us ramp (powerup)
      - at most 10 us
-     - S_SS
-     - S_FF62
-     - S_RCLOW
-     - S_RCHIGH
+     - 8.51 us
+     - 8.30 us
+     - 7.40 us
+     - 8.57 us
 
 The filter, its common-mode loops, the bias, the units and the comparator hold
 their rows at every crossing. The ngm tail takes its current from a weak-inversion

@@ -543,6 +543,13 @@ sigma at tt_027C_1v80 and 1.2 percent at ff_125C_1v98, the reference current by 
 and 0.5 percent, gm2 by 1.9 and 1.5 percent, and the ratio by 2.8 and 2.1 percent
 (1.197 to 1.280 and 1.129 to 1.187). The narrow tail fingers put the mirror above
 its 1 percent share. The osc bench with mismatch on the matched core was not run.
+
+The reference settles within about 2 percent of its current 7.4 to 8.6 us after a
+1 us supply ramp (powerup bench, rows ngm_reference_startup and
+crossing_ngm_startup at the three corners and the crossings), near its 10 us
+limit. The cause of the slow final settling was not traced.
+(runs: signoff sim signoff/orcbiquad.toml powerup and signoff sim
+benches/crossings.toml powerup at each corner and crossing)
 (runs: signoff sim benches/blocks/blocks.toml ngm_ratio --samples 5 --schematic at
 tt_027C_1v80 and ff_125C_1v98; signoff sim signoff/orcbiquad.toml idd --corner
 tt_027C_1v80)
