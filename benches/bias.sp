@@ -2,11 +2,10 @@ bias start-up after the supply ramp
 vsupply vdd 0 PWL(0 0 {tramp} {vdd})
 xbias vbn vbcas vbp vcm vdd 0 bias
 
-* tails of the 16 units that are on, two common-mode amplifiers, the ngm and the comparator
+* tails of the 16 units that are on, two common-mode amplifiers and the comparator
 etails tailnode 0 vdd 0 0.14
 xtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98 m=16
 xcmfbtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1 m=8
-xngmtails tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.99 l=4 ad=0.577 as=0.577 pd=4.56 ps=4.56 m=5
 xcomparatortail tailnode vbn 0 0 sky130_fd_pr__nfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * fixed loads and cascodes of all 20 units, common-mode references and buffer

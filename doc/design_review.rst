@@ -227,44 +227,83 @@ Findings after the model
 ------------------------
 
 These were found while the model and the crossings were run against the revised
-circuit. Figures are schematic for the bias and the ngm, with Gm3 and Gm4 extracted.
+circuit, and fixed in the step that matched the bias. Figures are schematic for the
+bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
 
 .. list-table::
    :header-rows: 1
-   :widths: 6 40 34 20
+   :widths: 5 8 27 30 18 12
 
    * - No.
-     - Case
-     - Outcome
+     - Severity
+     - Failing case
+     - Fix
      - Test or run
+     - Status
    * - M1
+     - serious
      - The constant-gm core's own mismatch moves every unit's gm. Over five samples
-       of the ac bench at tt_027C_1v80 the untrimmed f0 reads 1.49 to 2.14 MHz
-       (sigma 14 percent), and the core current 1.11 to 1.60 uA. A part can be tuned
-       into 1.7 to 2.3 MHz only if its nominal-code f0 lies between 1.275 and 3.45
-       MHz, so about two sigma below nominal at the slow corner falls outside.
-     - Fixed. The core fingers are the unit input finger scaled by five in w and l,
+       of the ac bench at tt_027C_1v80 the untrimmed f0 read 1.49 to 2.14 MHz
+       (sigma 14 percent), and ten samples of other seeds 9.4 (tt), 11.8 (ss) and
+       7.1 (ff) percent. A part can be tuned into 1.7 to 2.3 MHz only if its
+       nominal-code f0 lies between 1.275 and 3.45 MHz, so about two sigma below
+       nominal at the slow corner fell outside.
+     - The core fingers are the unit input finger scaled by five in w and l,
        sixteen against two (a ratio of eight), the PMOS mirrors four fingers of
        w=20 l=4 (sixteen times the former area at the same W/L), and the vbn diode
-       two strings of four unit-tail fingers, with no added current (79.7 uA at
-       tt_027C_1v80). Ten samples read 1.32, 1.52 and 1.11 percent sigma at tt, ss
-       and ff, and mean less 3 sigma is 1.504 MHz at ss_n40C_1v62
-       (doc/mismatch.rst).
-     - Rows f0_spread and f0_coverage: signoff sim signoff/orcbiquad.toml ac
-       --corner CORNER --samples 10 at the three corners.
+       two strings of four unit-tail fingers. No current was added to the core.
+       The budget and each group's share are in doc/mismatch.rst.
+     - Rows f0_spread and f0_coverage, ac bench with ten samples at the three
+       corners.
+     - met, {M1STATUS}
    * - M2
-     - The test-mode amplitude follows the bias resistor's corner, because the ngm
-       tail follows about 1/R^1.4 and gm2 1/R^0.9, and misses 80 to 130 mV at three
-       crossings.
-     - Fixed with the matched core of M1: the ngm tail has a 1/R reference of its
-       own, sized for about 1 percent of current spread, and the amplitude reads
-       89.0 to 120.9 mV at the four crossings. The ratio at ff_125C_1v62 is
-       1.108, below the 1.13 of crossing_ngm_ratio.
-     - make crossings; doc/failures.rst, "Ngm tail on a reference of its own".
+     - serious
+     - The test-mode amplitude followed the bias resistor's corner, because the ngm
+       tail followed about 1/R^1.4 and gm2 1/R^0.9, and missed 80 to 130 mV at
+       three crossings. A 1/R reference of the ngm's own mended the crossings but
+       spread the amplitude over 54.6 to 226.8 mV with the old core's mismatch.
+     - On the matched core of M1 the ngm tail takes a 1/R current from a
+       weak-inversion reference of its own, with its mirror sized for matching
+       (doc/failures.rst, "Ngm tail on a reference of its own"). An earlier note
+       held that a core matched to 2 percent would draw over 100 uA. That holds
+       for width alone, and area at the same W/L costs no current.
+     - make crossings, amplitude and amplitude_mismatch, make osc-mismatch.
+     - {M2STATUS}
    * - M3
+     - moderate
      - The static common-mode error of the two integrating nodes, 10 mV or less at
-       every corner without mismatch, reads 2.8 to 12.8 mV over five mismatch
-       samples at tt_027C_1v80.
-     - Open, and its cause was not traced. No row holds the common modes with
-       mismatch.
-     - signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 5.
+       every corner without mismatch, read 2.8 to 12.8 mV over five mismatch
+       samples at tt_027C_1v80 (2.27 to 14.27 mV over ten).
+     - Traced with make cm-trace. The bias block's replica tail moved both common
+       modes by 5.2 mV per mV, because it sets vbp for all twenty units, and the
+       error pairs, the unit tails and the replica's quarter cmfb added the rest,
+       about 10 mV sigma at node 1. Each cmfb amplifier now has a slow integrator
+       (a 32 um2 pair into 2.5 pF) that moves the error pair's reference gate until
+       the sensed common mode equals vcm, so the error is the integrator's own
+       offset (about 1.1 mV sigma) and the replica's share falls to 0.03 mV per mV
+       (doc/failures.rst, "Common modes with mismatch" and "Trim pair in the cmfb
+       amplifier").
+     - Row common_mode_mismatch, ac bench with ten samples at tt_027C_1v80, and
+       the cmfb margins at the three corners.
+     - met, {M3STATUS}
+   * - T1
+     - moderate
+     - A trim run on a mismatch sample at ss_n40C_1v62 put the nominal-code f0 at
+       1.33 MHz, the count at 76, below the tester procedure's window of 77 to 207,
+       and the count error at 4.9 percent.
+     - The matched core of M1 keeps the nominal-code f0 at ss_n40C_1v62 within
+       1.504 to 1.647 MHz (mean less and plus three sigma). make trim-mismatch runs
+       the trim bench with five samples at the slow and fast corners and holds each
+       count to the window (doc/tester_procedure.rst, "Counts with mismatch").
+     - make trim-mismatch
+     - {T1STATUS}
+   * - DR21
+     - serious
+     - CI took 28 minutes on 8 cores and about 180 CPU-minutes, and the rows of
+       this step add ten samples of the ac bench at three corners.
+     - The count transient runs at the analog truncation tolerance and stops
+       0.5 us after count_valid, the osc bench leaves test mode at 30 us and ends at
+       33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
+       reads (doc/ci_time.rst).
+     - .ci/run on a clean clone, wall time and CPU-minutes.
+     - {DR21STATUS}

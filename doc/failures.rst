@@ -330,12 +330,12 @@ The third attempt shows why the repair fails. The constant-gm core's own mismatc
 moves gm2 from 15.7 to 20.8 uS over five samples at ff_125C_1v98. With the tail on
 the core, the ngm current moves with it and the ratio spread is 0.044 (sigma, 1.075 to
 1.181). With a reference of its own the tail holds 4.76 to 4.99 uA and the ratio
-spreads by 0.139 (1.078 to 1.400). A tail that follows 1/R must therefore also follow
-the core's mismatch. For a 2 percent gm spread (11 percent now) the core would need
-about 30 times its replica area at the same current density, so over 100 uA in the
-core alone against the 100 uA supply limit. The ngm keeps
-its tail on vbn, and the three crossing misses stay listed in signoff/pending
-(crossing_amplitude) with these records. (runs: signoff sim signoff/orcbiquad.toml
+spreads by 0.139 (1.078 to 1.400). A tail of its own is therefore only as good as
+the core's matching. This note first held that a core matched to 2 percent would
+draw over 100 uA, but that holds only when the area is bought with width at a fixed
+length. Area bought with W and L together at the same W/L costs no current, and the
+core matched that way (doc/mismatch.rst) carries the reference of this note (see
+"Ngm tail on a reference of its own"). (runs: signoff sim signoff/orcbiquad.toml
 osc, signoff sim benches/crossings.toml osc and signoff sim
 benches/blocks/blocks.toml ngm_ratio --samples 5 on copies with each tail reference)
 

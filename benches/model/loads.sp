@@ -106,7 +106,7 @@ end
 
 * tail current of the powered ngm
 op
-let tail = @m.xngm1o.xtail1.msky130_fd_pr__nfet_01v8[id]+@m.xngm1o.xtail2.msky130_fd_pr__nfet_01v8[id]+@m.xngm1o.xtail3.msky130_fd_pr__nfet_01v8[id]+@m.xngm1o.xtail4.msky130_fd_pr__nfet_01v8[id]
+let tail = @m.xngm1o.xton.msky130_fd_pr__nfet_01v8[id]
 echo "ngm_tail_a = $&tail"
 let high = v(cout_hi)
 let low = v(cout_lo)
