@@ -12,7 +12,7 @@ cloadp outp 0 100f
 cloadn outn 0 100f
 
 * saved vectors
-.save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm)
+.save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(xdut.xngm.tg)
 
 .control
 set num_threads=1

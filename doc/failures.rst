@@ -493,11 +493,21 @@ A first integrator steered two of the four cmfb tail fingers between the diode a
 the dummy, so that the vcmfb level stayed where the bias block copies it. The
 error pair then ran at half its current, its crossover fell from 1.4 to 0.8 MHz,
 and the margin fell to 57 and 50 degrees at tt_027C_1v80 (80 and 75 before),
-because the sense string's lead sits above the lower crossover. With the
-integrator's output on the error pair's reference gate instead, the pair keeps its
-whole tail and the margins read 67.6 (tt), 74.8 (ss) and 63.5 (ff) degrees, worst of
-four, six and eight units. (run: signoff sim signoff/orcbiquad.toml cmfb at the
-three corners)
+because the sense string's lead sits above the lower crossover. A second one drove
+the error pair's reference gate from the integrator, which kept the pair's whole
+tail and margins of 63.5 degrees or more at the three corners, and held the common
+modes to 0.4 to 5.7 mV over ten samples. With the matched bias and the ngm
+reference in place, though, the powerup bench read 899 mV at tt_027C_1v80 and 926
+and 960 mV at the two passive crossings. The common modes latch for a few
+microseconds as the bias starts (node 1 low, node 2 high), which the fast loops
+resolve by 8 us with the reference on vcm. With the integrator on the reference,
+its unbounded output wound up during the latch and the two loops relaxed between
+the rails for the rest of the run. A 20 pF integrator capacitor let it settle, at
+an area out of proportion. The integrator now steers one extra tail finger through
+a narrow trim pair between the diode and the dummy, each widened by half a finger
+so the vcmfb level holds, and its authority is bounded at about 26 mV of input
+offset. (runs: signoff sim signoff/orcbiquad.toml powerup and cmfb at the three
+corners, signoff sim benches/crossings.toml powerup at the passive crossings)
 
 Ngm tail on a reference of its own
 ----------------------------------

@@ -28,6 +28,14 @@ the peak gain is gm1/gm2. Each integrator holds eight units of about 10 uS onto
 about 4.8 pF differential, wiring included. Units 0 to 3 are always on and units 4 to 7 follow the
 thermometer pins, nominal 0011.
 
+Every unit takes its tail current from a constant-gm core whose devices are drawn
+large at the units' own W/L, so the untrimmed f0 spreads by under 2 % sigma with
+mismatch (doc/mismatch.rst). Each cmfb amplifier holds its node's common mode to
+vcm with a fast error pair and a slow integrator on the pair's reference, so the
+common-mode error is the integrator's offset alone. The ngm tail in test mode runs
+from a 1/R reference of its own, so the oscillation amplitude follows gm2 over the
+resistor corners.
+
 ## Results
 
 Worst figure over tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, with the least and
