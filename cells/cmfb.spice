@@ -46,7 +46,7 @@ cfn6 sn6 vss 50f
 cfn7 sn7 vss 50f
 cfm mid vss 50f
 
-* error pair, diode on the vcm side so a high common mode raises vcmfb
+* error pair, diode on the reference side so a high common mode raises vcmfb
 * The tail and the diodes are split into fingers of the size that the bias
 * block copies once for the balanced vcmfb level.
 xtail1 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1   ; four fingers, 1.26 keeps the former w=4 current at ss
@@ -54,36 +54,33 @@ xtail2 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=
 xtail3 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xtail4 tail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1
 xsen dx mid tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; gm sets the loop's crossover
-xref vcmfb vcm tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xref vcmfb hold tail vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xdio1 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18   ; wide for headroom, two fingers feed the w=1 load fingers
 xdio2 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
-xdio3 vcmfb vcmfb vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.57 as=1.57 pd=11.38 ps=11.38   ; half finger for the trim pair's balanced share, same current density
 xdum1 dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18   ; balances the pair
 xdum2 dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=10.8 l=2 ad=3.13 as=3.13 pd=22.18 ps=22.18
-xdum3 dx dx vdd vdd sky130_fd_pr__pfet_01v8 w=5.4 l=2 ad=1.57 as=1.57 pd=11.38 ps=11.38
 
-* trim pair, steers one more tail finger between the diode and the dummy
-* Its authority is bounded at about 26 mv of input offset, so a wound-up
-* integrator after a power-up latch cannot hold the loop away from vcm.
-xttail ttail vbn vss vss sky130_fd_pr__nfet_01v8 w=1.26 l=2 ad=0.365 as=0.365 pd=3.1 ps=3.1   ; +-0.5 ua, 2.5 sigma of the correction the units and the replica need
-xtrim vcmfb hold ttail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; narrow and long, a fifth of the error pair's gm keeps the slow path slow
-xtref dx vcm ttail vss sky130_fd_pr__nfet_01v8 w=0.42 l=2 ad=0.122 as=0.122 pd=1.42 ps=1.42
-
-* integrator on the sensed common mode
+* integrator that moves the error pair's reference until the sensed common
+* mode equals vcm
 * The pair, the diodes, the unit currents and the bias block's replica leave
-* about 10 mV sigma of static error at the error pair's gain. The integrator
-* steers the trim pair until the sensed common mode equals vcm, so the error is
-* its own offset, and its crossover sits 30 to 50 times below the loop's.
-xitail1 itail vbn itail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; four in series for about 45 na
+* about 10 mV sigma of static error at the error pair's gain, so the error is
+* the integrator's own offset. Its output slews at about 9 mv/us, so through a
+* power-up latch of a few microseconds hold stays near vcm and the loops
+* recover as they would without it.
+xitail1 itail vbn itail1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; eight in series for about 22 na
 xitail2 itail1 vbn itail2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xitail3 itail2 vbn itail3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xitail4 itail3 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xitail4 itail3 vbn itail4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xitail5 itail4 vbn itail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xitail6 itail5 vbn itail6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xitail7 itail6 vbn itail7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xitail8 itail7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xiref pa vcm itail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 32 um2 for 0.9 mv pair offset sigma, weak inversion
 xisen pb mid itail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * three mirrors, so hold swings to either rail whatever the sensed level
 * With one mirror the output could not fall below the pair's tail node, and a
-* node latched high held the trim at the wrong end.
+* node latched high held the reference at the wrong end.
 xpa1 pa pa pa1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84 ps=2.84   ; two in series, strong inversion, so the mirrors' offsets count less than half at the input
 xpa2 pa1 pa vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xpao1 hold pa pao1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84 ps=2.84
@@ -96,7 +93,7 @@ xnd1 nd nd nd1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84
 xnd2 nd1 nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xno1 hold nd no1 vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84 ps=2.84
 xno2 no1 nd vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=16 ad=0.244 as=0.244 pd=2.84 ps=2.84
-xhold hold vcm sky130_fd_pr__cap_mim_m3_1 w=16 l=16   ; 0.5 pf; on vcm, so hold starts at the balanced level at power-up
+xhold hold vcm sky130_fd_pr__cap_mim_m3_1 w=35 l=35   ; 2.5 pf; on vcm, so hold starts at the balanced level at power-up
 
 * wire estimates
 cwl vcmfb vss 20f   ; line to the array
