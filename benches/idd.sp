@@ -2,7 +2,7 @@ orcbiquad supply current and output offset, test mode off
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
 
-vsupply vdd 0 pwl(0 0 1u {vdd})
+vsupply vdd 0 {vdd}
 vsig sig 0 0
 xsrc inp inn vcm sig transducer
 xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 comp vdd 0 orcbiquad
@@ -16,10 +16,13 @@ cloadn outn 0 100f
 
 .control
 set num_threads=1
-tran 20n 60u uic
-meas tran iavg avg i(vsupply) from=50u to=60u
+
+* From the operating point: the start-up itself is the powerup bench's, and a
+* power-up here would spend most of the run in the common modes' recovery.
+tran 20n 20u
+meas tran iavg avg i(vsupply) from=10u to=20u
 let vd = v(outp)-v(outn)
-meas tran vos avg vd from=50u to=60u
+meas tran vos avg vd from=10u to=20u
 let idd_ua = -iavg*1e6
 let vos_out_mv = vos*1e3
 echo "idd_ua = $&idd_ua"

@@ -255,7 +255,9 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        The budget and each group's share are in doc/mismatch.rst.
      - Rows f0_spread and f0_coverage, ac bench with ten samples at the three
        corners.
-     - met, {M1STATUS}
+     - met. Ten samples read 1.15 (tt), 1.36 (ss) and 0.92 (ff) percent sigma, and
+       mean less and plus three sigma lies within 1.516 to 2.648 MHz (signoff sim
+       signoff/orcbiquad.toml ac --samples 10 at each corner).
    * - M2
      - serious
      - The test-mode amplitude followed the bias resistor's corner, because the ngm
@@ -268,7 +270,11 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        held that a core matched to 2 percent would draw over 100 uA. That holds
        for width alone, and area at the same W/L costs no current.
      - make crossings, amplitude and amplitude_mismatch, make osc-mismatch.
-     - {M2STATUS}
+     - met at the corners and crossings. The amplitude reads 89.3 to 120.8 mV at
+       the four crossings (make crossings) and 91.8 to 117.4 mV (ss) and 101.5 to
+       122.2 mV (ff) over five samples (make osc-mismatch), the ff sample at
+       122.2 mV 7.8 mV from the limit. The ngm ratio at ff_125C_1v62 (1.108) stays
+       in signoff/pending.
    * - M3
      - moderate
      - The static common-mode error of the two integrating nodes, 10 mV or less at
@@ -277,15 +283,20 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
      - Traced with make cm-trace. The bias block's replica tail moved both common
        modes by 5.2 mV per mV, because it sets vbp for all twenty units, and the
        error pairs, the unit tails and the replica's quarter cmfb added the rest,
-       about 10 mV sigma at node 1. Each cmfb amplifier now has a slow integrator
-       (a 32 um2 pair into 2.5 pF) that moves the error pair's reference gate until
-       the sensed common mode equals vcm, so the error is the integrator's own
-       offset (about 1.1 mV sigma) and the replica's share falls to 0.03 mV per mV
-       (doc/failures.rst, "Common modes with mismatch" and "Trim pair in the cmfb
+       about 10 mV sigma at node 1. Sizing alone cannot reach 10 mV in every sample,
+       because the correction currents come from the units and more loop gain
+       costs the margin. Each cmfb amplifier now has a slow integrator (a 32 um2
+       pair, three mirrors, 22 nA into 2.5 pF) that moves the error pair's
+       reference gate until the sensed common mode equals vcm, so the error is the
+       integrator's own offset and the replica's share falls to 0.03 mV per mV.
+       Three earlier integrators failed on margin or on the power-up latch
+       (doc/failures.rst, "Common modes with mismatch" and "Integrator in the cmfb
        amplifier").
-     - Row common_mode_mismatch, ac bench with ten samples at tt_027C_1v80, and
-       the cmfb margins at the three corners.
-     - met, {M3STATUS}
+     - Row common_mode_mismatch, ac bench with ten samples at tt_027C_1v80; the
+       cmfb margins and the powerup bench at the three corners; make cm-trace.
+     - met. Ten samples read 0.50 to 3.96 mV at tt_027C_1v80 (signoff sim
+       signoff/orcbiquad.toml ac --samples 10), and the margins 70.4 (tt), 76.7
+       (ss) and 65.1 (ff) degrees.
    * - T1
      - moderate
      - A trim run on a mismatch sample at ss_n40C_1v62 put the nominal-code f0 at
@@ -296,7 +307,9 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        the trim bench with five samples at the slow and fast corners and holds each
        count to the window (doc/tester_procedure.rst, "Counts with mismatch").
      - make trim-mismatch
-     - {T1STATUS}
+     - counts 88 to 94 (ss) and 154 to 161 (ff), all inside the window, and f0
+       at the chosen code 1.89 to 2.10 MHz. The count error reaches 5.59 percent
+       in one sample at ss, listed in signoff/pending.
    * - DR21
      - serious
      - CI took 28 minutes on 8 cores and about 180 CPU-minutes, and the rows of
@@ -306,4 +319,4 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - {DR21STATUS}
+     - see doc/ci_time.rst

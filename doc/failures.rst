@@ -486,28 +486,37 @@ fixed by the units, and a higher loop gain would cost the margin that the
 controlled share was sized for. The fix is in the next note.
 (run: signoff sim signoff/orcbiquad.toml ac --corner tt_027C_1v80 --samples 10)
 
-Trim pair in the cmfb amplifier
--------------------------------
+Integrator in the cmfb amplifier
+--------------------------------
 
-A first integrator steered two of the four cmfb tail fingers between the diode and
-the dummy, so that the vcmfb level stayed where the bias block copies it. The
-error pair then ran at half its current, its crossover fell from 1.4 to 0.8 MHz,
-and the margin fell to 57 and 50 degrees at tt_027C_1v80 (80 and 75 before),
-because the sense string's lead sits above the lower crossover. A second one drove
-the error pair's reference gate from the integrator, which kept the pair's whole
-tail and margins of 63.5 degrees or more at the three corners, and held the common
-modes to 0.4 to 5.7 mV over ten samples. With the matched bias and the ngm
+Three integrators failed before the present one. The first steered two of the four
+cmfb tail fingers between the diode and the dummy, so that the vcmfb level stayed
+where the bias block copies it. The error pair then ran at half its current, its
+crossover fell from 1.4 to 0.8 MHz, and the margin fell to 57 and 50 degrees at
+tt_027C_1v80 (80 and 75 before), because the sense string's lead sits above the
+lower crossover. The second drove the error pair's reference gate from a
+one-mirror integrator, which kept the margins at 63.5 degrees or more and the
+common modes at 0.4 to 5.7 mV over ten samples. With the matched bias and the ngm
 reference in place, though, the powerup bench read 899 mV at tt_027C_1v80 and 926
 and 960 mV at the two passive crossings. The common modes latch for a few
-microseconds as the bias starts (node 1 low, node 2 high), which the fast loops
-resolve by 8 us with the reference on vcm. With the integrator on the reference,
-its unbounded output wound up during the latch and the two loops relaxed between
-the rails for the rest of the run. A 20 pF integrator capacitor let it settle, at
-an area out of proportion. The integrator now steers one extra tail finger through
-a narrow trim pair between the diode and the dummy, each widened by half a finger
-so the vcmfb level holds, and its authority is bounded at about 26 mV of input
-offset. (runs: signoff sim signoff/orcbiquad.toml powerup and cmfb at the three
-corners, signoff sim benches/crossings.toml powerup at the passive crossings)
+microseconds as the bias starts (node 1 low, node 2 high), and the fast loops
+resolve it by 8 us with the reference on vcm. A one-mirror output cannot fall below
+the pair's tail node, so the integrator of the node latched high held the reference
+above vcm, and the two loops relaxed between the rails for the rest of the run. The
+third steered one extra tail finger through a narrow trim pair, its authority
+bounded at about 26 mV, with the diodes widened by half a finger. It still latched
+at 896 mV (tt) and 1040 mV (ff), because the trim pair's balanced share kept 0.49 uA
+in the diode of the node latched high, so vcmfb could not rise far enough to turn
+its controlled loads off (0.80 V against 1.03 V without it).
+
+The integrator now drives the reference gate through three mirrors, so its output
+swings to either rail, and it slews at about 9 mV/us (22 nA into 2.5 pF), so hold
+stays near vcm through the latch and the fast loops recover as they did without
+it. The powerup bench reads 16.2 (tt), 26.2 (ss) and 0.7 (ff) mV, and 8.4 and 19.9 mV
+at the passive crossings, the rest being the integrator's own settling after the
+latch. (runs: signoff sim signoff/orcbiquad.toml powerup and cmfb at the three
+corners, signoff sim benches/crossings.toml powerup at ss_027C_1v80_rclow and
+ff_027C_1v80_rchigh, on each version)
 
 Ngm tail on a reference of its own
 ----------------------------------

@@ -14,7 +14,7 @@ Steps
    (two to synchronise test_en, 20 to the gate, 64 in the gate, and up to eight
    for the gate's return), so 100 us is enough.
 4. Reject the part if osc_fail is set.
-5. Reject the part if the count lies outside 77 to 207 (see below).
+5. Reject the part if the count lies outside 76 to 205 (see below).
 6. Convert the count to the centre frequency at the code of the run:
    f0 = count / (64 us x r), with r the model's ratio at that code.
 7. Choose the unit counts n3 and n4 from 4 to 8 whose ideal ratio sqrt(n3 n4)/6
@@ -28,11 +28,11 @@ Oscillator ratio
 ----------------
 
 The oscillation runs below the AC centre frequency, because Gm3 and Gm4 compress at
-its amplitude of about 100 mV. The filter model gives the ratio r = f_osc/f0 at
+its amplitude of about 110 mV. The filter model gives the ratio r = f_osc/f0 at
 every code at tt_027C_1v80. The ratio is one fixed table for every part and corner,
 generated from the model into model/orcbiquad/oscillator_table.py and never fitted
-to a count. At the nominal code r is 0.9397, so k_osc = 1/r = 1.06417. r falls as
-n3 grows (0.912 at (8, 4), 0.955 at (4, 8)), because Gm4 then sees a larger swing at
+to a count. At the nominal code r is 0.9301, so k_osc = 1/r = 1.07518. r falls as
+n3 grows (0.898 at (8, 4), 0.948 at (4, 8)), because Gm4 then sees a larger swing at
 node 2. A count taken at a code other than nominal is converted with that code's r,
 which a later on-chip search will need.
 
@@ -46,42 +46,42 @@ which a later on-chip search will need.
      - 7
      - 8
    * - 4
-     - 0.94595
-     - 0.95016
-     - 0.95267
-     - 0.95423
-     - 0.95518
+     - 0.93667
+     - 0.94172
+     - 0.94478
+     - 0.94671
+     - 0.94792
    * - 5
-     - 0.93826
-     - 0.94339
-     - 0.94642
-     - 0.94825
-     - 0.94933
+     - 0.92779
+     - 0.93396
+     - 0.93766
+     - 0.93995
+     - 0.94136
    * - 6
+     - 0.91843
+     - 0.92574
      - 0.93007
-     - 0.93615
-     - 0.93970
-     - 0.94180
-     - 0.94301
+     - 0.93272
+     - 0.93431
    * - 7
-     - 0.92143
-     - 0.92847
-     - 0.93253
-     - 0.93490
-     - 0.93621
+     - 0.90865
+     - 0.91710
+     - 0.92207
+     - 0.92506
+     - 0.92681
    * - 8
-     - 0.91239
-     - 0.92038
-     - 0.92495
-     - 0.92757
-     - 0.92897
+     - 0.89848
+     - 0.90807
+     - 0.91366
+     - 0.91699
+     - 0.91888
 
 Count window
 ------------
 
 With r at the nominal code, a part can be tuned to within 15 percent of 2.0 MHz
 (1.7 to 2.3 MHz) if its nominal-code centre frequency lies between 1.275 MHz and
-3.45 MHz, that is, for counts of 77 to 207. The counts expected at the three corners
+3.45 MHz, that is, for counts of 76 to 205. The counts expected at the three corners
 are given below, from the trim bench of `signoff run signoff/orcbiquad.toml` (Gm3
 and Gm4 extracted), beside the count that the AC f0 of the same run and the model's
 r predict.
@@ -118,6 +118,80 @@ One count is 0.8 percent of the nominal frequency. Mismatch moves the untrimmed
 centre frequency by 1.1 to 1.5 percent (one sigma over ten samples of the ac bench
 at each corner), and mean less three sigma at ss_n40C_1v62 is 1.504 MHz, inside the
 window from which the trim reaches 1.7 to 2.3 MHz (doc/mismatch.rst).
+
+Counts with mismatch
+--------------------
+
+`make trim-mismatch` runs the trim bench with five mismatch samples at
+ss_n40C_1v62 and ff_125C_1v98 (benches/trim_mismatch.toml, Gm3 and Gm4 extracted,
+the other blocks from their schematics), with k_osc = 1.07518. Each count lies
+inside the window, and each chosen code puts f0 within 1.89 to 2.10 MHz. The count
+error reaches 5.59 percent in one sample at the slow corner, against the 5 percent
+of count_error, and that sample is listed in signoff/pending. The count reads low at
+the slow corner and high at the fast one, and within a corner the error follows the
+oscillation amplitude (91.8 to 117.4 mV over the same samples of the osc bench at
+ss_n40C_1v62), because the oscillation's compression below the AC f0 grows with
+the amplitude and k_osc is one fixed number. The samples at ss_n40C_1v62 were run
+before the last change to the cmfb integrator, which moves only the common modes.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, sample
+     - Count
+     - AC f0 at nominal code
+     - Count error
+     - Chosen code, f0 there
+   * - ss_n40C_1v62, 1
+     - 88
+     - 1.551 MHz
+     - 4.68 %
+     - (8, 8), 2.069 MHz
+   * - ss_n40C_1v62, 2
+     - 94
+     - 1.598 MHz
+     - 1.20 %
+     - (8, 7), 1.990 MHz
+   * - ss_n40C_1v62, 3
+     - 91
+     - 1.581 MHz
+     - 3.28 %
+     - (8, 8), 2.096 MHz
+   * - ss_n40C_1v62, 4
+     - 93
+     - 1.605 MHz
+     - 2.68 %
+     - (8, 7), 2.003 MHz
+   * - ss_n40C_1v62, 5
+     - 88
+     - 1.566 MHz
+     - 5.59 %
+     - (8, 8), 2.089 MHz
+   * - ff_125C_1v98, 1
+     - 154
+     - 2.535 MHz
+     - 2.06 %
+     - (5, 4), 1.887 MHz
+   * - ff_125C_1v98, 2
+     - 161
+     - 2.602 MHz
+     - 3.97 %
+     - (5, 4), 1.937 MHz
+   * - ff_125C_1v98, 3
+     - 156
+     - 2.568 MHz
+     - 2.04 %
+     - (5, 4), 1.913 MHz
+   * - ff_125C_1v98, 4
+     - 160
+     - 2.609 MHz
+     - 3.02 %
+     - (5, 4), 1.948 MHz
+   * - ff_125C_1v98, 5
+     - 157
+     - 2.573 MHz
+     - 2.50 %
+     - (5, 4), 1.917 MHz
 
 osc_fail
 --------

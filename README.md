@@ -107,7 +107,11 @@ draws gm_integrator into build/gds, `make flow` takes orcbiquad_ctrl through the
 stock OpenROAD flow, `make oscillator-table` regenerates the model's test-mode
 ratios and k_osc, and `make datasheet` regenerates the datasheet's tables and plots
 from a finished sign-off run. `make blocks` runs the block decks and `make
-crossings` the crossings of the ranges.
+crossings` the crossings of the ranges. Outside CI, `make osc-mismatch` runs the
+osc bench with five mismatch samples at each corner, `make trim-mismatch` the trim
+bench with five samples at the slow and fast corners, `make mismatch-budget` the
+device spreads behind doc/mismatch.rst, and `make cm-trace` the common-mode shift per
+millivolt of each device's threshold.
 
 ## Sign-off
 
