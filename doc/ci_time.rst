@@ -417,3 +417,56 @@ bench, about 8 minutes, against 17 minutes before. At the 1.5 times slowdown of 
 in parallel, 118 to 122 CPU-minutes give about 22 to 23 minutes on 8 cores, and on 2
 cores about 60 to 90 minutes depending on that slowdown. These wall times are
 estimates, since no whole run was made.
+
+Clean-clone run with the matched bias
+-------------------------------------
+
+``bash .ci/run`` on a clean clone with an empty HOME, after the matched bias core,
+the ngm's own tail reference, the cmfb integrator and the ten-sample ac rows, took
+2014 s on 8 cores and 12863 s of CPU (about 214 CPU-minutes), from ``/usr/bin/time``
+around the whole run. Both configurations ended in SIGNOFF PASS. That is over the
+budget of 30 minutes and 180 CPU-minutes. The sums of the run folders' spans, which
+include the slowdown of eight runs at once, are below in seconds.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Sum of spans (s)
+   * - osc
+     - 8
+     - 3026
+   * - ac
+     - 33
+     - 2627
+   * - trim
+     - 3
+     - 2037
+   * - hd3
+     - 3
+     - 1018
+   * - tune
+     - 3
+     - 954
+   * - powerup
+     - 3
+     - 658
+   * - model
+     - 3
+     - 629
+   * - idd
+     - 11
+     - 463
+   * - cmfb
+     - 3
+     - 435
+
+The three rows on the ac bench with samples share one set of ten samples at each
+corner (33 runs in all). The longest single runs were trim at ff_125C_1v98 (728 s),
+tt_027C_1v80 (676 s) and ss_n40C_1v62 (633 s), powerup at tt_027C_1v80 (486 s) and osc
+at ff_125C_1v98 (456 s). Against the estimate above, the ngm's reference and
+mirror (about 200 devices in every whole-filter deck) and the integrators' slow
+nodes lengthen every transient, and the powerup deck now spends most of its run in
+the common modes' recovery from the latch at power-up. The idd deck was moved to
+start from the operating point, which cut it from 567 s to about 50 s a run.

@@ -319,4 +319,5 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - see doc/ci_time.rst
+     - open. 2014 s and about 214 CPU-minutes on 8 cores, over the budget
+       (doc/ci_time.rst).
