@@ -607,3 +607,34 @@ benches/crossings.toml powerup at each corner and crossing)
 tt_027C_1v80 and ff_125C_1v98; signoff sim signoff/orcbiquad.toml idd --corner
 tt_027C_1v80)
 
+
+Benches left behind by the ngm reference
+----------------------------------------
+
+After the ngm tail moved to its own reference, the model's loads deck still read
+the tail current from the four removed fingers on vbn, and the model bench stopped
+with "no such device" at tt_027C_1v80. It now reads the current of the steering
+switch xton. The powerup deck measured the reference node xngm.tg but did not save
+it, so ngm_start_us was void at every corner. The node is in its save list.
+(runs: make oscillator-table; signoff sim signoff/orcbiquad.toml powerup)
+
+Idd bench through the power-up latch
+------------------------------------
+
+With the matched core, the ngm reference and the cmfb integrator, the idd bench's
+60 us power-up transient took 567 s at tt_027C_1v80 in the clean-clone run and up to
+about 7 minutes a mismatch sample, because the common modes' recovery from the
+power-up latch needs fine steps. The bench now starts from the operating point,
+since the start-up is the powerup bench's row, and reads 82.43 uA at tt in 48 s of
+CPU, the same current as the power-up run. (run: signoff sim
+signoff/orcbiquad.toml idd --corner tt_027C_1v80)
+
+Count error over mismatch at the slow corner
+--------------------------------------------
+
+make trim-mismatch read a count error of 5.59 percent against the 5 percent of
+count_error in one of five samples at ss_n40C_1v62. Over the same samples the
+oscillation amplitude spreads from 91.8 to 117.4 mV, and the count error rises with
+it in the same order, because the oscillation's compression below the AC f0 grows
+with the amplitude while k_osc is one number from the typical corner. It is not
+fixed and stands in signoff/pending. (runs: make trim-mismatch, make osc-mismatch)
