@@ -7,8 +7,10 @@ KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
 JOBS ?= 2
+MODEL_JOBS ?= 3
+MODEL_CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98,ss_n40C_1v62_rcnom,ff_125C_1v62,ss_027C_1v80_rclow,ff_027C_1v80_rchigh
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table model-corners datasheet pending clean
 
 all: cosim
 
@@ -90,10 +92,15 @@ osc-mismatch: cosim layout
 flow:
 	python3 flow/run.py
 
-# oscillator table from the model at typical, written into model/orcbiquad
+# oscillator table from the centre of the model's three corners, written into model/orcbiquad
 oscillator-table: cosim layout
-	signoff sim $(CONFIG) model --corner tt_027C_1v80 --samples 0 --out build/model_table
+	signoff sim $(CONFIG) model --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 -j $(MODEL_JOBS) --out build/model_table
 	python3 benches/model.py --table build/model_table
+
+# model against the transistors' test mode at the corners and crossings, outside CI
+model-corners: cosim layout
+	signoff sim benches/model_corners.toml model osc --corner $(MODEL_CORNERS) --samples 0 -j $(MODEL_JOBS) --out build/model_corners/run
+	python3 benches/model_corners.py build/model_corners/run --rst doc/model_corners.rst
 
 # datasheet tables and plots from a finished sign-off run
 datasheet:

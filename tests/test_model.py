@@ -18,6 +18,7 @@ def ideal(unit_curve=None, ngm_ratio=1.5):
     omega = 2 * math.pi * F_REF
     v = np.linspace(-0.4, 0.4, 161)
     curve = unit_curve(v) if unit_curve else GU * v
+    limit = TAIL / (2 * ngm_ratio * 2 * GU)
     return {
         "corner": "ideal",
         "conditions": {"frequency_hz": F_REF, "temperature_c": 27.0, "vdd": 1.8},
@@ -31,6 +32,7 @@ def ideal(unit_curve=None, ngm_ratio=1.5):
         "comparator": {"y_off": [0.0, 0.0], "y_on_high": [0.0, 0.0], "y_on_low": [0.0, 0.0]},
         "wiring": {"node1_f": 0.0, "node2_f": 0.0, "load_node1_f": 0.0},
         "unit_curve": {"v": v.tolist(), "i": curve.tolist()},
+        "ngm_curve": {"v": v.tolist(), "i": (-0.5 * TAIL * np.tanh(v / limit)).tolist()},
         "unit_noise": {"frequency_hz": np.geomspace(1e4, 1e8, 9).tolist(),
                        "current_a2_per_hz": [1e-24] * 9},
     }
@@ -114,12 +116,14 @@ def test_linear_hd3_is_negligible():
 
 
 def test_tanh_describing_function():
-    ngm = model.TanhConductance(30e-6, TAIL)
-    amplitude = 0.1
+    limit, amplitude = 0.08, 0.1
+    v = np.linspace(-0.4, 0.4, 801)
+    ngm = model.Compression(v, 0.5 * TAIL * np.tanh(v / limit))
     theta = np.linspace(0, 2 * math.pi, 4096, endpoint=False)
-    current = 0.5 * TAIL * np.tanh(amplitude * np.cos(theta) / ngm.limit_v)
+    current = 0.5 * TAIL * np.tanh(amplitude * np.cos(theta) / limit)
     fundamental = 2 * abs(np.fft.rfft(current)[1]) / theta.size
-    assert ngm.gain(amplitude) * ngm.conductance * amplitude == pytest.approx(fundamental, rel=1e-6)
+    assert ngm.slope == pytest.approx(0.5 * TAIL / limit, rel=1e-4)
+    assert ngm.gain(amplitude) * ngm.slope * amplitude == pytest.approx(fundamental, rel=1e-4)
     assert ngm.gain(1e-6) == pytest.approx(1.0, rel=1e-6)
 
 
@@ -132,8 +136,58 @@ def test_ideal_oscillator_amplitude_and_frequency():
     limit = TAIL / (2 * ratio * 2 * GU)
     # small-swing tanh: g (1 - (A / V_L)^2 / 4) = gm2
     assert amplitude == pytest.approx(2 * limit * math.sqrt(1 - 1 / ratio), rel=0.06)
-    assert frequency == pytest.approx(6 * GU / (2 * math.pi * C), rel=1e-6)
-    assert oscillator.ratio() == pytest.approx(1.0, rel=1e-6)
+    assert frequency == pytest.approx(6 * GU / (2 * math.pi * C), rel=2e-5)
+    assert oscillator.ratio() == pytest.approx(1.0, rel=2e-5)
+    df_amplitude, df_frequency = oscillator.describing_function()
+    assert df_frequency == pytest.approx(6 * GU / (2 * math.pi * C), rel=1e-6)
+    assert amplitude == pytest.approx(df_amplitude, rel=2e-3)
+
+
+def test_strong_tanh_harmonics_lower_the_frequency():
+    # a third harmonic at node 1 lowers the frequency below the describing function's
+    oscillator = model.Oscillator(loaded(ideal(ngm_ratio=1.5)))
+    _, frequency = oscillator.solve()
+    _, df_frequency = oscillator.describing_function()
+    assert 1e-4 < 1 - frequency / df_frequency < 3e-3
+
+
+def test_node_two_loss_needs_more_ngm_and_keeps_the_frequency():
+    # G on node 2 moves the loop's frequency by sqrt(1 - G^2/gm^2): 0.05 % for G = gm/30
+    values = ideal(ngm_ratio=1.2)
+    values["ngm"]["y_node2_on"] = [6 * GU / 30, 0.0]
+    oscillator = model.Oscillator(loaded(values))
+    amplitude, frequency = oscillator.solve()
+    natural = 6 * GU / (2 * math.pi * C)
+    assert oscillator.describing_function()[1] == pytest.approx(natural * math.sqrt(1 - 1 / 900), rel=1e-6)
+    assert frequency == pytest.approx(natural * math.sqrt(1 - 1 / 900), rel=3e-4)
+    assert amplitude < model.Oscillator(loaded(ideal(ngm_ratio=1.2))).solve()[0]
+
+
+@pytest.mark.parametrize("phase", [0.01, -0.01])
+def test_excess_phase_as_a_delay(phase):
+    values = ideal(ngm_ratio=1.1)
+    values["integrator"]["gm_4"] = [4 * GU * math.cos(phase), -4 * GU * math.sin(phase)]
+    values["integrator"]["gm_8"] = [8 * GU * math.cos(phase), -8 * GU * math.sin(phase)]
+    oscillator = model.Oscillator(loaded(values))
+    gain, delay = oscillator._lags()[1]
+    assert delay == pytest.approx(phase / (2 * math.pi * F_REF), rel=1e-9)
+    assert gain * math.hypot(1, phase) == pytest.approx(6 * GU, rel=1e-9)
+
+    # near the small-signal limit the time-domain loop meets the describing function,
+    # whose delay is exact; a lag in the resonator loop adds negative conductance at
+    # node 1 and raises the swing, a lead lowers it
+    amplitude, frequency = oscillator.solve()
+    df_amplitude, df_frequency = oscillator.describing_function()
+    assert amplitude == pytest.approx(df_amplitude, rel=3e-3)
+    assert frequency == pytest.approx(df_frequency, rel=3e-4)
+    plain = model.Oscillator(loaded(ideal(ngm_ratio=1.1))).solve()[0]
+    assert (amplitude > 1.1 * plain) if phase > 0 else (amplitude < 0.9 * plain)
+
+
+def test_crossing_of_a_cubic_step():
+    # x^3 - 0.5 over a unit step: the zero is at 0.5^(1/3), found from both ends' slopes
+    assert model.Oscillator._crossing(-0.5, 0.0, 0.5, 3.0) == pytest.approx(0.5 ** (1 / 3), rel=1e-9)
+    assert model.Oscillator._crossing(-0.3, 1.0, 0.7, 1.0) == pytest.approx(0.3, rel=1e-9)
 
 
 def test_compressed_integrators_slow_the_oscillator():

@@ -118,25 +118,6 @@ class Compression:
         return harmonic(self.curve, amplitude, 3) / self.slope
 
 
-class TanhConductance:
-    """The ngm's cross pair as (I_T/2) tanh(v / V_L), from its slope and tail current."""
-
-    def __init__(self, conductance, tail_a):
-        if conductance <= 0 or tail_a <= 0:
-            raise ModelError("the ngm needs a positive negative-conductance and tail current")
-        self.conductance = conductance
-        self.tail_a = tail_a
-        self.limit_v = tail_a / (2 * conductance)
-
-    def current(self, voltage):
-        return 0.5 * self.tail_a * math.tanh(voltage / self.limit_v)
-
-    def gain(self, amplitude):
-        if amplitude <= 0:
-            return 1.0
-        return harmonic(self.current, amplitude, 1) / (amplitude * self.conductance)
-
-
 def interpolate_units(value_4, value_8, units):
     """An integrator figure with `units` units on and 8 - units off.
 
@@ -301,57 +282,230 @@ class Filter:
         return 20 * math.log10(max(abs(v1_third), 1e-30) / abs(v1))
 
 
-class Oscillator:
-    """The test-mode loop: the ngm's tanh against the losses, with Gm2, Gm3 and Gm4
-    compressed by their describing functions at their own input amplitudes."""
+class Lookup:
+    """An odd curve over its slope at zero, tabulated on a uniform grid for time steps."""
 
-    def __init__(self, parameters, n3=6, n4=6):
+    def __init__(self, compression, points=4001):
+        self.reach = compression.reach
+        self.step = 2 * self.reach / (points - 1)
+        grid = np.linspace(-self.reach, self.reach, points)
+        self.values = (compression.curve(grid) / compression.slope).tolist()
+        self.last = points - 2
+
+    def __call__(self, voltage):
+        """Value and slope at voltage."""
+        position = (voltage + self.reach) / self.step
+        index = int(position)
+        if not 0 <= index <= self.last:
+            raise ModelError(f"swing {voltage:.3g} V is beyond the measured curve")
+        low, high = self.values[index], self.values[index + 1]
+        return low + (position - index) * (high - low), (high - low) / self.step
+
+
+def linear(voltage):
+    return voltage, 1.0
+
+
+class Oscillator:
+    """The test-mode loop as the two node equations in time: the ngm's measured curve
+    against the node losses, Gm2, Gm3 and Gm4 on the unit's measured curve at their own
+    inputs, and each transconductor's excess phase as a delay.
+
+    linear_integrators=True keeps Gm3 and Gm4 at their small-signal transconductance,
+    which leaves the part of the frequency shift that does not come from compression."""
+
+    STEPS_PER_PERIOD = 256
+    WINDOW_PERIODS = 8
+    MAX_PERIODS = 400
+    PERIOD_TOLERANCE = 1e-6
+    AMPLITUDE_TOLERANCE = 1e-5
+
+    def __init__(self, parameters, n3=6, n4=6, linear_integrators=False):
         self.filter = Filter(parameters, n3, n4, test_mode=True)
         self.reference = Filter(parameters, n3, n4, test_mode=False)
         self.compression = Compression(parameters["unit_curve"]["v"], parameters["unit_curve"]["i"])
+        # the ngm draws current against its voltage, so its curve is taken negated
+        self.ngm_curve = Compression(parameters["ngm_curve"]["v"], [-i for i in parameters["ngm_curve"]["i"]])
         on = Admittance.measured(parameters["ngm"]["y_node1_on"], parameters["conditions"]["frequency_hz"])
-        self.ngm = TanhConductance(-on.conductance, parameters["ngm"]["tail_a"])
+        self.ngm_conductance = -on.conductance
+        self.linear_integrators = linear_integrators
+        self.f_ref = parameters["conditions"]["frequency_hz"]
 
-    def residual(self, amplitude, frequency_hz):
-        """Node 1's current balance per volt of V1 = amplitude, with V2 from node 2."""
+    def take_out(self, node, name, admittance):
+        """Put `admittance` in place of one load of node 1 or 2 (normal mode's value, say)."""
+        loads = self.filter.node1 if node == 1 else self.filter.node2
+        if name not in loads:
+            raise ModelError(f"node {node} has no load {name}")
+        loads[name] = admittance
+        self.filter.y1 = sum(self.filter.node1.values(), Admittance(0.0, 0.0))
+        self.filter.y2 = sum(self.filter.node2.values(), Admittance(0.0, 0.0))
+
+    def describing_function(self):
+        """Amplitude and frequency from the fundamental alone, the first guess of solve()."""
         f = self.filter
-        omega = 2 * math.pi * frequency_hz
-        gm3 = f.gm3(omega) * self.compression.gain(amplitude)
-        v2 = gm3 * amplitude / f.y2(omega)
-        # the measured node-1 admittance holds the ngm's small-signal slope, so only the
-        # tanh's loss of slope with amplitude is added
-        ngm = self.ngm.conductance * (1.0 - self.ngm.gain(amplitude))
-        balance = (f.y1(omega) + ngm + f.gm2(omega) * self.compression.gain(amplitude)
-                   + f.gm4(omega) * self.compression.gain(abs(v2)) * v2 / amplitude)
-        return balance
+        integrator_gain = (lambda a: 1.0) if self.linear_integrators else self.compression.gain
 
-    def solve(self):
-        """Oscillation amplitude (V peak differential at node 1) and frequency."""
-        scale = self.filter.gm2.magnitude
+        def residual(amplitude, frequency_hz):
+            omega = 2 * math.pi * frequency_hz
+            v2 = f.gm3(omega) * integrator_gain(amplitude) * amplitude / f.y2(omega)
+            # the measured node-1 admittance holds the ngm's small-signal slope, so only
+            # its loss of slope with amplitude is added
+            ngm = self.ngm_conductance * (1.0 - self.ngm_curve.gain(amplitude))
+            return (f.y1(omega) + ngm + f.gm2(omega) * self.compression.gain(amplitude)
+                    + f.gm4(omega) * integrator_gain(abs(v2)) * v2 / amplitude)
+
+        scale = f.gm2.magnitude
         start_f = self.reference.natural_frequency()
-
+        if self.ngm_conductance <= scale:
+            raise ModelError("the ngm does not outweigh Gm2: no oscillation")
+        reach = 0.9 * min(self.ngm_curve.reach, self.compression.reach)
+        start_a = optimize.brentq(lambda a: self.ngm_conductance * self.ngm_curve.gain(a) - scale,
+                                  1e-4, reach)
         def equations(x):
-            balance = self.residual(x[0], x[1] * start_f)
+            balance = residual(x[0], x[1] * start_f)
             return [balance.real / scale, balance.imag / scale]
 
-        # start from the amplitude where the tanh alone meets Gm2
-        if self.ngm.conductance <= self.filter.gm2.magnitude:
-            raise ModelError("the ngm does not outweigh Gm2: no oscillation")
-        start_a = optimize.brentq(lambda a: self.ngm.conductance * self.ngm.gain(a)
-                                  - self.filter.gm2.magnitude, 1e-4, 20 * self.ngm.limit_v)
-        start_a = min(start_a, 0.5 * self.compression.reach)
         solution = optimize.root(equations, [start_a, 1.0], method="hybr")
-        if not solution.success:
+        if not solution.success or solution.x[0] <= 0 or np.hypot(*equations(solution.x)) > 1e-6:
             raise ModelError(f"no oscillation found: {solution.message}")
-        amplitude, frequency = solution.x[0], solution.x[1] * start_f
-        if amplitude <= 0:
-            raise ModelError("the oscillation amplitude came out negative")
-        return float(amplitude), float(frequency)
+        return float(solution.x[0]), float(solution.x[1] * start_f)
+
+    def _lags(self):
+        """Each transconductor's small-signal gain with the lag's magnitude taken out, and its delay."""
+        omega = 2 * math.pi * self.f_ref
+        return [(block.magnitude / math.hypot(1.0, omega * block.delay_s), block.delay_s)
+                for block in (self.filter.gm2, self.filter.gm3, self.filter.gm4)]
+
+    def solve(self):
+        """Half the peak-to-peak swing of node 1 (V differential) and the frequency of the
+        settled oscillation."""
+        f = self.filter
+        c1, g1 = f.y1.capacitance, f.y1.conductance
+        c2, g2 = f.y2.capacitance, f.y2.conductance
+        (k2, t2), (k3, t3), (k4, t4) = self._lags()
+        unit = Lookup(self.compression)
+        integrator = linear if self.linear_integrators else unit
+        ngm = Lookup(self.ngm_curve)
+        g_ngm = self.ngm_conductance
+
+        # Each block's delay of a nanosecond or less enters as i = gm (f(v) - delay f'(v) dv/dt),
+        # its first-order expansion, because as a state of its own it would be stiff against
+        # the step. The node slopes then come from a 2 by 2 solve.
+        def rates(v1, v2):
+            u1, du1 = unit(v1)
+            w1, dw1 = integrator(v1)
+            w2, dw2 = integrator(v2)
+            n1, _ = ngm(v1)
+            drive1 = -g1 * v1 - g_ngm * (v1 - n1) - k2 * u1 - k4 * w2
+            drive2 = k3 * w1 - g2 * v2
+            a11, a12 = c1 - k2 * t2 * du1, -k4 * t4 * dw2
+            a21, a22 = k3 * t3 * dw1, c2
+            determinant = a11 * a22 - a12 * a21
+            return ((drive1 * a22 - a12 * drive2) / determinant,
+                    (a11 * drive2 - a21 * drive1) / determinant)
+
+        amplitude, frequency = self.describing_function()
+        h = 1.0 / (frequency * self.STEPS_PER_PERIOD)
+        state = [amplitude, 0.0]
+        slope = rates(*state)
+        time, crossings, peaks, troughs = 0.0, [], [], []
+        recent = [state[0]] * 3
+        high, low = -math.inf, math.inf
+        for _ in range(self.MAX_PERIODS * self.STEPS_PER_PERIOD):
+            a = slope
+            b = rates(state[0] + 0.5 * h * a[0], state[1] + 0.5 * h * a[1])
+            c = rates(state[0] + 0.5 * h * b[0], state[1] + 0.5 * h * b[1])
+            e = rates(state[0] + h * c[0], state[1] + h * c[1])
+            new = [x + h / 6 * (p + 2 * q + 2 * r + s) for x, p, q, r, s in zip(state, a, b, c, e)]
+            slope = rates(*new)
+
+            # extremes by a parabola through the last three samples
+            recent = recent[1:] + [new[0]]
+            bend = recent[0] - 2 * recent[1] + recent[2]
+            if bend != 0 and (recent[1] - recent[0]) * (recent[2] - recent[1]) <= 0:
+                offset = 0.5 * (recent[0] - recent[2]) / bend
+                top = recent[1] - 0.25 * (recent[0] - recent[2]) * offset
+                high, low = max(high, top), min(low, top)
+
+            if state[0] < 0 <= new[0]:
+                crossings.append(time + h * self._crossing(state[0], a[0] * h, new[0], slope[0] * h))
+                peaks.append(high)
+                troughs.append(low)
+                high, low = -math.inf, math.inf
+                settled = self._settled(crossings, peaks, troughs)
+                if settled:
+                    return settled
+            state = new
+            time += h
+        raise ModelError("the oscillation did not settle")
+
+    @staticmethod
+    def _crossing(start, start_slope, stop, stop_slope):
+        """Zero of the cubic Hermite segment over one step, as a fraction of the step."""
+        def value(x):
+            return ((2 * x ** 3 - 3 * x ** 2 + 1) * start + (x ** 3 - 2 * x ** 2 + x) * start_slope
+                    + (-2 * x ** 3 + 3 * x ** 2) * stop + (x ** 3 - x ** 2) * stop_slope)
+        return optimize.brentq(value, 0.0, 1.0, xtol=1e-12)
+
+    def _settled(self, crossings, peaks, troughs):
+        """Swing and frequency once the last periods stop moving, else None."""
+        window = self.WINDOW_PERIODS
+        if len(crossings) < 2 * window + 2:
+            return None
+        periods = np.diff(crossings)
+        swing = 0.5 * (np.array(peaks[1:]) - np.array(troughs[1:]))
+        if swing[-1] < 1e-6:
+            raise ModelError("the oscillation died out")
+        period, period_before = np.mean(periods[-window:]), np.mean(periods[-2 * window:-window])
+        amplitude, amplitude_before = np.mean(swing[-window:]), np.mean(swing[-2 * window:-window])
+        if (abs(period / period_before - 1) > self.PERIOD_TOLERANCE
+                or abs(amplitude / amplitude_before - 1) > self.AMPLITUDE_TOLERANCE):
+            return None
+        return float(amplitude), float(1.0 / period)
 
     def ratio(self):
         """Test-mode frequency over the normal-mode f0 at the same unit counts."""
         _, frequency = self.solve()
         return frequency / self.reference.f0()
+
+def frequency_shift(parameters, n3=6, n4=6):
+    """d = 1 - f_osc/f0 in percent, split into the compression of Gm3 and Gm4 and a
+    constant part, and the constant part by the test-mode load taken out of the model.
+
+    Each source is the change of the constant part when that load takes its normal-mode
+    value (the ngm keeps its negative conductance) or, for the harmonics, when the
+    time-domain solution gives way to the describing function."""
+    f0 = Filter(parameters, n3, n4).f0()
+    _, f_osc = Oscillator(parameters, n3, n4).solve()
+    linear = Oscillator(parameters, n3, n4, linear_integrators=True)
+    _, f_linear = linear.solve()
+    _, f_fundamental = linear.describing_function()
+    d = 100 * (1 - f_osc / f0)
+    constant = 100 * (1 - f_linear / f0)
+
+    f_ref = parameters["conditions"]["frequency_hz"]
+    ngm, comparator = parameters["ngm"], parameters["comparator"]
+    on = Admittance.measured(ngm["y_node1_on"], f_ref)
+    idle = Admittance.measured(ngm["y_node1_idle"], f_ref)
+    changes = {
+        "ngm_load": [(1, "ngm", Admittance(on.conductance, idle.capacitance)),
+                     (2, "ngm", Admittance.measured(ngm["y_node2_idle"], f_ref))],
+        "comparator": [(1, "comparator", Admittance.measured(comparator["y_off"], f_ref))],
+    }
+    sources = {}
+    for name, loads in changes.items():
+        oscillator = Oscillator(parameters, n3, n4, linear_integrators=True)
+        for node, load, admittance in loads:
+            oscillator.take_out(node, load, admittance)
+        sources[name] = constant - 100 * (1 - oscillator.solve()[1] / f0)
+    sources["harmonics"] = constant - 100 * (1 - f_fundamental / f0)
+    sources["rest"] = constant - sum(sources.values())
+    return {
+        "d_pct": d,
+        "d_constant_pct": constant,
+        "d_compression_pct": d - constant,
+        **{f"d_{name}_pct": value for name, value in sources.items()},
+    }
 
 
 def summary(parameters, n3=6, n4=6, hd3_input_v=0.05):
@@ -360,6 +514,7 @@ def summary(parameters, n3=6, n4=6, hd3_input_v=0.05):
     unloaded = Filter(parameters, n3, n4, loaded=False)
     oscillator = Oscillator(parameters, n3, n4)
     amplitude, f_osc = oscillator.solve()
+    amplitude_df, f_osc_df = oscillator.describing_function()
     f0 = loaded.f0()
     q = loaded.q()
     q_unloaded = unloaded.q()
@@ -374,9 +529,23 @@ def summary(parameters, n3=6, n4=6, hd3_input_v=0.05):
         "amp_mvpk": amplitude * 1e3,
         "f_osc_hz": f_osc,
         "osc_ratio": f_osc / f0,
+        "amp_df_mvpk": amplitude_df * 1e3,
+        "osc_ratio_df": f_osc_df / f0,
+        **frequency_shift(parameters, n3, n4),
     }
 
 
 def ratio_table(parameters):
     """f_osc / f0 at every unit count pair."""
     return {(n3, n4): Oscillator(parameters, n3, n4).ratio() for n3 in UNITS for n4 in UNITS}
+
+
+def centre_table(tables):
+    """Midpoint of the least and greatest ratio at every code, over several corners' tables."""
+    if len(tables) < 2:
+        raise ModelError("a centre needs the tables of at least two corners")
+    codes = set(tables[0])
+    if any(set(table) != codes for table in tables):
+        raise ModelError("the corners' tables cover different codes")
+    return {code: 0.5 * (min(t[code] for t in tables) + max(t[code] for t in tables))
+            for code in sorted(codes)}

@@ -21,6 +21,7 @@ REAL = {
 }
 CURVES = {
     "unit_curve": ["v", "i"],
+    "ngm_curve": ["v", "i"],
     "unit_noise": ["frequency_hz", "current_a2_per_hz"],
 }
 
