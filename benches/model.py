@@ -117,6 +117,38 @@ def wiring():
     }
 
 
+def read_sweep(path, names):
+    """Frequencies and one complex array per name from a wrdata file of complex vectors."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape[1] != 1 + 2 * len(names) or data.shape[0] < 2:
+        raise measure.MeasureError(f"{path.name} must hold frequency and {len(names)} complex vectors")
+    return data[:, 0], {name: data[:, 1 + 2 * k] + 1j * data[:, 2 + 2 * k] for k, name in enumerate(names)}
+
+
+def sweep_parameters(folder):
+    files = [
+        ("unit_ac.txt", [("unit", "gm"), ("unit", "y_in"), ("unit", "y_out")]),
+        ("integrator_in4.txt", [("integrator", "gm_4"), ("integrator", "y_in_4")]),
+        ("integrator_out4.txt", [("integrator", "y_out_4")]),
+        ("integrator_in8.txt", [("integrator", "gm_8"), ("integrator", "y_in_8")]),
+        ("integrator_out8.txt", [("integrator", "y_out_8")]),
+        ("loads_ac.txt", [("sense", "y"), ("ngm", "y_node1_idle"), ("ngm", "y_node2_idle"),
+                          ("ngm", "y_node1_on"), ("ngm", "y_node2_on"), ("comparator", "y_off"),
+                          ("comparator", "y_on_high"), ("comparator", "y_on_low")]),
+    ]
+    sweep, frequencies = {}, None
+    for name, figures in files:
+        found, values = read_sweep(folder / name, figures)
+        if frequencies is None:
+            frequencies = found
+        elif found.shape != frequencies.shape or not np.allclose(found, frequencies, rtol=1e-9):
+            raise measure.MeasureError(f"{name} is swept over other frequencies")
+        for (group, key), value in values.items():
+            sweep.setdefault(group, {})[key] = [[v.real, v.imag] for v in value]
+    sweep["frequency_hz"] = frequencies.tolist()
+    return sweep
+
+
 def unit_parameters(folder):
     figures = simulate(folder, "unit")
     unit = {key: pair(figures, "unit", f"unit_{name}")
@@ -193,6 +225,7 @@ def measure_parameters(folder):
         "ngm": ngm,
         "ngm_curve": ngm_curve(folder),
         "comparator": comparator,
+        "sweep": sweep_parameters(folder),
         "wiring": wiring(),
     }
 

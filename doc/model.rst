@@ -20,10 +20,15 @@ pins, with the opposite current at the n pin. Node 1 is outp/outn and holds C1, 
    (Y1 + gm2) V1 + gm4 V2 = gm1 Vin
    -gm3 V1 + Y2 V2 = 0
 
-Y1 and Y2 are the sums of every load on each node, each taken as a conductance and
-a capacitance from its complex value at 2 MHz. A transconductance keeps its
-magnitude at 2 MHz and its phase as a delay. The 2 by 2 system is solved at each
-frequency. f0 is the frequency of the largest \|V1/Vin\|, the peak gain is its value
+Y1 and Y2 are the sums of every load on each node. The block decks sweep every
+admittance and transconductance from 0.8 to 4 MHz in steps of 0.2 MHz, and the model
+reads them at one frequency by linear interpolation: the normal-mode filter at its
+own f0, found by iteration, and the test-mode loop at its oscillation frequency.
+Each load is taken there as a conductance and a capacitance, and a transconductance
+keeps its magnitude and takes its phase as a delay. The sense networks' conductance
+grows with frequency (173 nS at 1.46 MHz against 223 nS at 2 MHz at
+ff_027C_1v80_rchigh), so reading every block at 2 MHz would misplace the loss of a
+loop that runs 30 % below it. The 2 by 2 system is solved at each frequency. f0 is the frequency of the largest \|V1/Vin\|, the peak gain is its value
 there and Q is f0 over the bandwidth between the -3 dB points, as the ac bench
 measures them. For lossless nodes this reduces to f0 = sqrt(gm3 gm4/(C1 C2))/(2 pi),
 Q = sqrt(gm3 gm4)/gm2 and a peak gain of gm1/gm2.
@@ -61,7 +66,7 @@ Noise
 
 Each switched-on unit puts its own differential output current noise into its output
 node, and each sense network puts in 4kT times the real part of its admittance at
-2 MHz. The noise of a unit is the density of the unit deck's .noise run from 100 kHz
+f0. The noise of a unit is the density of the unit deck's .noise run from 100 kHz
 to 10 MHz, interpolated in log-log. Node 1 carries the noise of Gm1, Gm2 and Gm4,
 node 2 that of Gm3. The output density is \|Z11\|^2 S1 + \|Z12\|^2 S2, with Z the
 inverse of the node matrix, integrated from 100 kHz to 10 MHz. The bench source's
@@ -84,24 +89,73 @@ Test mode
 ---------
 
 In test mode the node-1 admittance holds the powered ngm and the powered comparator.
-The ngm is (I_T/2) tanh(v/V_L), with I_T its measured tail current and V_L =
-I_T/(2 g) from its measured negative conductance g, so its describing function
-equals g at small swing. The comparator is held 100 mV to each side of its threshold
-and the two admittances are averaged, because it is decided for most of a period
-and at balance its first stage's gain would multiply its input overlap capacitance. Gm2, Gm3 and Gm4 take the describing function of the
-unit curve at the amplitude of their own input, node 1 for Gm2 and Gm3 and node 2 for
-Gm4. The oscillation amplitude A and frequency f_osc are the solution of node 1's
-complex current balance with V1 = A and V2 from node 2. Gm2's compression lowers the
-loss and raises A. The compression of Gm3 and Gm4 lowers f_osc.
+The comparator is held 100 mV to each side of its threshold and the two admittances
+are averaged, because it is decided for most of a period and at balance its first
+stage's gain would multiply its input overlap capacitance.
 
-``osc_ratio`` is f_osc over the normal-mode f0 at the same code. The tester scales
-the count by K_OSC = 1/osc_ratio at tt_027C_1v80 and nominal code, one number for
-every part and corner. model/orcbiquad/oscillator_table.py holds K_OSC and the ratio
-at all 25 codes at that corner. It is generated, never edited, by
+The oscillation is the settled solution in time of the two node equations, with
+every block's measured large-signal curve:
 
 .. code-block:: text
 
-   signoff sim signoff/orcbiquad.toml model --corner tt_027C_1v80 --samples 0 --out build/model_table
+   C1 dV1/dt = -G1 V1 - g (V1 - n(V1)) - gm2 u(V1) - gm4 u(V2)
+   C2 dV2/dt = gm3 u(V1) - G2 V2
+
+C and G are the capacitance and conductance of each node's loads in test mode, so G1
+holds the ngm's negative conductance -g. u is the unit curve over its slope
+at zero, and n is the ngm's curve over its slope, taken from a ramp of node 1 with
+the ngm powered and node 2 held. The ngm's shape is therefore measured, not assumed
+to be a tanh. Each transconductor's excess phase enters as a delay of
+0.3 to 0.7 ns, as i = gm (u(v) - delay u'(v) dv/dt). A state of its own for each
+delay would be stiff against a step of a 256th of a period.
+
+A fixed-step Runge-Kutta run starts at the describing function's amplitude and
+stops when the mean period and the mean swing of the last eight periods both move
+by less than 1e-6 and 1e-5 against the eight before. That takes 20 to 40 periods.
+The zero crossings of V1 come from a cubic through each step's ends and slopes, and
+the extremes from a parabola through three samples. The amplitude A is half the
+peak-to-peak of V1, as the osc bench reads it, and f_osc is the inverse of the mean
+period. The solution in time carries the harmonics that the ngm's limiting puts
+on node 1, which the describing function leaves out.
+
+``osc_ratio`` is f_osc over the normal-mode f0 at the same code, and d = 1 -
+``osc_ratio``. The bench prints d in two terms:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 30 70
+
+   * - Figure
+     - Meaning
+   * - ``d_constant_pct``
+     - d with Gm3 and Gm4 at their small-signal transconductance, so with no
+       compression. Gm2 and the ngm keep their curves, which hold the amplitude.
+   * - ``d_compression_pct``
+     - d less the constant part
+   * - ``d_ngm_load_pct``
+     - constant part lost when the powered ngm's capacitance on node 1 and its
+       admittance on node 2 take their idle values, the negative conductance kept
+   * - ``d_comparator_pct``
+     - constant part lost when the comparator takes its powered-down admittance
+   * - ``d_harmonics_pct``
+     - constant part lost when the describing function replaces the solution in time
+   * - ``d_rest_pct``
+     - the remainder: node 2's loss and the excess phase, which move the oscillation
+       and the AC peak apart
+
+The describing-function figures are printed beside them as ``amp_df_mvpk`` and
+``osc_ratio_df``.
+
+The tester scales the count by K_OSC = 1/r at nominal code, one number for every
+part and corner. model/orcbiquad/oscillator_table.py holds K_OSC and r at all 25
+codes. r at each code is the midpoint of the least and greatest model ratio over
+tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, so the count error that the model
+predicts is equal and opposite at the slow and fast corners. The table is generated,
+never edited, by ``make oscillator-table``:
+
+.. code-block:: text
+
+   signoff sim signoff/orcbiquad.toml model --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 -j 3 --out build/model_table
    python3 benches/model.py --table build/model_table
 
 The bench prints the K_OSC of the committed table at every corner, and
@@ -129,26 +183,29 @@ missing or garbled file, or a missing key, is an error.
      - Analysis
    * - Unit transconductance, input and output admittance
      - unit.sp
-     - AC at 2 MHz, one instance per drive
+     - AC from 0.8 to 4 MHz, one instance per drive
    * - Unit output current noise
      - unit.sp
      - .noise, 100 kHz to 10 MHz, output currents through current-controlled sources
    * - Unit large-signal curve
      - unit.sp
      - transient ramp of the input, -0.4 to 0.4 V in 10 us
+   * - ngm large-signal curve, powered, on node 1
+     - ngm.sp
+     - transient ramp of node 1, -0.4 to 0.4 V in 10 us, node 2 held
    * - Integrator transconductance, input and output admittance (C1, C2), with four
        units on and four off, and with eight on
      - integrator.sp
-     - AC at 2 MHz on one extracted instance, tuning pins and drives altered
+     - AC from 0.8 to 4 MHz on one extracted instance, tuning pins and drives altered
    * - Sense network admittance
      - loads.sp
-     - AC at 2 MHz
+     - AC from 0.8 to 4 MHz
    * - ngm admittance on both nodes, idle and powered, and tail current
      - loads.sp
-     - AC at 2 MHz, operating point
+     - AC from 0.8 to 4 MHz, operating point
    * - Comparator admittance, off and powered
      - loads.sp
-     - AC at 2 MHz
+     - AC from 0.8 to 4 MHz
    * - Wiring and bench load capacitors
      - top/orcbiquad.spice, benches/model/ac.sp
      - read from the netlists

@@ -19,7 +19,7 @@ def ideal(unit_curve=None, ngm_ratio=1.5):
     v = np.linspace(-0.4, 0.4, 161)
     curve = unit_curve(v) if unit_curve else GU * v
     limit = TAIL / (2 * ngm_ratio * 2 * GU)
-    return {
+    values = {
         "corner": "ideal",
         "conditions": {"frequency_hz": F_REF, "temperature_c": 27.0, "vdd": 1.8},
         "unit": {"gm": [GU, 0.0], "y_in": [0.0, 0.0], "y_out": [0.0, 0.0]},
@@ -36,10 +36,29 @@ def ideal(unit_curve=None, ngm_ratio=1.5):
         "unit_noise": {"frequency_hz": np.geomspace(1e4, 1e8, 9).tolist(),
                        "current_a2_per_hz": [1e-24] * 9},
     }
+    return with_sweep(values)
+
+
+def with_sweep(values):
+    """The sweep of every complex figure from its value at F_REF: an admittance as a
+    constant conductance and capacitance, a transconductance as a constant delay."""
+    frequencies = np.arange(0.5e6, 8.01e6, 0.25e6).tolist()
+    sweep = {"frequency_hz": frequencies}
+    for group, keys in parameters.COMPLEX.items():
+        for key in keys:
+            real, imaginary = values[group][key]
+            if key.startswith("gm"):
+                value = complex(real, imaginary)
+                points = [abs(value) * np.exp(1j * np.angle(value) * f / F_REF) for f in frequencies]
+            else:
+                points = [complex(real, imaginary * f / F_REF) for f in frequencies]
+            sweep.setdefault(group, {})[key] = [[v.real, v.imag] for v in points]
+    values["sweep"] = sweep
+    return values
 
 
 def loaded(values):
-    return parameters.validate(values)
+    return parameters.validate(with_sweep(values))
 
 
 @pytest.mark.parametrize("n3, n4", [(6, 6), (4, 8), (8, 4), (5, 7)])
@@ -170,8 +189,9 @@ def test_excess_phase_as_a_delay(phase):
     values["integrator"]["gm_8"] = [8 * GU * math.cos(phase), -8 * GU * math.sin(phase)]
     oscillator = model.Oscillator(loaded(values))
     gain, delay = oscillator._lags()[1]
-    assert delay == pytest.approx(phase / (2 * math.pi * F_REF), rel=1e-9)
-    assert gain * math.hypot(1, phase) == pytest.approx(6 * GU, rel=1e-9)
+    # read from the sweep at the oscillation frequency, a little below F_REF
+    assert delay == pytest.approx(phase / (2 * math.pi * F_REF), rel=1e-3)
+    assert gain * math.hypot(1, 2 * math.pi * oscillator.f_ref * delay) == pytest.approx(6 * GU, rel=1e-6)
 
     # near the small-signal limit the time-domain loop meets the describing function,
     # whose delay is exact; a lag in the resonator loop adds negative conductance at
@@ -276,3 +296,104 @@ def test_transient_fallback_is_seen():
 
     assert bench.FALLBACK.search("Warning: source stepping failed\nNote: Transient op started\n")
     assert not bench.FALLBACK.search("Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_table_corner_parameters(tmp_path):
+    import model as bench
+
+    for corner, claimed in (("tt_027C_1v80", "tt_027C_1v80"), ("ss_n40C_1v62", "ff_125C_1v98")):
+        folder = tmp_path / "spec" / "model" / corner
+        folder.mkdir(parents=True)
+        values = ideal()
+        values["corner"] = claimed
+        parameters.dump(folder / parameters.FILE_NAME, values)
+    path, values = bench.corner_parameters(tmp_path, "tt_027C_1v80")
+    assert values["corner"] == "tt_027C_1v80" and path.parent.name == "tt_027C_1v80"
+    # a file from another corner, a corner with no file, and a corner run twice all fail
+    with pytest.raises(bench.measure.MeasureError):
+        bench.corner_parameters(tmp_path, "ss_n40C_1v62")
+    with pytest.raises(bench.measure.MeasureError):
+        bench.corner_parameters(tmp_path, "ff_125C_1v98")
+    again = tmp_path / "again" / "tt_027C_1v80"
+    again.mkdir(parents=True)
+    parameters.dump(again / parameters.FILE_NAME, ideal())
+    with pytest.raises(bench.measure.MeasureError):
+        bench.corner_parameters(tmp_path, "tt_027C_1v80")
+
+
+def test_frequency_shift_names_the_comparator_load():
+    # the powered comparator adds 1 % to C1: the loop runs 1 - 1/sqrt(1.01) below f0
+    values = ideal(ngm_ratio=1.05)
+    load = [0.0, 2 * math.pi * F_REF * 0.01 * C]
+    values["comparator"]["y_on_high"] = load
+    values["comparator"]["y_on_low"] = load
+    shift = model.frequency_shift(loaded(values))
+    expected = 100 * (1 - 1 / math.sqrt(1.01))
+    assert shift["d_comparator_pct"] == pytest.approx(expected, rel=2e-3)
+    assert shift["d_constant_pct"] == pytest.approx(expected, rel=5e-3)
+    assert abs(shift["d_compression_pct"]) < 1e-4
+    assert abs(shift["d_ngm_load_pct"]) < 1e-4
+
+
+def test_frequency_shift_of_compressed_integrators():
+    shift = model.frequency_shift(loaded(ideal(lambda v: GU * (v - 3 * v ** 3), ngm_ratio=1.3)))
+    assert shift["d_compression_pct"] > 10 * abs(shift["d_constant_pct"])
+    assert shift["d_pct"] == pytest.approx(shift["d_constant_pct"] + shift["d_compression_pct"])
+
+
+def test_blocks_read_at_another_frequency():
+    values = ideal()
+    values["sense"]["y"] = [1e-7, 2 * math.pi * F_REF * 0.1e-12]
+    view = model.at_frequency(loaded(values), 1.5e6)
+    assert view["conditions"]["frequency_hz"] == 1.5e6
+    sense = model.Admittance.measured(view["sense"]["y"], 1.5e6)
+    assert sense.conductance == pytest.approx(1e-7, rel=1e-9)
+    assert sense.capacitance == pytest.approx(0.1e-12, rel=1e-9)
+    with pytest.raises(model.ModelError):
+        model.at_frequency(loaded(values), 9e6)
+
+
+def test_loss_that_grows_with_frequency_is_read_at_the_oscillation():
+    # a sense loss rising with frequency: the loop at 2 MHz reads less loss when it
+    # runs lower, here because C1 and C2 are larger
+    values = loaded(ideal(ngm_ratio=1.1))
+    frequencies = values["sweep"]["frequency_hz"]
+    values["sweep"]["sense"]["y"] = [complex(2e-7 * f / F_REF, 0.0) for f in frequencies]
+    at_reference = model.Oscillator(values).solve()[0]
+    for key in ("y_out_4", "y_out_8"):
+        values["sweep"]["integrator"][key] = [2 * v for v in values["sweep"]["integrator"][key]]
+        values["integrator"][key] = 2 * values["integrator"][key]
+    oscillator = model.Oscillator(values)
+    assert oscillator.f_ref == pytest.approx(F_REF / 2, rel=1e-2)
+    assert oscillator.filter.node1["sense network"].conductance == pytest.approx(
+        2e-7 * oscillator.f_ref / F_REF, rel=1e-6)
+    assert oscillator.solve()[0] > at_reference
+
+
+def test_sweep_files_must_agree(tmp_path):
+    import model as bench
+
+    rows = "\n".join(f"{f:.6e} 1e-6 2e-6 3e-6 4e-6" for f in (1e6, 2e6, 3e6))
+    (tmp_path / "good.txt").write_text(rows + "\n")
+    frequency, found = bench.read_sweep(tmp_path / "good.txt", ["a", "b"])
+    assert frequency.tolist() == [1e6, 2e6, 3e6]
+    assert found["b"][1] == complex(3e-6, 4e-6)
+    with pytest.raises(bench.measure.MeasureError):
+        bench.read_sweep(tmp_path / "good.txt", ["a", "b", "c"])
+    with pytest.raises(OSError):
+        bench.read_sweep(tmp_path / "missing.txt", ["a"])
+
+
+def test_garbled_sweep_fails():
+    for change in (lambda s: s.update(frequency_hz=[2e6, 1e6]),
+                   lambda s: s["unit"].update(gm=s["unit"]["gm"][:-1]),
+                   lambda s: s["ngm"].pop("y_node1_on"),
+                   lambda s: s["sense"].update(y=[[1e-7]] * len(s["frequency_hz"]))):
+        values = ideal()
+        change(values["sweep"])
+        with pytest.raises(parameters.ParameterError):
+            parameters.validate(values)
+    values = ideal()
+    del values["sweep"]
+    with pytest.raises(parameters.ParameterError):
+        parameters.validate(values)

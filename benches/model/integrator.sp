@@ -31,49 +31,54 @@ vaon aon aonx 0
 
 .control
 set num_threads=1
+set wr_singlescale
 let supply = @vsupply[dc]
 
-* four units: inputs driven, then outputs driven
-ac lin 1 2meg 2meg
+* four units: inputs driven, then outputs driven; point 6 of each sweep is 2 mhz
+ac lin 17 0.8meg 4meg
 let gm = (i(vaop)-i(vaon))/2
 let yin = (i(vap)-i(van))/2
-let gm4_re = real(gm)
+wrdata integrator_in4.txt gm yin
+let gm4_re = real(gm[6])
 echo "integrator_gm4_re = $&gm4_re"
-let gm4_im = imag(gm)
+let gm4_im = imag(gm[6])
 echo "integrator_gm4_im = $&gm4_im"
-let yin4_re = real(yin)
+let yin4_re = real(yin[6])
 echo "integrator_yin4_re = $&yin4_re"
-let yin4_im = imag(yin)
+let yin4_im = imag(yin[6])
 echo "integrator_yin4_im = $&yin4_im"
 alter vgain ac = 0
 alter vout ac = 1
-ac lin 1 2meg 2meg
+ac lin 17 0.8meg 4meg
 let yout = -(i(vaop)-i(vaon))/2
-let yout4_re = real(yout)
+wrdata integrator_out4.txt yout
+let yout4_re = real(yout[6])
 echo "integrator_yout4_re = $&yout4_re"
-let yout4_im = imag(yout)
+let yout4_im = imag(yout[6])
 echo "integrator_yout4_im = $&yout4_im"
 
 * eight units: outputs driven, then inputs driven
 alter vtune dc = $&supply
-ac lin 1 2meg 2meg
+ac lin 17 0.8meg 4meg
 let yout = -(i(vaop)-i(vaon))/2
-let yout8_re = real(yout)
+wrdata integrator_out8.txt yout
+let yout8_re = real(yout[6])
 echo "integrator_yout8_re = $&yout8_re"
-let yout8_im = imag(yout)
+let yout8_im = imag(yout[6])
 echo "integrator_yout8_im = $&yout8_im"
 alter vgain ac = 1
 alter vout ac = 0
-ac lin 1 2meg 2meg
+ac lin 17 0.8meg 4meg
 let gm = (i(vaop)-i(vaon))/2
 let yin = (i(vap)-i(van))/2
-let gm8_re = real(gm)
+wrdata integrator_in8.txt gm yin
+let gm8_re = real(gm[6])
 echo "integrator_gm8_re = $&gm8_re"
-let gm8_im = imag(gm)
+let gm8_im = imag(gm[6])
 echo "integrator_gm8_im = $&gm8_im"
-let yin8_re = real(yin)
+let yin8_re = real(yin[6])
 echo "integrator_yin8_re = $&yin8_re"
-let yin8_im = imag(yin)
+let yin8_im = imag(yin[6])
 echo "integrator_yin8_im = $&yin8_im"
 .endc
 .end

@@ -88,7 +88,8 @@ vlon lonx lon 0
 
 .control
 set num_threads=1
-ac lin 1 2meg 2meg
+set wr_singlescale
+ac lin 17 0.8meg 4meg
 let sense = (i(vsp)-i(vsn))/2
 let ngm1_idle = (i(vi1p)-i(vi1n))/2
 let ngm2_idle = (i(vj2p)-i(vj2n))/2
@@ -97,9 +98,12 @@ let ngm2_on = (i(vl2p)-i(vl2n))/2
 let comparator_off = (i(vcop)-i(vcon))/2
 let comparator_high = (i(vhip)-i(vhin))/2
 let comparator_low = (i(vlop)-i(vlon))/2
+wrdata loads_ac.txt sense ngm1_idle ngm2_idle ngm1_on ngm2_on comparator_off comparator_high comparator_low
+
+* point 6 of the sweep is 2 mhz
 foreach name sense ngm1_idle ngm2_idle ngm1_on ngm2_on comparator_off comparator_high comparator_low
-  let re = real($name)
-  let im = imag($name)
+  let re = real({$name}[6])
+  let im = imag({$name}[6])
   echo "y_{$name}_re = $&re"
   echo "y_{$name}_im = $&im"
 end

@@ -42,17 +42,18 @@ hnn nn 0 vgon 1meg
 set num_threads=1
 set wr_singlescale
 
-* admittances at 2 mhz, currents into the unit per differential volt
-ac lin 1 2meg 2meg
+* admittances from 0.8 to 4 mhz, currents into the unit per differential volt; point 6 is 2 mhz
+ac lin 17 0.8meg 4meg
 let gm = (i(vgop)-i(vgon))/2
 let yin = (i(vgp)-i(vgn))/2
 let yout = (i(voop)-i(voon))/2
-let gm_re = real(gm)
-let gm_im = imag(gm)
-let yin_re = real(yin)
-let yin_im = imag(yin)
-let yout_re = real(yout)
-let yout_im = imag(yout)
+wrdata unit_ac.txt gm yin yout
+let gm_re = real(gm[6])
+let gm_im = imag(gm[6])
+let yin_re = real(yin[6])
+let yin_im = imag(yin[6])
+let yout_re = real(yout[6])
+let yout_im = imag(yout[6])
 echo "unit_gm_re = $&gm_re"
 echo "unit_gm_im = $&gm_im"
 echo "unit_yin_re = $&yin_re"

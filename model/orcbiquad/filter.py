@@ -130,6 +130,25 @@ def error_pct(value, reference):
     return abs(value - reference) / abs(reference) * 100.0
 
 
+def at_frequency(parameters, frequency_hz):
+    """The parameter set with every complex figure read from the sweep at frequency_hz,
+    by linear interpolation, which is exact for a constant conductance and capacitance."""
+    sweep = parameters["sweep"]
+    grid = sweep["frequency_hz"]
+    if not grid[0] <= frequency_hz <= grid[-1]:
+        raise ModelError(f"{frequency_hz:.4g} Hz is outside the blocks' sweep, {grid[0]:.3g} to {grid[-1]:.3g} Hz")
+    view = dict(parameters)
+    view["conditions"] = dict(parameters["conditions"], frequency_hz=frequency_hz)
+    for group, figures in sweep.items():
+        if group == "frequency_hz":
+            continue
+        view[group] = dict(parameters[group])
+        for key, values in figures.items():
+            view[group][key] = complex(np.interp(frequency_hz, grid, [v.real for v in values]),
+                                       np.interp(frequency_hz, grid, [v.imag for v in values]))
+    return view
+
+
 class Filter:
     """The filter at unit counts n3, n4, in normal or test mode.
 
@@ -194,6 +213,19 @@ class Filter:
         self.y1 = sum(self.node1.values(), Admittance(0.0, 0.0))
         self.y2 = sum(self.node2.values(), Admittance(0.0, 0.0))
         self.sense_conductance = y(p["sense"]["y"]).conductance
+
+    @classmethod
+    def at_own_f0(cls, parameters, n3=6, n4=6, loaded=True):
+        """The normal-mode filter with its blocks read at its own f0, where the AC bench
+        finds the peak."""
+        frequency = cls(parameters, n3, n4, loaded=loaded).f0()
+        for _ in range(6):
+            tuned = cls(at_frequency(parameters, frequency), n3, n4, loaded=loaded)
+            found = tuned.f0()
+            if abs(found / frequency - 1) < 1e-6:
+                return tuned
+            frequency = found
+        raise ModelError("f0 did not settle with the blocks read at f0")
 
     # linear response
 
@@ -321,15 +353,30 @@ class Oscillator:
     AMPLITUDE_TOLERANCE = 1e-5
 
     def __init__(self, parameters, n3=6, n4=6, linear_integrators=False):
-        self.filter = Filter(parameters, n3, n4, test_mode=True)
-        self.reference = Filter(parameters, n3, n4, test_mode=False)
+        self.n3, self.n4 = n3, n4
+        self.reference = Filter.at_own_f0(parameters, n3, n4)
         self.compression = Compression(parameters["unit_curve"]["v"], parameters["unit_curve"]["i"])
         # the ngm draws current against its voltage, so its curve is taken negated
         self.ngm_curve = Compression(parameters["ngm_curve"]["v"], [-i for i in parameters["ngm_curve"]["i"]])
-        on = Admittance.measured(parameters["ngm"]["y_node1_on"], parameters["conditions"]["frequency_hz"])
-        self.ngm_conductance = -on.conductance
         self.linear_integrators = linear_integrators
-        self.f_ref = parameters["conditions"]["frequency_hz"]
+
+        # blocks read at the oscillation frequency, found by the describing function
+        self._read_at(parameters, parameters["conditions"]["frequency_hz"])
+        frequency = self.describing_function()[1]
+        for _ in range(6):
+            self._read_at(at_frequency(parameters, frequency), frequency)
+            found = self.describing_function()[1]
+            if abs(found / frequency - 1) < 1e-6:
+                break
+            frequency = found
+        else:
+            raise ModelError("the oscillation frequency did not settle with the blocks read there")
+
+    def _read_at(self, parameters, frequency_hz):
+        self.filter = Filter(parameters, self.n3, self.n4, test_mode=True)
+        on = Admittance.measured(parameters["ngm"]["y_node1_on"], frequency_hz)
+        self.ngm_conductance = -on.conductance
+        self.f_ref = frequency_hz
 
     def take_out(self, node, name, admittance):
         """Put `admittance` in place of one load of node 1 or 2 (normal mode's value, say)."""
@@ -361,6 +408,7 @@ class Oscillator:
         reach = 0.9 * min(self.ngm_curve.reach, self.compression.reach)
         start_a = optimize.brentq(lambda a: self.ngm_conductance * self.ngm_curve.gain(a) - scale,
                                   1e-4, reach)
+
         def equations(x):
             balance = residual(x[0], x[1] * start_f)
             return [balance.real / scale, balance.imag / scale]
@@ -468,6 +516,7 @@ class Oscillator:
         _, frequency = self.solve()
         return frequency / self.reference.f0()
 
+
 def frequency_shift(parameters, n3=6, n4=6):
     """d = 1 - f_osc/f0 in percent, split into the compression of Gm3 and Gm4 and a
     constant part, and the constant part by the test-mode load taken out of the model.
@@ -475,16 +524,19 @@ def frequency_shift(parameters, n3=6, n4=6):
     Each source is the change of the constant part when that load takes its normal-mode
     value (the ngm keeps its negative conductance) or, for the harmonics, when the
     time-domain solution gives way to the describing function."""
-    f0 = Filter(parameters, n3, n4).f0()
-    _, f_osc = Oscillator(parameters, n3, n4).solve()
+    full = Oscillator(parameters, n3, n4)
+    f0 = full.reference.f0()
+    _, f_osc = full.solve()
     linear = Oscillator(parameters, n3, n4, linear_integrators=True)
     _, f_linear = linear.solve()
     _, f_fundamental = linear.describing_function()
     d = 100 * (1 - f_osc / f0)
     constant = 100 * (1 - f_linear / f0)
 
-    f_ref = parameters["conditions"]["frequency_hz"]
-    ngm, comparator = parameters["ngm"], parameters["comparator"]
+    # the normal-mode values at the frequency where the linear loop's blocks are read
+    view = linear.filter.parameters
+    f_ref = view["conditions"]["frequency_hz"]
+    ngm, comparator = view["ngm"], view["comparator"]
     on = Admittance.measured(ngm["y_node1_on"], f_ref)
     idle = Admittance.measured(ngm["y_node1_idle"], f_ref)
     changes = {
@@ -510,8 +562,8 @@ def frequency_shift(parameters, n3=6, n4=6):
 
 def summary(parameters, n3=6, n4=6, hd3_input_v=0.05):
     """Every model figure of one corner at the given unit counts."""
-    loaded = Filter(parameters, n3, n4)
-    unloaded = Filter(parameters, n3, n4, loaded=False)
+    loaded = Filter.at_own_f0(parameters, n3, n4)
+    unloaded = Filter.at_own_f0(parameters, n3, n4, loaded=False)
     oscillator = Oscillator(parameters, n3, n4)
     amplitude, f_osc = oscillator.solve()
     amplitude_df, f_osc_df = oscillator.describing_function()

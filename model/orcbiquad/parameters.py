@@ -49,6 +49,28 @@ def _key(group, name, key):
     return group[key]
 
 
+def _sweep(group):
+    """Every complex figure again over a list of frequencies, as lists of pairs."""
+    frequencies = _key(group, "sweep", "frequency_hz")
+    if not isinstance(frequencies, list) or len(frequencies) < 2:
+        raise ParameterError("sweep.frequency_hz is not a list of at least 2 numbers")
+    frequencies = [_number(f, "sweep.frequency_hz") for f in frequencies]
+    if frequencies[0] <= 0 or any(b <= a for a, b in zip(frequencies, frequencies[1:])):
+        raise ParameterError("sweep.frequency_hz must be positive and rising")
+    result = {"frequency_hz": frequencies}
+    for name, keys in COMPLEX.items():
+        inner = _group(group, name)
+        out = result.setdefault(name, {})
+        for key in keys:
+            pairs = _key(inner, f"sweep.{name}", key)
+            if (not isinstance(pairs, list) or len(pairs) != len(frequencies)
+                    or not all(isinstance(pair, list) and len(pair) == 2 for pair in pairs)):
+                raise ParameterError(f"sweep.{name}.{key} is not one [real, imaginary] pair a frequency")
+            out[key] = [complex(_number(a, f"sweep.{name}.{key}"), _number(b, f"sweep.{name}.{key}"))
+                        for a, b in pairs]
+    return result
+
+
 def validate(data):
     """The parameter set with complex figures as complex numbers and curves as lists."""
     if not isinstance(data, dict):
@@ -83,6 +105,8 @@ def validate(data):
         lengths = {len(out[key]) for key in keys}
         if len(lengths) != 1:
             raise ParameterError(f"the lists of {name} differ in length")
+
+    result["sweep"] = _sweep(_group(data, "sweep"))
 
     # sanity of the physics, so a garbled run fails here rather than in a solver
     if result["conditions"]["frequency_hz"] <= 0:
