@@ -243,7 +243,7 @@ sigma at tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, and mean less three sigma 
 (schematic bias with Gm3 and Gm4 extracted, `signoff sim signoff/orcbiquad.toml ac
 --corner CORNER --samples 10`, budget in doc/mismatch.rst). A part can be tuned
 into 1.7 to 2.3 MHz when its nominal-code centre frequency lies between 1.275 and
-3.45 MHz, that is, for nominal-code counts of 76 to 205.
+3.45 MHz, that is, for nominal-code counts of 76 to 204.
 
 Test mode
 ---------

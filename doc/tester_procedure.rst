@@ -14,7 +14,7 @@ Steps
    (two to synchronise test_en, 20 to the gate, 64 in the gate, and up to eight
    for the gate's return), so 100 us is enough.
 4. Reject the part if osc_fail is set.
-5. Reject the part if the count lies outside 76 to 205 (see below).
+5. Reject the part if the count lies outside 76 to 204 (see below).
 6. Convert the count to the centre frequency at the code of the run:
    f0 = count / (64 us x r), with r the model's ratio at that code.
 7. Choose the unit counts n3 and n4 from 4 to 8 whose ideal ratio sqrt(n3 n4)/6
@@ -29,11 +29,15 @@ Oscillator ratio
 
 The oscillation runs below the AC centre frequency, because Gm3 and Gm4 compress at
 its amplitude of about 110 mV. The filter model gives the ratio r = f_osc/f0 at
-every code at tt_027C_1v80. The ratio is one fixed table for every part and corner,
-generated from the model into model/orcbiquad/oscillator_table.py and never fitted
-to a count. At the nominal code r is 0.9301, so k_osc = 1/r = 1.07518. r falls as
-n3 grows (0.898 at (8, 4), 0.948 at (4, 8)), because Gm4 then sees a larger swing at
-node 2. A count taken at a code other than nominal is converted with that code's r,
+every code at tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, and the table holds at
+each code the midpoint of the least and greatest of the three, so that the error of
+one fixed ratio falls evenly on the slow and the fast corner. The ratio is one fixed
+table for every part and corner, generated from the model into
+model/orcbiquad/oscillator_table.py and never fitted to a count. At the nominal code
+r is 0.9241 (the model gives 0.8948 at ss_n40C_1v62 and 0.9535 at
+ff_125C_1v98), so k_osc = 1/r = 1.08208. r falls as n3 grows (0.890 at
+(8, 4), 0.943 at (4, 8)), because Gm4 then sees a larger swing at node 2.
+A count taken at a code other than nominal is converted with that code's r,
 which a later on-chip search will need.
 
 .. list-table::
@@ -46,42 +50,42 @@ which a later on-chip search will need.
      - 7
      - 8
    * - 4
-     - 0.93667
-     - 0.94172
-     - 0.94478
-     - 0.94671
-     - 0.94792
+     - 0.92942
+     - 0.93535
+     - 0.93903
+     - 0.94145
+     - 0.94307
    * - 5
-     - 0.92779
-     - 0.93396
-     - 0.93766
-     - 0.93995
-     - 0.94136
+     - 0.92006
+     - 0.92730
+     - 0.93178
+     - 0.93466
+     - 0.93657
    * - 6
-     - 0.91843
-     - 0.92574
-     - 0.93007
-     - 0.93272
-     - 0.93431
+     - 0.91035
+     - 0.91890
+     - 0.92414
+     - 0.92751
+     - 0.92969
    * - 7
-     - 0.90865
-     - 0.91710
-     - 0.92207
-     - 0.92506
-     - 0.92681
+     - 0.90035
+     - 0.91018
+     - 0.91619
+     - 0.92001
+     - 0.92245
    * - 8
-     - 0.89848
-     - 0.90807
-     - 0.91366
-     - 0.91699
-     - 0.91888
+     - 0.89014
+     - 0.90121
+     - 0.90794
+     - 0.91220
+     - 0.91488
 
 Count window
 ------------
 
 With r at the nominal code, a part can be tuned to within 15 percent of 2.0 MHz
 (1.7 to 2.3 MHz) if its nominal-code centre frequency lies between 1.275 MHz and
-3.45 MHz, that is, for counts of 76 to 205. The counts expected at the three corners
+3.45 MHz, that is, for counts of 76 to 204. The counts expected at the three corners
 are given below, from the trim bench of `signoff run signoff/orcbiquad.toml` (Gm3
 and Gm4 extracted), beside the count that the AC f0 of the same run and the model's
 r predict.
