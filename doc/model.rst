@@ -26,10 +26,11 @@ reads them at one frequency by linear interpolation: the normal-mode filter at i
 own f0, found by iteration, and the test-mode loop at its oscillation frequency.
 Each load is taken there as a conductance and a capacitance, and a transconductance
 keeps its magnitude and takes its phase as a delay. The sense networks' conductance
-grows with frequency (173 nS at 1.46 MHz against 223 nS at 2 MHz at
-ff_027C_1v80_rchigh), so reading every block at 2 MHz would misplace the loss of a
-loop that runs 30 % below it. The 2 by 2 system is solved at each frequency. f0 is the frequency of the largest \|V1/Vin\|, the peak gain is its value
-there and Q is f0 over the bandwidth between the -3 dB points, as the ac bench
+grows with frequency (at ff_027C_1v80_rchigh 174 nS at the loop's 1.47 MHz against
+223 nS at 2 MHz), so reading every block at 2 MHz would misplace the loss of a loop
+that runs 30 % below it. The 2 by 2 system is then solved at each frequency with
+those values. f0 is the frequency of the largest \|V1/Vin\|, the peak gain is its
+value there and Q is f0 over the bandwidth between the -3 dB points, as the ac bench
 measures them. For lossless nodes this reduces to f0 = sqrt(gm3 gm4/(C1 C2))/(2 pi),
 Q = sqrt(gm3 gm4)/gm2 and a peak gain of gm1/gm2.
 
@@ -101,22 +102,22 @@ every block's measured large-signal curve:
    C1 dV1/dt = -G1 V1 - g (V1 - n(V1)) - gm2 u(V1) - gm4 u(V2)
    C2 dV2/dt = gm3 u(V1) - G2 V2
 
-C and G are the capacitance and conductance of each node's loads in test mode, so G1
-holds the ngm's negative conductance -g. u is the unit curve over its slope
-at zero, and n is the ngm's curve over its slope, taken from a ramp of node 1 with
-the ngm powered and node 2 held. The ngm's shape is therefore measured, not assumed
-to be a tanh. Each transconductor's excess phase enters as a delay of
-0.3 to 0.7 ns, as i = gm (u(v) - delay u'(v) dv/dt). A state of its own for each
-delay would be stiff against a step of a 256th of a period.
+C and G are the capacitance and conductance of each node's loads in test mode, so
+G1 holds the ngm's negative conductance -g. u is the unit curve over its slope at
+zero, and n is the ngm's curve over its slope, taken from a ramp of node 1 with the
+ngm powered and node 2 held. The ngm's shape is therefore measured, not assumed to
+be a tanh. Each transconductor's excess phase enters as a delay of 0.3 to 0.7 ns,
+as i = gm (u(v) - delay u'(v) dv/dt). A state of its own for each delay would be
+stiff against a step of a 256th of a period.
 
-A fixed-step Runge-Kutta run starts at the describing function's amplitude and
-stops when the mean period and the mean swing of the last eight periods both move
-by less than 1e-6 and 1e-5 against the eight before. That takes 20 to 40 periods.
-The zero crossings of V1 come from a cubic through each step's ends and slopes, and
-the extremes from a parabola through three samples. The amplitude A is half the
-peak-to-peak of V1, as the osc bench reads it, and f_osc is the inverse of the mean
-period. The solution in time carries the harmonics that the ngm's limiting puts
-on node 1, which the describing function leaves out.
+A fixed-step Runge-Kutta run starts at the describing function's amplitude and stops
+when the mean period and the mean swing of the last eight periods both move by less
+than 1e-6 and 1e-5 against the eight before, which takes 23 to 41 periods at nominal
+code. The zero crossings of V1 come from a cubic through each step's ends and
+slopes, and the extremes from a parabola through three samples. The amplitude A is
+half the peak-to-peak of V1, as the osc bench reads it, and f_osc is the inverse of
+the mean period. The solution in time carries the harmonics that the ngm's limiting
+puts on node 1, which the describing function leaves out.
 
 ``osc_ratio`` is f_osc over the normal-mode f0 at the same code, and d = 1 -
 ``osc_ratio``. The bench prints d in two terms:
@@ -220,10 +221,14 @@ the powered ngm -22.6 uS with a 3.88 uA tail.
 Results
 -------
 
-Runs: ``signoff sim signoff/orcbiquad.toml model --corner CORNER --samples 0 --out
-build/model_CORNER`` for the model and the AC run of the transistors. The other
-transistor figures are from ``signoff run signoff/orcbiquad.toml`` (noise, hd3, osc
-and trim benches) on the same cells. Gm3 and Gm4 are extracted in every run.
+Run: ``make model-corners``, which runs the model bench and the osc bench from
+benches/model_corners.toml at the three corners and the four crossings of
+benches/crossings.toml, with Gm3 and Gm4 extracted and the other blocks from their
+schematics. The crossing at ss_n40C_1v62 with nominal passives is named
+ss_n40C_1v62_rcnom there, beside the corner of the same name with high passives.
+benches/model_corners.py then writes the test-mode table below. The transistors'
+f_osc/f0 is the osc bench's f_osc_hz over the f0 of the model bench's own AC run
+at the same corner.
 
 .. list-table::
    :header-rows: 1
@@ -236,80 +241,77 @@ and trim benches) on the same cells. Gm3 and Gm4 are extracted in every run.
      - ff_125C_1v98
    * - f0 (MHz)
      - model
-     - 1.9906
-     - 1.7132
-     - 2.3430
+     - 1.9995
+     - 1.5748
+     - 2.5778
    * -
      - transistors, AC
-     - 1.9898
-     - 1.7122
-     - 2.3456
+     - 1.9995
+     - 1.5749
+     - 2.5781
    * - f0 error (%, limit 3)
      - model
-     - 0.045
-     - 0.060
-     - 0.087
+     - 0.000
+     - 0.005
+     - 0.009
    * - Q
      - model
-     - 3.069
-     - 3.049
-     - 3.084
+     - 3.068
+     - 3.058
+     - 3.073
    * -
      - transistors, AC
-     - 3.066
-     - 3.054
-     - 3.076
+     - 3.069
+     - 3.058
+     - 3.074
    * - Q shift from loading (%, limit 5)
      - model
-     - 3.11
-     - 3.35
-     - 3.06
+     - 3.13
+     - 3.10
+     - 3.38
    * - Output noise (uV rms)
      - model
-     - 177.0
-     - 156.1
-     - 208.2
+     - 176.4
+     - 155.1
+     - 208.7
    * -
      - transistors, .noise
-     - 176.8
-     - 156.2
-     - 207.9
+     - 176.3
+     - 155.0
+     - 208.6
    * - HD3 at f0, 100 mVpp (dBc)
      - model
      - -58.0
-     - -55.1
-     - -61.4
-   * -
-     - transistors, hd3 bench
-     - -59.5
-     - -57.3
-     - -62.4
-   * - Oscillation amplitude (mV peak)
-     - model
-     - 99.6
-     - 91.5
-     - 103.5
-   * -
-     - transistors, osc bench
-     - 105.3
-     - 97.4
-     - 106.6
-   * - f_osc / f0 at nominal code
-     - model
-     - 0.9397
-     - 0.9286
-     - 0.9552
-   * -
-     - transistors, count / 64 us over AC f0
-     - 0.9345
-     - 0.9217
-     - 0.9528
+     - -54.1
+     - -62.6
 
-The model reads HD3 1 to 2 dB worse and the amplitude 3 to 6 percent lower than the
-transistors. Its frequency ratio is 0.3 to 0.8 percent above the counted one, part of
-which is the count's resolution of one edge in 64 us. With K_OSC = 1.06417 the
-counts of the sign-off run give 0.6 (tt), 1.9 (ss) and 1.4 (ff) percent against the
-AC f0.
+The hd3 bench was not rerun with these figures.
 
-The bench takes about one minute a corner on one core (58 s at tt_027C_1v80 alone,
-67 to 68 s with the three corners side by side), most of it in the integrator deck.
+Test mode
+~~~~~~~~~
+
+.. include:: model_corners.rst
+
+The first table gives the amplitude, f_osc/f0 and both terms of d at nominal code,
+the second the constant part by source. The model's f_osc/f0 is within 0.25 % of the
+transistors' at every corner and crossing, and its amplitude within 1.3 %. The
+describing function alone reads f_osc/f0 0.02 to 0.18 points higher, because it
+leaves out the harmonics and reads the amplitude 0.3 to 1.4 mV lower.
+
+Nearly all of d is the compression of Gm3 and Gm4. The constant part is 0.28 to 0.36
+% at every corner and crossing, a spread of 0.08 points. About half of it is the
+powered ngm's capacitance on node 1, a sixth the powered comparator, and the rest
+the harmonics and the separation of the loop's frequency from the AC peak by node
+2's loss and the excess phase. A constant of about 1.2 points, which a fit of one
+constant and one (A gm/Id)^2 term across the three corners suggests, does not appear
+in the model, which meets the transistors to 0.25 %. The compression carries the
+rest of d, and its amplitude law is what moves the count between the corners.
+
+With the table at the centre of the three corners, the model's ratio at nominal code
+is 0.9238 (tt), 0.8948 (ss) and 0.9535 (ff) against the table's 0.9241 (k_osc =
+1.08208), so the count error that the model predicts is 3.18 % low at the slow
+corner and 3.18 % high at the fast one. The trim bench was not rerun with the new
+table.
+
+The model bench took 3.3 to 3.9 minutes a corner in that run, with three runs side
+by side on a shared machine, and the whole target about 24 minutes.

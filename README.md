@@ -111,7 +111,9 @@ make test    # logic testbench, unit tests, then signoff run on every configurat
 `make sim BENCH=osc CORNER=ss_n40C_1v62` runs one bench at one corner. `make layout`
 draws gm_integrator into build/gds, `make flow` takes orcbiquad_ctrl through the
 stock OpenROAD flow, `make oscillator-table` regenerates the model's test-mode
-ratios and k_osc, and `make datasheet` regenerates the datasheet's tables and plots
+ratios and k_osc from its three corners, `make model-corners` holds the model's
+test mode against the transistors' at the corners and crossings
+(doc/model_corners.rst), and `make datasheet` regenerates the datasheet's tables and plots
 from a finished sign-off run. `make blocks` runs the block decks and `make
 crossings` the crossings of the ranges. Outside CI, `make osc-mismatch` runs the
 osc bench with five mismatch samples at each corner, `make trim-mismatch` the trim
