@@ -214,9 +214,9 @@ missing or garbled file, or a missing key, is an error.
      - ac.sp
      - AC and .noise of the whole filter at nominal code
 
-At tt_027C_1v80 a unit reads 9.25 uS with 8.4 nS of output conductance (an intrinsic
-gain of 1100), the integrator output 4.18 pF, a sense network 221 nS and 136 fF, and
-the powered ngm -22.6 uS with a 3.88 uA tail.
+At tt_027C_1v80 and 2 MHz (make model-corners) a unit reads 9.30 uS with 8.8 nS of
+output conductance (an intrinsic gain of 1050), the integrator output 4.18 pF, a
+sense network 221 nS and 136 fF, and the powered ngm -23.3 uS with a 4.01 uA tail.
 
 Results
 -------
