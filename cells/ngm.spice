@@ -7,41 +7,47 @@ xnb v1n v1p ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 p
 
 * tail reference, a weak-inversion beta multiplier
 * Its current is n vt ln 8 over a res_high_po string, so the pair's gm follows
-* 1/R as gm2 does, and not the constant-gm core's 1/R^1.4.
+* 1/R as gm2 does, and not the constant-gm core's 1/R^1.4. Both nmos branches
+* are cascoded from ca, so xbb's drain sits at xba's and not at vdd less a
+* pmos gate voltage: its dibl moved the current by 3 % over the supply.
 xba1 rg rg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 100 um2, 0.35 mv of offset against xbb
 xba2 rg rg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb1 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; eight times xba
-xbb2 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb3 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb4 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb5 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb6 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb7 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb8 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb9 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb10 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb11 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb12 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb13 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb14 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb15 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
-xbb16 rp rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb1 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; eight times xba, 800 um2
+xbb2 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb3 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb4 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb5 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb6 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb7 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb8 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb9 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb10 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb11 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb12 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb13 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb14 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb15 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xbb16 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
+xac1 ca ca rg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; wide for a low vgs, ca stays 0.38 v under vdd at ss
+xac2 ca ca rg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xbc1 rp ca rc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; same as xac at the same current and source voltage, so rc equals rg
+xbc2 rp ca rc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=40.2   ; about 76 kohm, 0.87 ua at 27 c
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=40.2
 xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=40.2
 xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=40.2
-xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; two rows of two, 512 um2 a branch
-xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb11 rg rp pmb vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb12 rg rp pmb vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58   ; copy into the tail diode
-xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; two rows of two, 512 um2 a branch; lvt at w/l 2, so rp clears the cascode by 0.3 v at ss and 1.62 v
+xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb11 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb12 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; copy into the tail diode
+xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * reference start-up
 * The kick pulls the pmos line down only while the tail diode is off, so it
@@ -51,52 +57,38 @@ xkp2 kick1 tg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.
 xkn kick tg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; overpowers the pull-up once tg is up
 xks rp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* tail diode, six rows of six
-* Against the tail's l=6 the diode's l=2 fingers make the ratio fall with
-* temperature, as the real loop's amplitude needs. Wider fingers or one long
-* device lose most of that slope.
-xtd11 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28   ; 133 um2, same w bin as the tail, so the ratio holds over process
-xtd12 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd13 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd14 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd15 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd16 tg tg tg1 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd21 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd22 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd23 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd24 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd25 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd26 tg1 tg tg2 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd31 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd32 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd33 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd34 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd35 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd36 tg2 tg tg3 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd41 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd42 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd43 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd44 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd45 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd46 tg3 tg tg4 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd51 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd52 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd53 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd54 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd55 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd56 tg4 tg tg5 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd61 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd62 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd63 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd64 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd65 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
-xtd66 tg5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+* tail diode, six columns of tail fingers and two of six l=2 fingers
+* Tail fingers alone hold the mirror ratio within 2.5 % from ss, -40 C to ff,
+* 125 C, and the amplitude then rises with the pair's 2 n kT/q. The l=2 columns
+* take a share that grows with temperature, so the ngm ratio falls from 1.23 at
+* ss, -40 C to 1.18 at ff, 125 C and the amplitude rises from about 91 to 116 mV.
+xtl11 tg tg tgl1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; the tail's own finger, so this part tracks it
+xtl21 tgl1 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl12 tg tg tgl2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl22 tgl2 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl13 tg tg tgl3 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl23 tgl3 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl14 tg tg tgl4 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl24 tgl4 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl15 tg tg tgl5 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl25 tgl5 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl16 tg tg tgl6 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xtl26 tgl6 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xts11 tg tg tgs11 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28   ; short fingers, their share of the current grows with temperature
+xts21 tgs11 tg tgs12 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts31 tgs12 tg tgs13 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts41 tgs13 tg tgs14 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts51 tgs14 tg tgs15 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts61 tgs15 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts12 tg tg tgs21 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts22 tgs21 tg tgs22 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts32 tgs22 tg tgs23 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts42 tgs23 tg tgs24 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts52 tgs24 tg tgs25 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
+xts62 tgs25 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
 
 * tail, 40 columns of two, in both modes, steered at the drain
-* The fingers are narrower than the diode's, which raises the mirror ratio by
-* about 5 % at the fast corner and lowers it at the slow one, as the unit tails
-* on the vbn stack move gm2.
-xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; 504 um2 against the diode's 133
+xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; 504 um2 against the diode's 117, ratio about 4.4
 xtail12 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xtail13 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xtail14 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
