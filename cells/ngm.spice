@@ -8,8 +8,8 @@ xnb v1n v1p ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 p
 * tail reference, a weak-inversion beta multiplier
 * Its current is n vt ln 8 over a res_high_po string, so the pair's gm follows
 * 1/R as gm2 does, and not the constant-gm core's 1/R^1.4. Both nmos branches
-* are cascoded from ca, so xbb's drain sits at xba's and not at vdd less a
-* pmos gate voltage: its dibl moved the current by 3 % over the supply.
+* are cascoded from ca, so xbb's drain sits near xba's instead of following
+* vdd. Without the cascodes xbb's dibl moved the current by 3 % over the supply.
 xba1 rg rg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; 100 um2, 0.35 mv of offset against xbb
 xba2 rg rg vss vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58
 xbb1 rc rg rs vss sky130_fd_pr__nfet_01v8 w=20 l=2.5 ad=5.8 as=5.8 pd=40.58 ps=40.58   ; eight times xba, 800 um2
@@ -32,22 +32,22 @@ xac1 ca ca rg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.
 xac2 ca ca rg vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xbc1 rp ca rc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58   ; same as xac at the same current and source voltage, so rc equals rg
 xbc2 rp ca rc vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=40.2   ; about 76 kohm, 0.87 ua at 27 c
-xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=40.2
-xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=40.2
-xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=40.2
-xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; two rows of two, 512 um2 a branch; lvt at w/l 2, so rp clears the cascode by 0.3 v at ss and 1.62 v
-xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb11 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb12 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; copy into the tail diode
-xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=8 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=39.8   ; about 75 kohm, 0.87 ua at 27 c
+xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=39.8
+xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=39.8
+xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=39.8
+xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; two rows of two, 1024 um2 a branch for 0.5 % between xpa and xpc
+xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; lvt, so rp clears the cascode by 0.25 v at ss and 1.62 v
+xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb11 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb12 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; copy into the tail diode
+xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
 
 * reference start-up
 * The kick pulls the pmos line down only while the tail diode is off, so it
@@ -60,8 +60,8 @@ xks rp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42
 * tail diode, six columns of tail fingers and two of six l=2 fingers
 * Tail fingers alone hold the mirror ratio within 2.5 % from ss, -40 C to ff,
 * 125 C, and the amplitude then rises with the pair's 2 n kT/q. The l=2 columns
-* take a share that grows with temperature, so the ngm ratio falls from 1.23 at
-* ss, -40 C to 1.18 at ff, 125 C and the amplitude rises from about 91 to 116 mV.
+* take a share that grows with temperature, so the ngm ratio falls from 1.24 at
+* ss, -40 C to 1.18 at ff, 125 C and the amplitude rises from about 93 to 118 mV.
 xtl11 tg tg tgl1 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; the tail's own finger, so this part tracks it
 xtl21 tgl1 tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xtl12 tg tg tgl2 vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68

@@ -63,7 +63,7 @@ save v1p v1n vhp#branch vop#branch
 
 * the reference's copy into the tail diode sets the nominal
 op
-let nominal = -@m.xngm.xpc11.msky130_fd_pr__pfet_01v8[id]-@m.xngm.xpc12.msky130_fd_pr__pfet_01v8[id]
+let nominal = -@m.xngm.xpc11.msky130_fd_pr__pfet_01v8_lvt[id]-@m.xngm.xpc12.msky130_fd_pr__pfet_01v8_lvt[id]
 set nominal = "$&nominal"
 let nominal_ua = nominal*1e6
 echo "diode_nominal_ua = $&nominal_ua"
