@@ -36,18 +36,18 @@ xrs1 rs rs1 vss sky130_fd_pr__res_high_po_0p69 l=39.8   ; about 75 kohm, 0.87 ua
 xrs2 rs1 rs2 vss sky130_fd_pr__res_high_po_0p69 l=39.8
 xrs3 rs2 rs3 vss sky130_fd_pr__res_high_po_0p69 l=39.8
 xrs4 rs3 vss vss sky130_fd_pr__res_high_po_0p69 l=39.8
-xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; two rows of two, 1024 um2 a branch for 0.5 % between xpa and xpc
-xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; lvt, so rp clears the cascode by 0.25 v at ss and 1.62 v
-xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb11 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb12 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58   ; copy into the tail diode
-xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
-xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=16 l=16 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xpa11 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18   ; two rows of two, 512 um2 a branch, since twice the gate on rp slowed the start-up past 10 us
+xpa12 rp rp pma vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18   ; lvt at w/l 1, so rp clears the cascode by 0.25 v at ss and 1.62 v
+xpa21 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpa22 pma rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpb11 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpb12 ca rp pmb vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpb21 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpb22 pmb rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpc11 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18   ; copy into the tail diode
+xpc12 tg rp pmc vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpc21 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
+xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 pd=23.18 ps=23.18
 
 * reference start-up
 * The kick pulls the pmos line down only while the tail diode is off, so it
