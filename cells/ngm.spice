@@ -88,7 +88,7 @@ xts52 tgs24 tg tgs25 vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd
 xts62 tgs25 tg vss vss sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 pd=4.28 ps=4.28
 
 * tail, 40 columns of two, in both modes, steered at the drain
-xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; 504 um2 against the diode's 117, ratio about 4.4
+xtail11 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; 504 um2 against the diode's 117, about 4.5 times its current
 xtail12 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xtail13 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xtail14 td tg ta vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
