@@ -638,3 +638,47 @@ oscillation amplitude spreads from 91.8 to 117.4 mV, and the count error rises w
 it in the same order, because the oscillation's compression below the AC f0 grows
 with the amplitude while k_osc is one number from the typical corner. It is not
 fixed and stands in signoff/pending. (runs: make trim-mismatch, make osc-mismatch)
+
+Model read at 2 MHz for a loop at 1.47 MHz
+------------------------------------------
+
+At ff_027C_1v80_rchigh the test-mode model read f_osc/f0 at 0.8984 against the
+transistors' 0.8940, 0.49 percent off against the model's 0.3 percent, with an
+amplitude of 117.7 mV against 120.9 mV. Every block was read at 2 MHz, but the loop
+runs at 1.47 MHz there, where the sense network's conductance is 174 nS against
+223 nS at 2 MHz, so the model overstated the loss and understated the amplitude and
+its compression. The block decks now sweep 0.8 to 4 MHz and the model reads each
+block at the loop's own frequency, and it reads 0.8948 (0.08 percent) with 120.1 mV.
+(run: make model-corners)
+
+Ngm ratio following the supply
+------------------------------
+
+The ngm ratio read 1.2338 at 1.62 V and 1.2726 at 1.98 V at tt (3.1 percent), and
+1.108 against 1.136 at ff and 125 C with typical passives. The reference's xbb had
+its drain at vdd less the PMOS diode voltage, so its drain-source voltage went from
+0.29 to 0.65 V over the supply at tt, and its DIBL at l=2.5 moved the reference from
+0.853 to 0.881 uA. Both reference branches now have NMOS cascodes from one
+self-biased node, and the PMOS mirror is lvt for the headroom. The ratio reads
+1.2251 and 1.2282 at tt and 1.1444 and 1.1467 at ff and 125 C over the supply.
+(run: signoff sim benches/blocks/blocks.toml ngm_ratio --schematic at those supplies)
+
+Cascode that starved the ngm reference
+--------------------------------------
+
+A first lvt cascode with its gate on the reference's diode node left xbb with 28 mV
+across it at ss_n40C_1v62, and the reference fell from 0.609 to 0.517 uA and still
+moved 3 percent over the supply. The cascodes now take their gate from a node of
+their own that a diode-connected cascode on xba sets, which holds xbb's drain at
+xba's level (0.5525 V against 0.5554 V at ss). (run: signoff sim
+benches/blocks/blocks.toml ngm_ratio --corner ss_n40C_1v62 --schematic)
+
+Ngm reference start-up with a larger mirror
+-------------------------------------------
+
+With the ngm's PMOS mirror doubled to 1024 um2 a branch for matching, the reference
+settled 11.3 us after a 1 us supply ramp at tt, against the 10 us of
+ngm_reference_startup, because about 3000 um2 of gate on the mirror line against
+about 9 uS gave a time constant near 2.5 us. The mirror is back at 512 um2 a branch,
+and the powerup bench reads 5.91, 5.22 and 6.41 us at tt, ss and ff. (run: signoff
+sim signoff/orcbiquad.toml powerup)
