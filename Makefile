@@ -94,6 +94,7 @@ flow:
 oscillator-table: cosim layout
 	signoff sim $(CONFIG) model --corner tt_027C_1v80 --samples 0 --out build/model_table
 	python3 benches/model.py --table build/model_table
+	python3 doc/tester_window.py
 
 # datasheet tables and plots from a finished sign-off run
 datasheet:

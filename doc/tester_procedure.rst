@@ -14,7 +14,7 @@ Steps
    (two to synchronise test_en, 20 to the gate, 64 in the gate, and up to eight
    for the gate's return), so 100 us is enough.
 4. Reject the part if osc_fail is set.
-5. Reject the part if the count lies outside 76 to 205 (see below).
+5. Reject the part if the count lies outside the count window (see below).
 6. Convert the count to the centre frequency at the code of the run:
    f0 = count / (64 us x r), with r the model's ratio at that code.
 7. Choose the unit counts n3 and n4 from 4 to 8 whose ideal ratio sqrt(n3 n4)/6
@@ -79,12 +79,20 @@ which a later on-chip search will need.
 Count window
 ------------
 
-With r at the nominal code, a part can be tuned to within 15 percent of 2.0 MHz
-(1.7 to 2.3 MHz) if its nominal-code centre frequency lies between 1.275 MHz and
-3.45 MHz, that is, for counts of 76 to 205. The counts expected at the three corners
-are given below, from the trim bench of `signoff run signoff/orcbiquad.toml` (Gm3
-and Gm4 extracted), beside the count that the AC f0 of the same run and the model's
-r predict.
+A part can be tuned into 1.7 to 2.3 MHz only if its untrimmed centre frequency at
+the nominal code lies inside the range of the f0_coverage row. The count window is
+that range times r at the nominal code and the 64 us gate, with both ends rounded
+inward, so that every count inside it converts to a tunable centre frequency.
+count_window in model/orcbiquad/tester.py computes it from the range and the
+oscillator table, and f0_from_count rejects a nominal-code count outside it or a
+count that is not a whole number. The window therefore moves with the table when the
+table is regenerated. doc/tester_window.py prints it for the present table:
+
+.. include:: tester_window.rst
+
+The counts expected at the three corners are given below, from the trim bench of
+`signoff run signoff/orcbiquad.toml` (Gm3 and Gm4 extracted), beside the count that
+the AC f0 of the same run and the model's r predict.
 
 .. list-table::
    :header-rows: 1

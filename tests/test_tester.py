@@ -1,8 +1,12 @@
+import importlib.util
 import math
+from pathlib import Path
 
 import pytest
 
 from orcbiquad import tester
+
+DOC = Path(__file__).resolve().parent.parent / "doc"
 
 
 def test_f0_from_count():
@@ -19,6 +23,44 @@ def test_f0_from_count_rejects_no_count_and_bad_ratio():
         tester.f0_from_count(128, (6, 6), {(6, 6): 3.0})
     with pytest.raises(tester.TesterError):
         tester.f0_from_count(128, (6, 9))
+
+
+def test_count_window_from_trimmable_range():
+    assert tester.count_window({(6, 6): 1.0}) == (82, 220)
+    assert tester.count_window({(6, 6): 0.5}, 128e-6) == (82, 220)
+    low, high = tester.COUNT_WINDOW
+    scale = tester.RATIO[(6, 6)] * tester.GATE_S
+    assert (low - 1) / scale < tester.TRIMMABLE_LOW_HZ <= low / scale
+    assert high / scale <= tester.TRIMMABLE_HIGH_HZ < (high + 1) / scale
+    with pytest.raises(tester.TesterError):
+        tester.count_window({(5, 5): 0.9})
+
+
+def test_count_inside_window_and_at_its_edges():
+    low, high = tester.COUNT_WINDOW
+    for count in (low, 128, high):
+        assert tester.f0_from_count(count) == pytest.approx(count / 64e-6 / tester.RATIO[(6, 6)])
+    assert tester.f0_from_count(float(low)) == tester.f0_from_count(low)
+
+
+def test_count_outside_window_is_rejected():
+    low, high = tester.COUNT_WINDOW
+    for count in (low - 1, high + 1, 1, 40, 300, 1022):
+        with pytest.raises(tester.TesterError):
+            tester.f0_from_count(count)
+    for count in (81, 221):
+        with pytest.raises(tester.TesterError):
+            tester.f0_from_count(count, ratio={(6, 6): 1.0})
+
+
+def test_window_holds_at_nominal_code_only():
+    assert tester.f0_from_count(230, (8, 8)) == pytest.approx(230 / 64e-6 / tester.RATIO[(8, 8)])
+
+
+def test_garbled_count_is_rejected():
+    for count in (128.5, "128", None, True, False, math.nan, math.inf, [128]):
+        with pytest.raises(tester.TesterError):
+            tester.f0_from_count(count)
 
 
 def test_oscillator_table_is_whole_and_matches_k_osc():
@@ -69,3 +111,10 @@ def test_thermometer_pins():
     assert tester.thermometer(8) == "1111"
     with pytest.raises(tester.TesterError):
         tester.thermometer(9)
+
+
+def test_window_in_the_procedure_is_current():
+    spec = importlib.util.spec_from_file_location("tester_window", DOC / "tester_window.py")
+    generator = importlib.util.module_from_spec(spec)
+    spec.loader.exec_module(generator)
+    assert (DOC / "tester_window.rst").read_text() == generator.text()

@@ -1,6 +1,7 @@
 """Tester procedure: tuning code from the test-mode count."""
 
 import math
+import numbers
 
 from .oscillator_table import K_OSC, RATIO
 
@@ -10,16 +11,44 @@ UNITS = range(4, 9)
 NOMINAL = (6, 6)
 COUNT_MAX = 1023
 
+# untrimmed f0 at nominal code from which the codes reach 1.7 to 2.3 MHz (f0_coverage)
+TRIMMABLE_LOW_HZ = 1.275e6
+TRIMMABLE_HIGH_HZ = 3.45e6
+
 
 class TesterError(ValueError):
     pass
+
+
+def count_window(ratio=RATIO, gate_s=GATE_S):
+    """Lowest and highest nominal-code count of a trimmable part, rounded inward."""
+    if NOMINAL not in ratio:
+        raise TesterError(f"no oscillator ratio for unit counts {NOMINAL}")
+    scale = ratio[NOMINAL] * gate_s
+    return math.ceil(TRIMMABLE_LOW_HZ * scale), math.floor(TRIMMABLE_HIGH_HZ * scale)
+
+
+COUNT_WINDOW = count_window()
+
+
+def whole_count(count):
+    """The count as an int; a whole float passes, since logs print counts as floats."""
+    if isinstance(count, bool):
+        raise TesterError(f"count {count!r} is not a number")
+    if isinstance(count, numbers.Integral):
+        return int(count)
+    if isinstance(count, numbers.Real) and math.isfinite(count) and float(count).is_integer():
+        return int(count)
+    raise TesterError(f"count {count!r} is not a whole number")
 
 
 def f0_from_count(count, code=NOMINAL, ratio=RATIO, gate_s=GATE_S):
     """Centre frequency at `code` from a count taken at that code.
 
     The oscillation runs below the AC centre frequency, because Gm3 and Gm4 compress
-    at its amplitude, by the model's ratio at that code."""
+    at its amplitude, by the model's ratio at that code. At the nominal code a count
+    outside the window belongs to a part that no code can tune."""
+    count = whole_count(count)
     if count <= 0:
         raise TesterError("no count: the oscillator did not run")
     if count >= COUNT_MAX:
@@ -28,6 +57,11 @@ def f0_from_count(count, code=NOMINAL, ratio=RATIO, gate_s=GATE_S):
         raise TesterError(f"no oscillator ratio for unit counts {code}")
     if not 0.5 < ratio[code] < 1.5:
         raise TesterError(f"oscillator ratio {ratio[code]} at {code} is out of range")
+    if code == NOMINAL:
+        low, high = count_window(ratio, gate_s)
+        if not low <= count <= high:
+            raise TesterError(f"count {count} is outside the window {low} to {high}: "
+                              "the part cannot be tuned")
     return count / gate_s / ratio[code]
 
 
