@@ -114,6 +114,18 @@ Results
      - 1.4 mV
      - 19.9 mV
      - 8.4 mV
+   * - largest tuning step, every code by Newton (tune)
+     - at most 12 %
+     - 11.78 %
+     - 11.78 %
+     - 11.78 %
+     - 11.78 %
+   * - f0 at four and four units, again after every code (tune)
+     - at most 0.05 %
+     - 0 %
+     - 0 %
+     - 0 %
+     - 0 %
 
 The rows above come from `make crossings` on the matched bias core, the ngm's own
 tail reference and an earlier cmfb integrator (a one-mirror amplifier into 2.5 pF,
@@ -124,6 +136,11 @@ at those two crossings are from the present integrator (`signoff sim
 benches/crossings.toml powerup --corner CROSSING`). At ss_n40C_1v62 and
 ff_125C_1v62 they are from the third integrator of that note, and the powerup,
 cmfb, ac and osc rows were not run again at the crossings on the present one.
+
+The two tune rows come from the cmfb amplifier with the integrator's gain limit,
+run with `signoff sim benches/crossings.toml tune --corner CROSSING`. Every code
+was found by gmin stepping, with no transient operating point. The count error at
+the crossings (crossing_count_error, the trim bench) has not been run yet.
 
 Every row holds at every crossing except the ngm ratio at ff_125C_1v62. The ngm
 tail takes its current from a weak-inversion reference of its own, n vt ln 8 over a
