@@ -682,3 +682,35 @@ ngm_reference_startup, because about 3000 um2 of gate on the mirror line against
 about 9 uS gave a time constant near 2.5 us. The mirror is back at 512 um2 a branch,
 and the powerup bench reads 5.91, 5.22 and 6.41 us at tt, ss and ff. (run: signoff
 sim signoff/orcbiquad.toml powerup)
+
+Operating point of the tune bench at a crossing
+-----------------------------------------------
+
+At the crossing ss_n40C_1v62 with nominal passives, the tune bench reached code
+(8, 6) from (8, 5), and dynamic gmin, true gmin and source stepping all failed.
+ngspice's transient operating point then left node 1 at 1.540 V and node 2 at
+0.157 V with the sense midpoints at 1.110 and 0.766 V, a state that had not
+settled, and f0_8_6_hz read 0. Each cmfb integrator's hold node had no DC path but
+the output of its mirror stacks, about 2.1 Gohm at 8 nA, which with the pair's
+0.253 uS put a DC gain of about 540 inside each common-mode loop. A 100 Mohm or
+1 Gohm resistor from hold to vcm in scratch decks let dynamic gmin stepping find
+the code, and 10 Gohm did not. Each cmfb now holds a gain limit, a copy of the
+integrator's tail and pair from hold back onto hold whose drain currents are
+mirrored down twenty to one (0.40 nA of 8.0 nA), for a DC gain of about 21, which
+still divides the common-mode error that the integrator removes. Every code is
+found by dynamic gmin stepping at the four crossings and the three corners.
+(runs: signoff sim benches/crossings.toml tune at each crossing; signoff sim
+signoff/orcbiquad.toml tune at each corner)
+
+Gain limit through long stacks
+------------------------------
+
+The first gain limit mirrored its currents through eight w=0.42 l=4 PMOS in series
+against four in parallel, a ratio of 22. It held every tune code, but the powerup
+bench at ff_125C_1v98 ran about 24 minutes against about 3 minutes before, because
+the seven inner nodes of each stack carry a fraction of a nanoamp. Two w=0.42 l=8 in
+series against two w=0.84 l=4 ran fast but gave a ratio of only 2.6, because the
+narrow fingers carry more current for their W/L. The mirror is now twenty w=0.42
+l=8 fingers against one of the same size, a ratio of 20.0, and the powerup bench
+at ff takes about as long as before. (run: signoff sim signoff/orcbiquad.toml
+powerup --corner ff_125C_1v98)
