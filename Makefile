@@ -96,7 +96,7 @@ flow:
 oscillator-table: cosim layout
 	signoff sim $(CONFIG) model --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 -j $(MODEL_JOBS) --out build/model_table
 	python3 benches/model.py --table build/model_table
-	python3 doc/tester_window.py
+	python3 doc/tester_tables.py
 
 # model against the transistors' test mode at the corners and crossings, outside CI
 model-corners: cosim layout

@@ -28,57 +28,20 @@ Oscillator ratio
 ----------------
 
 The oscillation runs below the AC centre frequency, because Gm3 and Gm4 compress at
-its amplitude of about 110 mV. The filter model gives the ratio r = f_osc/f0 at
+its amplitude, which rises from about 93 mV at ss_n40C_1v62 to about 118 mV at
+ff_125C_1v98. The filter model gives the ratio r = f_osc/f0 at
 every code at tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, and the table holds at
 each code the midpoint of the least and greatest of the three, so that the error of
 one fixed ratio falls evenly on the slow and the fast corner. The ratio is one fixed
 table for every part and corner, generated from the model into
 model/orcbiquad/oscillator_table.py and never fitted to a count. At the nominal code
-r is 0.9241 (the model gives 0.8948 at ss_n40C_1v62 and 0.9535 at
-ff_125C_1v98), so k_osc = 1/r = 1.08208. r falls as n3 grows (0.890 at
-(8, 4), 0.943 at (4, 8)), because Gm4 then sees a larger swing at node 2.
+r is 0.93383 (the model gives 0.91757 at ss_n40C_1v62, 0.93260 at tt_027C_1v80 and
+0.95009 at ff_125C_1v98), so k_osc = 1/r = 1.07086. r falls as n3 grows (0.904 at
+(8, 4), 0.950 at (4, 8)), because Gm4 then sees a larger swing at node 2.
 A count taken at a code other than nominal is converted with that code's r,
 which a later on-chip search will need.
 
-.. list-table::
-   :header-rows: 1
-
-   * - n3 \\ n4
-     - 4
-     - 5
-     - 6
-     - 7
-     - 8
-   * - 4
-     - 0.92942
-     - 0.93535
-     - 0.93903
-     - 0.94145
-     - 0.94307
-   * - 5
-     - 0.92006
-     - 0.92730
-     - 0.93178
-     - 0.93466
-     - 0.93657
-   * - 6
-     - 0.91035
-     - 0.91890
-     - 0.92414
-     - 0.92751
-     - 0.92969
-   * - 7
-     - 0.90035
-     - 0.91018
-     - 0.91619
-     - 0.92001
-     - 0.92245
-   * - 8
-     - 0.89014
-     - 0.90121
-     - 0.90794
-     - 0.91220
-     - 0.91488
+.. include:: tester_ratio.rst
 
 Count window
 ------------
@@ -90,7 +53,7 @@ inward, so that every count inside it converts to a tunable centre frequency.
 count_window in model/orcbiquad/tester.py computes it from the range and the
 oscillator table, and f0_from_count rejects a nominal-code count outside it or a
 count that is not a whole number. The window therefore moves with the table when the
-table is regenerated. doc/tester_window.py prints it for the present table:
+table is regenerated. doc/tester_tables.py prints it for the present table:
 
 .. include:: tester_window.rst
 

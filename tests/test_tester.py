@@ -113,8 +113,9 @@ def test_thermometer_pins():
         tester.thermometer(9)
 
 
-def test_window_in_the_procedure_is_current():
-    spec = importlib.util.spec_from_file_location("tester_window", DOC / "tester_window.py")
+def test_tables_in_the_procedure_are_current():
+    spec = importlib.util.spec_from_file_location("tester_tables", DOC / "tester_tables.py")
     generator = importlib.util.module_from_spec(spec)
     spec.loader.exec_module(generator)
-    assert (DOC / "tester_window.rst").read_text() == generator.text()
+    assert (DOC / "tester_window.rst").read_text() == generator.window_text()
+    assert (DOC / "tester_ratio.rst").read_text() == generator.ratio_text()
