@@ -56,28 +56,28 @@ Results
      - ff_027C_1v80_rchigh
    * - untrimmed f0 (ac)
      - 1.5 to 2.98 MHz
-     - 1.963 MHz
-     - 2.019 MHz
-     - 2.474 MHz
+     - 1.959 MHz
+     - 2.018 MHz
+     - 2.472 MHz
      - 1.637 MHz
    * - static common-mode error (ac)
      - at most 10 mV
-     - 3.86 mV
-     - 1.94 mV
-     - 1.98 mV
-     - 0.97 mV
+     - 0.56 mV
+     - 0.94 mV
+     - 0.65 mV
+     - 0.57 mV
    * - common-mode margin, node 1 (cmfb)
      - at least 45 deg
-     - 63.0 deg
-     - 75.4 deg
-     - 63.6 deg
-     - 78.3 deg
+     - 66.3 deg
+     - 78.5 deg
+     - 66.2 deg
+     - 82.3 deg
    * - common-mode margin, node 2 (cmfb)
      - at least 45 deg
-     - 60.9 deg
-     - 66.9 deg
-     - 59.1 deg
-     - 71.8 deg
+     - 64.2 deg
+     - 71.5 deg
+     - 63.1 deg
+     - 76.4 deg
    * - bias settled after a 1 us ramp (bias)
      - at most 10 us
      - 4.52 us
@@ -98,22 +98,34 @@ Results
      - 0
    * - ngm ratio to gm2 (ngm_ratio)
      - 1.13 to 1.61
-     - 1.305
-     - 1.108
-     - 1.281
-     - 1.255
+     - 1.257
+     - 1.144
+     - 1.299
+     - 1.185
    * - oscillation amplitude (osc)
      - 80 to 130 mV
-     - 104.3 mV
-     - 89.3 mV
-     - 114.4 mV
-     - 120.8 mV
+     - 94.8 mV
+     - 104.9 mV
+     - 119.1 mV
+     - 98.9 mV
+   * - comparator toggling after test_en (osc)
+     -
+     - 7.21 us
+     - 5.11 us
+     - 6.07 us
+     - 12.77 us
    * - common modes 30 to 40 us after a 1 us ramp (powerup)
      - at most 50 mV
-     - 15.0 mV
-     - 1.4 mV
-     - 19.9 mV
-     - 8.4 mV
+     - 36.8 mV
+     - 5.6 mV
+     - 18.0 mV
+     - 7.6 mV
+   * - ngm reference settled after the ramp (powerup)
+     - at most 10 us
+     - 4.93 us
+     - 7.06 us
+     - 5.17 us
+     - 6.73 us
    * - largest tuning step, every code by Newton (tune)
      - at most 12 %
      - 11.78 %
@@ -126,28 +138,24 @@ Results
      - 0 %
      - 0 %
      - 0 %
+   * - count error at nominal code (trim)
+     - at most 4 %
+     - @@X1
+     - @@X2
+     - @@X3
+     - @@X4
 
-The rows above come from `make crossings` on the matched bias core, the ngm's own
-tail reference and an earlier cmfb integrator (a one-mirror amplifier into 2.5 pF,
-section "Integrator in the cmfb amplifier" of doc/failures.rst), except the powerup
-row. That earlier integrator held the common modes away from vcm after the
-power-up latch at the two passive crossings (813 and 956 mV). The powerup figures
-at those two crossings are from the present integrator (`signoff sim
-benches/crossings.toml powerup --corner CROSSING`). At ss_n40C_1v62 and
-ff_125C_1v62 they are from the third integrator of that note, and the powerup,
-cmfb, ac and osc rows were not run again at the crossings on the present one.
+Every row comes from the present design: `signoff sim benches/crossings.toml
+unit_op bias ngm_ratio comparator osc cmfb powerup ac tune --corner CROSSINGS
+--samples 0` for all but the last, and `signoff sim benches/crossings.toml trim`
+for the count error. The comparator's toggling time is printed for reference and
+is held to 20 us only at the corners (startup).
 
-The two tune rows come from the cmfb amplifier with the integrator's gain limit,
-run with `signoff sim benches/crossings.toml tune --corner CROSSING`. Every code
-was found by gmin stepping, with no transient operating point. The count error at
-the crossings (crossing_count_error, the trim bench) has not been run yet.
-
-Every row holds at every crossing except the ngm ratio at ff_125C_1v62. The ngm
-tail takes its current from a weak-inversion reference of its own, n vt ln 8 over a
-res_high_po string, so the pair's gm follows 1/R of the resistor corner as gm2 does,
-and the amplitude holds its window at every crossing. The ratio at ff_125C_1v62
-stays below the 1.13 of crossing_ngm_ratio, because gm2 at 125 C follows the supply
-and the resistor corner less than the reference does (1.108 there against 1.169 at
-ff_125C_1v98), and the amplitude there is the lowest of all, 89.3 mV. It is listed
-in signoff/pending. The oscillator starts and the comparator toggles at every
-crossing, and the ngm reference settles within 7.4 to 8.6 us of the ramp.
+Every row holds at every crossing. The ngm reference is cascoded against the supply
+and holds its ratio to gm2 at 1.144 at ff_125C_1v62, where it read 1.108 on the
+reference without cascodes, and the amplitude there is 104.9 mV against 89.3 mV
+before. Every tuning code is found by Newton at every crossing since the cmfb
+integrator's hold node has a gain limit (doc/failures.rst, "Operating point of the
+tune bench at a crossing"). The common modes after the power-up ramp at
+ss_n40C_1v62 read 36.8 mV, the closest to their limit, because the integrators
+slew slowly from the power-up latch at the cold crossing.

@@ -319,5 +319,128 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - open. 2014 s and about 214 CPU-minutes on 8 cores, over the budget
-       (doc/ci_time.rst).
+     - @@DR21
+
+Findings after the matched bias
+-------------------------------
+
+The matched bias was read as netlists and waveforms from a clean-clone sign-off
+run, the project's trim runs over mismatch and the crossings, and the count's
+accuracy was then reviewed by reading. Figures are schematic for the bias, ngm,
+cmfb, comparator and the Gm1 and Gm2 units, with Gm3 and Gm4 extracted, unless the
+row says model.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 18 12
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - M4
+     - serious
+     - The count error rose to 3.995 percent at ss_n40C_1v62 (0.86 tt, 2.31 ff),
+       because the matched bias raised the amplitude to 106.6 to 113.8 mV and the
+       compression at ss, where the unit's gm/Id is 15.4, grew with it. One of five
+       mismatch samples at ss read 5.59 percent.
+     - The amplitude now rises with temperature (DR22), and the oscillator table is
+       the midpoint of the model's predictions at the three corners (DR23), so the
+       error of one fixed table falls evenly on the slow and fast corners.
+     - count_error, count_error_margin and count_error_stretch at the three
+       corners, make trim-mismatch, make crossings.
+     - @@M4
+   * - DR22
+     - serious
+     - No room in 80 to 130 mV for an amplitude that follows the units' linear
+       range. At 125 C the supply alone moved the ngm ratio from 1.108 (1.62 V) to
+       1.169 (1.98 V, with low passives) and the amplitude from 89.3 to 113.4 mV,
+       and mismatch spread it over 91.8 to 117.4 mV at ss.
+     - Both branches of the ngm's reference are cascoded from one self-biased node,
+       so the ratio moves 0.25 percent over the supply at tt and 0.20 percent at
+       125 C (it moved 3.1 and 2.5 percent). The tail diode is six columns of the
+       tail's own finger beside two columns of l=2 fingers, so the ratio stays
+       nearly flat over temperature (1.242 ss, 1.227 tt, 1.182 ff) and the
+       amplitude follows the pair's own tanh limit upward, 93.2, 106.4 and 118.0 mV
+       at ss, tt and ff.
+     - amplitude and amplitude_mismatch, make crossings, make osc-mismatch,
+       ngm_ratio over the supply.
+     - partly met. Over the supply the ratio moves 0.25 percent at tt and 0.20 percent
+       at 125 C (ngm_ratio at 1.62 and 1.98 V), and the amplitude holds 80 to 130 mV at
+       every crossing (94.8 to 119.1 mV, make crossings). The ratio's mismatch spread
+       is 2.2 (tt) and 2.9 (ss) percent sigma against 2, gm2's two units 1.4 to 2.0
+       and the ngm's tail mirror 1.3 to 1.8, and near a ratio of 1.2 the amplitude
+       moves about 4.8 times as fast, so five samples read 79.1 to 109.8 mV at ss and
+       104.5 to 132.6 mV at ff (make osc-mismatch), one sample outside 80 to 130 mV at
+       each end, listed in signoff/pending. The window budget with 8 mV to either
+       limit is not met over mismatch until that spread is cut.
+   * - DR23
+     - serious
+     - One count is 1.1 percent at ss, and the model's ratio at tt was 0.7 percent
+       above the transistors'.
+     - The test-mode model is solved in time on its two node equations with the
+       measured curves of the unit and the ngm, each block read at the loop's own
+       frequency. The table is the midpoint of the model's three corners, so the
+       targets of 3 percent at the corners and 4 percent over mismatch and at the
+       crossings keep one count inside the 5 percent limit. The gate stays at 64
+       cycles.
+     - count_error_margin at the three corners; make model-corners.
+     - met at the corners. The model's f_osc/f0 is within 0.25 percent of the
+       transistors' at the three corners and four crossings (make model-corners), and
+       the count error reads 0.42, 1.19 and 1.24 percent at tt, ss and ff, so the
+       2 percent stretch is met as well.
+   * - DR24
+     - serious
+     - At ff_125C_1v62 the old fit gave d near 2.9 percent, so the count read about
+       4.4 percent high, and one count more would pass 5 percent.
+     - The supply dependence of DR22 is gone, and the count error is held at each
+       crossing and over mismatch at ff_125C_1v62.
+     - make crossings (crossing_count_error, 4 percent), make trim-mismatch at
+       ff_125C_1v62.
+     - @@DR24
+   * - DR25
+     - serious
+     - Degeneration to cut the compression by three needs about 20 uA more in the
+       on units and reads about 102 uA at tt.
+     - Not used. The amplitude law of DR22 brings the corners' compression within
+       the count's targets with no added current, and the ngm's tail and pair
+       supply stay steered in normal mode for test entry (DR14).
+     - supply_current at tt, test_mode_common_mode.
+     - not needed. The supply current at tt reads 82.2 uA.
+   * - DR26
+     - moderate
+     - A fit of d = 1.16 percent + 3.41e-6 (A gm/Id)^2 suggested 1.2 points of d
+       that do not fall with the amplitude.
+     - The model splits d into a constant part, taken as the shift that remains
+       with the unit's compression removed, and a compression part. The constant
+       part is 0.28 to 0.36 percent at every corner and crossing: the powered ngm's
+       capacitance 0.13 to 0.17, the comparator 0.04 to 0.06, harmonics 0.01 to
+       0.04 and node 2's loss and excess phase 0.08 to 0.10. The 1.2 points of the
+       fit were the compression per (A gm/Id)^2 rising from ss to ff, which one
+       coefficient absorbed as a constant.
+     - make model-corners (doc/model_corners.rst).
+     - met (doc/model.rst, doc/model_corners.rst).
+   * - M5
+     - moderate
+     - At the crossing ss_n40C_1v62 with nominal passives Newton failed at code
+       (8, 6) reached from (8, 5), and f0_8_6_hz read 0.
+     - Each cmfb integrator's hold node had no DC path but its 2.1 Gohm output, a
+       DC gain of about 540 inside the common-mode loop. A gain limit from hold
+       back onto hold brings it to about 21 (doc/failures.rst, "Operating point of
+       the tune bench at a crossing").
+     - tune in make crossings (crossing_tune_step, crossing_tune_history) and at
+       the three corners.
+     - met. Every code is found by dynamic gmin stepping at the four crossings and
+       the three corners, and tune_step reads 11.78 to 11.79 percent.
+   * - T2
+     - moderate
+     - The tester procedure rejected counts outside its window in words, but the
+       code applied no window.
+     - count_window in model/orcbiquad/tester.py computes the window from the
+       f0_coverage range, the table's nominal ratio and the gate, and
+       f0_from_count rejects a nominal-code count outside it or one that is not a
+       whole number.
+     - tests/test_tester.py (inside, both edges, outside both ends, garbled).
+     - met.

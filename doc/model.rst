@@ -308,10 +308,11 @@ in the model, which meets the transistors to 0.25 %. The compression carries the
 rest of d, and its amplitude law is what moves the count between the corners.
 
 With the table at the centre of the three corners, the model's ratio at nominal code
-is 0.9238 (tt), 0.8948 (ss) and 0.9535 (ff) against the table's 0.9241 (k_osc =
-1.08208), so the count error that the model predicts is 3.18 % low at the slow
-corner and 3.18 % high at the fast one. The trim bench was not rerun with the new
-table.
+is 0.9326 (tt), 0.9176 (ss) and 0.9501 (ff) against the table's 0.93383 (k_osc =
+1.07086), so the count error that the model predicts is 1.74 % low at the slow
+corner and 1.74 % high at the fast one (make oscillator-table). The trim bench
+reads 0.42 (tt), 1.19 (ss) and 1.24 (ff) % on the same design (signoff sim
+signoff/orcbiquad.toml trim), within one count of the model's figures.
 
 The model bench took 3.3 to 3.9 minutes a corner in that run, with three runs side
 by side on a shared machine, and the whole target about 24 minutes.

@@ -57,9 +57,10 @@ table is regenerated. doc/tester_tables.py prints it for the present table:
 
 .. include:: tester_window.rst
 
-The counts expected at the three corners are given below, from the trim bench of
-`signoff run signoff/orcbiquad.toml` (Gm3 and Gm4 extracted), beside the count that
-the AC f0 of the same run and the model's r predict.
+The counts at the three corners are given below, from the trim bench on the present
+design (`signoff sim signoff/orcbiquad.toml trim --corner CORNER --samples 0`, Gm3
+and Gm4 extracted, the other blocks from their schematics), beside the count that the
+AC f0 of the same run and r predict.
 
 .. list-table::
    :header-rows: 1
@@ -72,22 +73,22 @@ the AC f0 of the same run and the model's r predict.
      - Chosen code
    * - tt_027C_1v80
      - 119
-     - 119.7
-     - 1.990 MHz
-     - 0.56 %
-     - (6, 6), 1.990 MHz
+     - 119.5
+     - 1.9995 MHz
+     - 0.42 %
+     - (6, 6), 1.9995 MHz
    * - ss_n40C_1v62
-     - 101
-     - 103.0
-     - 1.712 MHz
-     - 1.92 %
-     - (7, 7), 1.998 MHz
+     - 93
+     - 94.1
+     - 1.5749 MHz
+     - 1.19 %
+     - (8, 7), 1.9642 MHz
    * - ff_125C_1v98
-     - 143
-     - 141.1
-     - 2.346 MHz
-     - 1.40 %
-     - (5, 5), 1.954 MHz
+     - 156
+     - 154.1
+     - 2.5782 MHz
+     - 1.24 %
+     - (5, 4), 1.9219 MHz
 
 One count is 0.8 percent of the nominal frequency. Mismatch moves the untrimmed
 centre frequency by 1.1 to 1.5 percent (one sigma over ten samples of the ac bench

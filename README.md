@@ -30,11 +30,15 @@ thermometer pins, nominal 0011.
 
 Every unit takes its tail current from a constant-gm core whose devices are drawn
 large at the units' own W/L, so the untrimmed f0 spreads by under 2 % sigma with
-mismatch (doc/mismatch.rst). Each cmfb amplifier holds its node's common mode to
-vcm with a fast error pair and a slow integrator on the pair's reference, so the
-common-mode error is the integrator's offset alone. The ngm tail in test mode runs
-from a 1/R reference of its own, so the oscillation amplitude follows gm2 over the
-resistor corners.
+mismatch (doc/mismatch.rst). Each cmfb amplifier holds its node's common mode to vcm
+with a fast error pair and a slow integrator on the pair's reference. The
+integrator's DC gain is held near 21 by a gain limit on its hold node, which still
+divides the error pair's offset and gives Newton a DC path at every code. The ngm
+tail in test mode runs from a cascoded 1/R reference of its own, which holds its
+ratio to gm2 within 0.3 % over the supply and nearly flat over temperature, so the
+oscillation amplitude rises with temperature as the units' linear range does and the
+count's compression below f0 changes little from corner to corner. The tester's
+ratio table is the midpoint of the model's predictions at the three corners.
 
 ## Results
 
