@@ -140,10 +140,10 @@ Results
      - 0 %
    * - count error at nominal code (trim)
      - at most 4 %
-     - @@X1
-     - @@X2
-     - @@X3
-     - @@X4
+     - 0.93 %
+     - 1.98 %
+     - 0.18 %
+     - 0.86 %
 
 Every row comes from the present design: `signoff sim benches/crossings.toml
 unit_op bias ngm_ratio comparator osc cmfb powerup ac tune --corner CROSSINGS

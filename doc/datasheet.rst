@@ -243,7 +243,8 @@ sigma at tt_027C_1v80, ss_n40C_1v62 and ff_125C_1v98, and mean less three sigma 
 (schematic bias with Gm3 and Gm4 extracted, `signoff sim signoff/orcbiquad.toml ac
 --corner CORNER --samples 10`, budget in doc/mismatch.rst). A part can be tuned
 into 1.7 to 2.3 MHz when its nominal-code centre frequency lies between 1.275 and
-3.45 MHz, that is, for nominal-code counts of 76 to 204.
+3.45 MHz, that is, for nominal-code counts of 77 to 206 (the count window of the
+Tester procedure document).
 
 Test mode
 ---------
@@ -359,11 +360,16 @@ is cut from it.
    :end-before: .. end status
 
 Outside the sign-off run, the test-mode amplitude holds 80 to 130 mV at the four
-crossings of the ranges (89.0 to 120.9 mV, `make crossings` benches, schematic bias
-and ngm with Gm3 and Gm4 extracted). The ngm ratio to gm2 reads 1.108 at ff, 125 C
-and 1.62 V with typical passives, under the 1.13 of its crossing row, which stands
-in signoff/pending. The untrimmed centre frequency spreads by 1.1 to 1.5 percent (one sigma) with mismatch,
-as the tuning section gives.
+crossings of the ranges (94.8 to 119.1 mV), and the ngm ratio to gm2 holds 1.144 to
+1.299 against the 1.13 to 1.61 of its crossing row (`make crossings`, schematic
+bias and ngm with Gm3 and Gm4 extracted, doc/crossings.rst). With five mismatch
+samples at each corner the amplitude reads 92.8 to 122.6 mV at tt_027C_1v80, 79.1 to
+109.8 mV at ss_n40C_1v62 and 104.5 to 132.6 mV at ff_125C_1v98 (`make
+osc-mismatch`), so one sample at each outer corner falls outside 80 to 130 mV, and
+the count error over mismatch reaches 4.68 percent in one sample at ss_n40C_1v62
+against the 4 percent of its target (`make trim-mismatch`). Both stand in
+signoff/pending. The untrimmed centre frequency spreads by 1.1 to 1.5 percent (one
+sigma) with mismatch, as the tuning section gives.
 
 The tables and plots of this manual are generated from a sign-off run:
 

@@ -351,7 +351,12 @@ row says model.
        error of one fixed table falls evenly on the slow and fast corners.
      - count_error, count_error_margin and count_error_stretch at the three
        corners, make trim-mismatch, make crossings.
-     - @@M4
+     - partly met. count_error_margin is met at the three corners (0.42, 1.19 and
+       1.24 percent, trim), the crossings read 0.18 to 1.98 percent (make
+       crossings), and over mismatch 14 of 15 samples read 0.24 to 2.81 percent
+       (make trim-mismatch). One sample at ss_n40C_1v62 reads 4.68 percent against
+       4, within the 5 percent of count_error, listed in signoff/pending with three
+       recorded attempts (doc/tester_procedure.rst, "Counts with mismatch").
    * - DR22
      - serious
      - No room in 80 to 130 mV for an amplitude that follows the units' linear
@@ -387,7 +392,7 @@ row says model.
        crossings keep one count inside the 5 percent limit. The gate stays at 64
        cycles.
      - count_error_margin at the three corners; make model-corners.
-     - met at the corners. The model's f_osc/f0 is within 0.25 percent of the
+     - met at the corners. The model's f_osc/f0 is within 0.18 percent of the
        transistors' at the three corners and four crossings (make model-corners), and
        the count error reads 0.42, 1.19 and 1.24 percent at tt, ss and ff, so the
        2 percent stretch is met as well.
@@ -399,7 +404,11 @@ row says model.
        crossing and over mismatch at ff_125C_1v62.
      - make crossings (crossing_count_error, 4 percent), make trim-mismatch at
        ff_125C_1v62.
-     - @@DR24
+     - met. The count error at the four crossings reads 0.93 (ss_n40C_1v62), 1.98
+       (ff_125C_1v62), 0.18 (ss_027C_1v80_rclow) and 0.86 percent
+       (ff_027C_1v80_rchigh), and the five mismatch samples at ff_125C_1v62 read
+       0.31 to 2.51 percent with counts of 118 to 125 and f0 at the chosen code 1.921
+       to 1.988 MHz.
    * - DR25
      - serious
      - Degeneration to cut the compression by three needs about 20 uA more in the
@@ -415,7 +424,7 @@ row says model.
        that do not fall with the amplitude.
      - The model splits d into a constant part, taken as the shift that remains
        with the unit's compression removed, and a compression part. The constant
-       part is 0.28 to 0.36 percent at every corner and crossing: the powered ngm's
+       part is 0.27 to 0.36 percent at every corner and crossing: the powered ngm's
        capacitance 0.13 to 0.17, the comparator 0.04 to 0.06, harmonics 0.01 to
        0.04 and node 2's loss and excess phase 0.08 to 0.10. The 1.2 points of the
        fit were the compression per (A gm/Id)^2 rising from ss to ff, which one

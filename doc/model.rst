@@ -216,7 +216,7 @@ missing or garbled file, or a missing key, is an error.
 
 At tt_027C_1v80 and 2 MHz (make model-corners) a unit reads 9.30 uS with 8.8 nS of
 output conductance (an intrinsic gain of 1050), the integrator output 4.18 pF, a
-sense network 221 nS and 136 fF, and the powered ngm -23.3 uS with a 4.01 uA tail.
+sense network 221 nS and 136 fF, and the powered ngm -22.8 uS with a 3.92 uA tail.
 
 Results
 -------
@@ -293,18 +293,18 @@ Test mode
 .. include:: model_corners.rst
 
 The first table gives the amplitude, f_osc/f0 and both terms of d at nominal code,
-the second the constant part by source. The model's f_osc/f0 is within 0.25 % of the
+the second the constant part by source. The model's f_osc/f0 is within 0.18 % of the
 transistors' at every corner and crossing, and its amplitude within 1.3 %. The
-describing function alone reads f_osc/f0 0.02 to 0.18 points higher, because it
-leaves out the harmonics and reads the amplitude 0.3 to 1.4 mV lower.
+describing function alone reads f_osc/f0 0.03 to 0.10 points higher, because it
+leaves out the harmonics and reads the amplitude 0.5 to 0.8 mV lower.
 
-Nearly all of d is the compression of Gm3 and Gm4. The constant part is 0.28 to 0.36
-% at every corner and crossing, a spread of 0.08 points. About half of it is the
+Nearly all of d is the compression of Gm3 and Gm4. The constant part is 0.27 to 0.36
+% at every corner and crossing, a spread of 0.09 points. About half of it is the
 powered ngm's capacitance on node 1, a sixth the powered comparator, and the rest
 the harmonics and the separation of the loop's frequency from the AC peak by node
 2's loss and the excess phase. A constant of about 1.2 points, which a fit of one
 constant and one (A gm/Id)^2 term across the three corners suggests, does not appear
-in the model, which meets the transistors to 0.25 %. The compression carries the
+in the model, which meets the transistors to 0.18 %. The compression carries the
 rest of d, and its amplitude law is what moves the count between the corners.
 
 With the table at the centre of the three corners, the model's ratio at nominal code

@@ -99,16 +99,12 @@ Counts with mismatch
 --------------------
 
 `make trim-mismatch` runs the trim bench with five mismatch samples at
-ss_n40C_1v62 and ff_125C_1v98 (benches/trim_mismatch.toml, Gm3 and Gm4 extracted,
-the other blocks from their schematics), with k_osc = 1.07518. Each count lies
-inside the window, and each chosen code puts f0 within 1.89 to 2.10 MHz. The count
-error reaches 5.59 percent in one sample at the slow corner, against the 5 percent
-of count_error, and that sample is listed in signoff/pending. The count reads low at
-the slow corner and high at the fast one, and within a corner the error follows the
-oscillation amplitude (91.8 to 117.4 mV over the same samples of the osc bench at
-ss_n40C_1v62), because the oscillation's compression below the AC f0 grows with
-the amplitude and k_osc is one fixed number. The samples at ss_n40C_1v62 were run
-before the last change to the cmfb integrator, which moves only the common modes.
+ss_n40C_1v62, ff_125C_1v98 and ff_125C_1v62 (benches/trim_mismatch.toml, Gm3 and Gm4
+extracted, the other blocks from their schematics), with the present table (k_osc =
+1.07086 at the nominal code). The targets are a count error of at most 4 percent in
+every sample, a count inside the window and f0 at the chosen code within 1.8 to 2.2
+MHz. Every count lies inside the window of 77 to 206, and every chosen code puts f0
+within 1.915 to 2.087 MHz.
 
 .. list-table::
    :header-rows: 1
@@ -120,54 +116,109 @@ before the last change to the cmfb integrator, which moves only the common modes
      - Chosen code, f0 there
    * - ss_n40C_1v62, 1
      - 88
-     - 1.551 MHz
+     - 1.5448 MHz
      - 4.68 %
-     - (8, 8), 2.069 MHz
+     - (8, 8), 2.060 MHz
    * - ss_n40C_1v62, 2
-     - 94
-     - 1.598 MHz
-     - 1.20 %
-     - (8, 7), 1.990 MHz
+     - 96
+     - 1.5947 MHz
+     - 0.73 %
+     - (8, 7), 1.986 MHz
    * - ss_n40C_1v62, 3
-     - 91
-     - 1.581 MHz
-     - 3.28 %
-     - (8, 8), 2.096 MHz
-   * - ss_n40C_1v62, 4
      - 93
-     - 1.605 MHz
-     - 2.68 %
-     - (8, 7), 2.003 MHz
+     - 1.5776 MHz
+     - 1.36 %
+     - (8, 7), 1.960 MHz
+   * - ss_n40C_1v62, 4
+     - 96
+     - 1.6024 MHz
+     - 0.24 %
+     - (8, 7), 1.999 MHz
    * - ss_n40C_1v62, 5
-     - 88
-     - 1.566 MHz
-     - 5.59 %
-     - (8, 8), 2.089 MHz
+     - 92
+     - 1.5648 MHz
+     - 1.63 %
+     - (8, 8), 2.087 MHz
    * - ff_125C_1v98, 1
-     - 154
-     - 2.535 MHz
-     - 2.06 %
-     - (5, 4), 1.887 MHz
+     - 152
+     - 2.5291 MHz
+     - 0.56 %
+     - (6, 4), 2.064 MHz
    * - ff_125C_1v98, 2
-     - 161
-     - 2.602 MHz
-     - 3.97 %
-     - (5, 4), 1.937 MHz
+     - 160
+     - 2.6039 MHz
+     - 2.81 %
+     - (5, 4), 1.938 MHz
    * - ff_125C_1v98, 3
      - 156
-     - 2.568 MHz
-     - 2.04 %
-     - (5, 4), 1.913 MHz
+     - 2.5712 MHz
+     - 1.52 %
+     - (5, 4), 1.915 MHz
    * - ff_125C_1v98, 4
      - 160
-     - 2.609 MHz
-     - 3.02 %
-     - (5, 4), 1.948 MHz
+     - 2.6069 MHz
+     - 2.69 %
+     - (5, 4), 1.946 MHz
    * - ff_125C_1v98, 5
      - 157
-     - 2.573 MHz
-     - 2.50 %
-     - (5, 4), 1.917 MHz
+     - 2.5749 MHz
+     - 2.02 %
+     - (5, 4), 1.918 MHz
+   * - ff_125C_1v62, 1
+     - 118
+     - 1.9805 MHz
+     - 0.31 %
+     - (6, 6), 1.980 MHz
+   * - ff_125C_1v62, 2
+     - 125
+     - 2.0412 MHz
+     - 2.46 %
+     - (8, 4), 1.921 MHz
+   * - ff_125C_1v62, 3
+     - 123
+     - 2.0148 MHz
+     - 2.15 %
+     - (7, 5), 1.986 MHz
+   * - ff_125C_1v62, 4
+     - 125
+     - 2.0404 MHz
+     - 2.51 %
+     - (8, 4), 1.924 MHz
+   * - ff_125C_1v62, 5
+     - 123
+     - 2.0143 MHz
+     - 2.17 %
+     - (7, 5), 1.988 MHz
+
+The count error follows the oscillation amplitude within a corner. Sample 1 has the
+highest amplitude at every corner (109.8 mV at ss_n40C_1v62 against 93.2 mV
+nominal, `make osc-mismatch`) and the greatest compression below the AC f0. Its
+count therefore comes closest to the table at the fast corners, where counts read
+high, and reads 4.68 percent low at ss_n40C_1v62, the one figure above the 4
+percent target. That sample stands in signoff/pending. The amplitude spread comes from the
+ngm's ratio to gm2, which spreads by 2.2 (tt) to 2.9 (ss) percent sigma, and near a
+ratio of 1.2 the amplitude moves about 4.8 times as fast as the ratio.
+
+Three attempts on this target are recorded.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Attempt
+     - Design
+     - Worst count error over five samples at ss_n40C_1v62
+   * - 1
+     - Matched bias, ngm tail mirrored from vbn, k_osc 1.07518 from the typical
+       corner alone
+     - 5.59 percent (sample 5)
+   * - 2
+     - Cascoded ngm reference, tail diode with l=2 columns for an amplitude that
+       rises with temperature, table at the centre of the model's three corners
+       (k_osc 1.07086)
+     - 4.68 percent (sample 1)
+   * - 3
+     - @@ATT3
+     - @@ATT3R
 
 osc_fail
 --------
