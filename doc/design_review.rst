@@ -375,12 +375,16 @@ row says model.
      - partly met. Over the supply the ratio moves 0.25 percent at tt and 0.20 percent
        at 125 C (ngm_ratio at 1.62 and 1.98 V), and the amplitude holds 80 to 130 mV at
        every crossing (94.8 to 119.1 mV, make crossings). The ratio's mismatch spread
-       is 2.2 (tt) and 2.9 (ss) percent sigma against 2, gm2's two units 1.4 to 2.0
-       and the ngm's tail mirror 1.3 to 1.8, and near a ratio of 1.2 the amplitude
-       moves about 4.8 times as fast, so five samples read 79.1 to 109.8 mV at ss and
-       104.5 to 132.6 mV at ff (make osc-mismatch), one sample outside 80 to 130 mV at
-       each end, listed in signoff/pending. The window budget with 8 mV to either
-       limit is not met over mismatch until that spread is cut.
+       is 1.82 (tt) and 2.41 (ss) percent sigma over 40 samples against 2, with gm2's
+       two units alone 1.64 and 2.17 and the ngm's tail against its reference 0.76
+       and 1.02, and near a ratio of 1.2 the amplitude moves about 4.8 times as fast,
+       so five samples read 79.1 to 109.8 mV at ss and 104.5 to 132.6 mV at ff (make
+       osc-mismatch), one sample outside 80 to 130 mV at each end, listed in
+       signoff/pending. A doubled tail diode cut the tail's share to 0.63 percent at
+       tt but the ratio's spread only to 1.74 percent, and slowed the reference's
+       start-up to 9.02 us of its 10 (doc/tester_procedure.rst, attempt 3), so it was
+       not adopted. The window budget with 8 mV to either limit is not met over
+       mismatch while gm2's own spread stands.
    * - DR23
      - serious
      - One count is 1.1 percent at ss, and the model's ratio at tt was 0.7 percent

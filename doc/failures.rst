@@ -714,3 +714,22 @@ narrow fingers carry more current for their W/L. The mirror is now twenty w=0.42
 l=8 fingers against one of the same size, a ratio of 20.0, and the powerup bench
 at ff takes about as long as before. (run: signoff sim signoff/orcbiquad.toml
 powerup --corner ff_125C_1v98)
+
+Doubled ngm tail diode
+----------------------
+
+To cut the tail mirror's share of the ngm ratio's spread, the tail diode was doubled
+at the same current density (twelve columns of the tail finger and four of l=2
+fingers) and fed by a second copy of the reference. The nominal ratio and amplitude
+did not move, and the tail against its reference spread by 0.63 instead of 0.76
+percent at tt_027C_1v80, but the ratio itself only by 1.74 instead of 1.82 percent,
+because gm2's two units carry 1.64 percent of it. The reference's PMOS line then
+drove 2048 instead of 1536 um2 of gate, and the reference settled 1.3 to 2.0 us
+later, in 9.02 us at the crossing ff_125C_1v62 against its 10 us row. The change
+was not kept. Its trim samples are not comparable with the design's, because
+mismatch is drawn device by device in netlist order, so the added fingers changed
+the draws of every later ngm and comparator device.
+(runs: signoff sim benches/blocks/blocks.toml ngm_ratio --corner tt_027C_1v80
+--samples 40 --schematic; signoff sim signoff/orcbiquad.toml powerup and signoff sim
+benches/crossings.toml powerup at each corner and crossing; signoff sim
+benches/trim_mismatch.toml trim --corner ss_n40C_1v62 --samples 5)

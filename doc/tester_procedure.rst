@@ -196,10 +196,22 @@ nominal, `make osc-mismatch`) and the greatest compression below the AC f0. Its
 count therefore comes closest to the table at the fast corners, where counts read
 high, and reads 4.68 percent low at ss_n40C_1v62, the one figure above the 4
 percent target. That sample stands in signoff/pending. The amplitude spread comes from the
-ngm's ratio to gm2, which spreads by 2.2 (tt) to 2.9 (ss) percent sigma, and near a
-ratio of 1.2 the amplitude moves about 4.8 times as fast as the ratio.
+ngm's ratio to gm2, which spreads by 1.82 (tt_027C_1v80) and 2.41 (ss_n40C_1v62)
+percent sigma over 40 samples of the ngm_ratio deck (`signoff sim
+benches/blocks/blocks.toml ngm_ratio --samples 40 --schematic`), gm2 alone by 1.64
+and 2.17 percent, and near a ratio of 1.2 the amplitude moves about 4.8 times as fast as the
+ratio.
 
-Three attempts on this target are recorded.
+Three attempts on this target are recorded. In the third the tail mirror's share of
+the ratio's spread fell from 0.76 to 0.63 percent sigma, but the ratio's own spread
+moved only from 1.82 to 1.74 percent (40 samples of the ngm_ratio deck at
+tt_027C_1v80), because gm2's two units carry 1.5 to 1.6 percent of it, and the
+ngm reference then settled in 9.02 us at the crossing ff_125C_1v62 against the 10 us
+of its row (7.06 us before), since the reference's PMOS line drives a third more
+gate. Mismatch is drawn device by device in netlist order, so the added fingers
+changed the draws of every ngm and comparator device after them, and sample 1 of
+that run is not the same part as sample 1 above. Its 3.60 percent therefore does
+not show a gain from the change, and the design of attempt 2 stands.
 
 .. list-table::
    :header-rows: 1
@@ -217,8 +229,10 @@ Three attempts on this target are recorded.
        (k_osc 1.07086)
      - 4.68 percent (sample 1)
    * - 3
-     - @@ATT3
-     - @@ATT3R
+     - Attempt 2 with the ngm's tail diode doubled at the same current density (twelve
+       columns of the tail finger and four of l=2 fingers, fed by two reference
+       copies), to cut the tail mirror's share of the ratio's spread. Not adopted.
+     - 3.60 percent (sample 1), on draws that are not those of attempt 2
 
 osc_fail
 --------
