@@ -470,3 +470,70 @@ mirror (about 200 devices in every whole-filter deck) and the integrators' slow
 nodes lengthen every transient, and the powerup deck now spends most of its run in
 the common modes' recovery from the latch at power-up. The idd deck was moved to
 start from the operating point, which cut it from 567 s to about 50 s a run.
+
+Clean-clone run with the matched ngm
+------------------------------------
+
+``bash .ci/run`` on a clean clone at commit 8b6aa08, with an empty HOME and 8 cores,
+ended in SIGNOFF PASS for both configurations, 33 of 33 rows and three of three
+faults, in 2241 s of wall time (37.4 minutes) and 13705 s of user and system CPU
+(228 CPU-minutes). Both exceed the budget of 30 minutes and 180 CPU-minutes. The five
+longest runs were the trim bench at ff_125C_1v98 (725 s), tt_027C_1v80 (666 s) and
+ss_n40C_1v62 (638 s), and the osc bench at ff_125C_1v98 (500 s) and tt_027C_1v80
+(445 s), each read from the times of the files in its run folder while eight runs
+shared the machine. The planted faults ran after the rows. The one on the sense
+segments reran the model bench at tt_027C_1v80 and ss_n40C_1v62 side by side and then
+at ff_125C_1v98, 277 to 324 s each, which took the last 579 s of the run.
+
+.. list-table:: CPU by bench in that run, from the run folders' file times (the
+   drawn array's own configuration and the unit tests are not counted)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - osc
+     - 8
+     - 54.3
+   * - ac
+     - 33
+     - 51.3
+   * - trim
+     - 3
+     - 33.8
+   * - hd3
+     - 3
+     - 17.7
+   * - tune
+     - 3
+     - 13.9
+   * - model
+     - 3
+     - 12.9
+   * - fault reruns (model at three corners, ac, logic)
+     - 5
+     - 16.4
+   * - idd, powerup, cmfb, flow, sense, noise, bias, logic
+     - 31
+     - 27.6
+
+The machine of this run is slower than the one behind the earlier figures of this
+document. On it, with four runs side by side, the ac bench at tt_027C_1v80 took
+84.6 s CPU on the design of commit 1361324 and 85.5 s on the present one, against
+42.3 s in the table above, and the osc bench took 385.7 s and 437.3 s against 294.2
+s. The present design therefore costs about 13 percent more in the osc bench, from
+the cmfb's gain limit and the cascoded ngm reference, and about the same in the ac
+bench. The model bench took 300.9 s CPU at tt_027C_1v80 with one to three other runs
+beside it (95.9 s before the test-mode model was solved in time, on the faster
+machine), because it now runs five
+decks, each read over 0.8 to 4 MHz, and a large-signal ramp of the ngm.
+
+Two costs dominate every run. ngspice spends 35.3 s of each deck on subcircuit and
+parameter expansion of the 1173 device instances of the filter (``rusage all`` on
+the ac deck, 36.1 s in all before any analysis), and each operating point of the
+whole filter needs dynamic gmin stepping, about 1030 Newton iterations and 6 to 9 s,
+because direct Newton does not converge within 1000 iterations. The ac deck holds six
+operating points, the model bench thirteen. Merging the model bench's five decks
+into one would save four expansions but make each of its operating points and
+sweeps about twice as costly, a saving of about 50 s a run by that count, and was
+not done.

@@ -319,7 +319,11 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - @@DR21
+     - open. A clean-clone run at commit 8b6aa08 took 37.4 minutes on 8 cores and
+       228 CPU-minutes, over both budgets, on a machine on which the ac and osc
+       benches of the earlier design take 1.3 to 2 times as long as in the earlier
+       figures (doc/ci_time.rst, "Clean-clone run with the matched ngm"). Listed
+       in signoff/pending.
 
 Findings after the matched bias
 -------------------------------
