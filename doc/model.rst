@@ -248,12 +248,12 @@ at the same corner.
      - transistors, AC
      - 1.9995
      - 1.5749
-     - 2.5781
+     - 2.5782
    * - f0 error (%, limit 3)
      - model
-     - 0.000
-     - 0.005
-     - 0.009
+     - 0.001
+     - 0.004
+     - 0.015
    * - Q
      - model
      - 3.068
@@ -283,9 +283,16 @@ at the same corner.
      - model
      - -58.0
      - -54.1
-     - -62.6
+     - -62.7
+   * -
+     - transistors, hd3 bench
+     - -59.5
+     - -56.7
+     - -63.3
 
-The hd3 bench was not rerun with these figures.
+These figures come from the model and hd3 benches of the clean-clone sign-off run at
+commit 8b6aa08, the transistors' f0, Q and noise from the model bench's own AC and
+noise run of the whole filter.
 
 Test mode
 ~~~~~~~~~
