@@ -78,7 +78,7 @@ layout:
 crossings: cosim layout
 	signoff run benches/crossings.toml
 
-# the trim with five mismatch samples at the slow and fast corners, outside CI
+# the trim with five mismatch samples at the slow and fast corners and at ff, 125 c, 1.62 v, outside CI
 trim-mismatch: cosim layout
 	signoff run benches/trim_mismatch.toml
 

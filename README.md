@@ -125,7 +125,7 @@ test mode against the transistors' at the corners and crossings
 from a finished sign-off run. `make blocks` runs the block decks and `make
 crossings` the crossings of the ranges. Outside CI, `make osc-mismatch` runs the
 osc bench with five mismatch samples at each corner, `make trim-mismatch` the trim
-bench with five samples at the slow and fast corners, `make mismatch-budget` the
+bench with five samples at the slow and fast corners and at ff_125C_1v62, `make mismatch-budget` the
 device spreads behind doc/mismatch.rst, and `make cm-trace` the common-mode shift per
 millivolt of each device's threshold.
 
