@@ -10,7 +10,7 @@ JOBS ?= 2
 MODEL_JOBS ?= 3
 MODEL_CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98,ss_n40C_1v62_rcnom,ff_125C_1v62,ss_027C_1v80_rclow,ff_027C_1v80_rchigh
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table model-corners datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table model-corners nodesets datasheet pending clean
 
 all: cosim
 
@@ -91,6 +91,12 @@ osc-mismatch: cosim layout
 # orcbiquad_ctrl through the stock OpenROAD flow, sky130hd at the slow and fast corners
 flow:
 	python3 flow/run.py
+
+# nodesets of the filter's operating point at the three corners, written into
+# benches/harness/nodesets.spice; rerun after any change to a cell
+nodesets: layout
+	signoff sim benches/nodesets.toml nodesets --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 -j 3 --out build/nodesets
+	python3 benches/nodesets.py build/nodesets
 
 # oscillator table from the centre of the model's three corners, written into model/orcbiquad
 oscillator-table: cosim layout

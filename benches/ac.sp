@@ -1,6 +1,7 @@
 orcbiquad ac response at nominal code
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
+.include harness/nodesets.spice
 
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
@@ -22,23 +23,27 @@ vt43 t43 0 0
 * saved vectors
 .save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(xdut.xngm.ts)
 
+* KLU in place of the default sparse solver, for speed, and keepopinfo keeps the
+* operating point that each ac analysis solves, in plots op1 to op3, so that no
+* separate op is needed (doc/ci_time.rst, "Solver and operating points").
+.option klu keepopinfo
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]
 
 * nominal, six and six units
-op
-let cm1 = (v(outp)+v(outn))/2 - v(vcm)
-let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
+ac dec 200 200k 20meg
+let cm1 = (op1.v(outp)+op1.v(outn))/2 - op1.v(vcm)
+let cm2 = (op1.v(xdut.v2p)+op1.v(xdut.v2n))/2 - op1.v(vcm)
 let cm_66_mv = 1e3*max(abs(cm1), abs(cm2))
 set cm_66 = "$&cm_66_mv"
 
 * idle ngm, its source node and the nanoamp leg that holds it
-let ngm_source_v = v(xdut.xngm.ts)
+let ngm_source_v = op1.v(xdut.xngm.ts)
 let ngm_idle_na = 1e9*@m.xdut.xngm.xidle4.msky130_fd_pr__nfet_01v8[id]
 echo "ngm_source_v = $&ngm_source_v"
 echo "ngm_idle_na = $&ngm_idle_na"
-ac dec 200 200k 20meg
 let hm = mag(v(outp)-v(outn))
 let slope = deriv(hm)
 meas ac f0_hz when slope=0 fall=1
@@ -57,12 +62,11 @@ alter vt30 dc = 0
 alter vt31 dc = 0
 alter vt40 dc = 0
 alter vt41 dc = 0
-op
-let cm1 = (v(outp)+v(outn))/2 - v(vcm)
-let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
+ac dec 200 200k 20meg
+let cm1 = (op2.v(outp)+op2.v(outn))/2 - op2.v(vcm)
+let cm2 = (op2.v(xdut.v2p)+op2.v(xdut.v2n))/2 - op2.v(vcm)
 let cm_44_mv = 1e3*max(abs(cm1), abs(cm2))
 set cm_44 = "$&cm_44_mv"
-ac dec 200 200k 20meg
 let hm44 = mag(v(outp)-v(outn))
 let slope44 = deriv(hm44)
 meas ac f0_44_hz when slope44=0 fall=1
@@ -76,12 +80,11 @@ alter vt40 dc = $&supply
 alter vt41 dc = $&supply
 alter vt42 dc = $&supply
 alter vt43 dc = $&supply
-op
-let cm1 = (v(outp)+v(outn))/2 - v(vcm)
-let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
+ac dec 200 200k 20meg
+let cm1 = (op3.v(outp)+op3.v(outn))/2 - op3.v(vcm)
+let cm2 = (op3.v(xdut.v2p)+op3.v(xdut.v2n))/2 - op3.v(vcm)
 let cm_88_mv = 1e3*max(abs(cm1), abs(cm2))
 set cm_88 = "$&cm_88_mv"
-ac dec 200 200k 20meg
 let hm88 = mag(v(outp)-v(outn))
 let slope88 = deriv(hm88)
 meas ac f0_88_hz when slope88=0 fall=1

@@ -27,6 +27,10 @@ xsense sensedrain vbn 0 0 sky130_fd_pr__nfet_01v8 w=1.85 l=2 ad=0.537 as=0.537 p
 * saved vectors
 .save i(vsense)
 
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
+
 .control
 set num_threads=1
 let tstop = tramp + 30u

@@ -47,6 +47,10 @@ vt3 t3 0 0
 * saved vectors
 .save v(d1) v(d2) i(vprobe1) i(vprobe2)
 
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

@@ -26,6 +26,10 @@ vt3 tune3 0 0
 * saved vectors
 .save i(voutp) i(voutn)
 
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
+
 .control
 set num_threads=1
 ac lin 1 2meg 2meg

@@ -1,6 +1,7 @@
 orcbiquad supply current and output offset, test mode off
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
+.include harness/nodesets.spice
 
 vsupply vdd 0 {vdd}
 vsig sig 0 0
@@ -13,6 +14,10 @@ cloadn outn 0 100f
 
 * saved vectors
 .save v(outp) v(outn) i(vsupply)
+
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
 
 .control
 set num_threads=1

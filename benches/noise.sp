@@ -1,6 +1,7 @@
 orcbiquad output noise at nominal code
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
+.include harness/nodesets.spice
 
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
@@ -13,6 +14,10 @@ cloadn outn 0 100f
 
 * saved vectors
 .save onoise_spectrum onoise_total
+
+
+* The default sparse solver, not KLU as in the other decks: ngspice runs no
+* noise analysis with KLU.
 
 .control
 set num_threads=1

@@ -7,6 +7,10 @@ vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd} 30u {vdd} 30.002u 0)
 * saved vectors
 .save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(preset) v(comp)
 
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

@@ -14,6 +14,10 @@ cloadn outn 0 100f
 * saved vectors
 .save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(xdut.xngm.tg)
 
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
+
 .control
 set num_threads=1
 tran 20n 40u uic

@@ -1,6 +1,7 @@
 orcbiquad sense-network loss against gm2 at 2 mhz
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
+.include harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
@@ -26,6 +27,10 @@ von on cmb dc 0 ac 0
 
 * saved vectors
 .save i(vsp) i(vop)
+
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
 
 .control
 set num_threads=1

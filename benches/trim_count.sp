@@ -8,6 +8,10 @@ vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd})
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 .save v(count8) v(count9) v(count_valid) v(osc_fail)
 
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
+
 .control
 set num_threads=1
 let supply = @vsupply[dc]

@@ -1,6 +1,7 @@
 orcbiquad centre frequency at all 25 unit counts
 .include ../top/orcbiquad.spice
 .include ../top/transducer.spice
+.include harness/nodesets.spice
 
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
@@ -20,6 +21,10 @@ vt43 t43 0 0
 
 * saved vectors
 .save v(outp) v(outn)
+
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
 
 .control
 set num_threads=1

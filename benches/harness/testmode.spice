@@ -1,6 +1,7 @@
 * test-mode harness, filter with its logic, source and tester clocks
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
+.include nodesets.spice
 .include $ROOT/build/cosim/orcbiquad_ctrl_cosim.inc
 
 vsupply vdd 0 {vdd}

@@ -1,6 +1,7 @@
 gm_integrator transconductance and admittances at four and eight units on the filter's bias lines
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
+.include ../harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
@@ -28,6 +29,10 @@ vaon aon aonx 0
 
 * saved vectors
 .save i(vaop) i(vaon) i(vap) i(van)
+
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
 
 .control
 set num_threads=1

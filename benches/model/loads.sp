@@ -1,6 +1,7 @@
 sense network, ngm and comparator admittances on the integrating nodes, on the filter's bias lines
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
+.include ../harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
@@ -85,6 +86,10 @@ vlon lonx lon 0
 
 * saved vectors
 .save i(vsp) i(vsn) i(vi1p) i(vi1n) i(vj2p) i(vj2n) i(vk1p) i(vk1n) i(vl2p) i(vl2n) i(vcop) i(vcon) i(vhip) i(vhin) i(vlop) i(vlon) v(cout_hi) v(cout_lo)
+
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
 
 .control
 set num_threads=1

@@ -1,6 +1,7 @@
 ngm large-signal curve on node 1, powered, on the filter's bias lines
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
+.include ../harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
@@ -23,6 +24,10 @@ vk2n k2n cmb 0
 
 * saved vectors
 .save v(drive) i(vk1p) i(vk1n)
+
+* KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
+* "Solver and operating points").
+.option klu
 
 .control
 set num_threads=1

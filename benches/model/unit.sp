@@ -1,6 +1,7 @@
 gm_unit transconductance, admittances, noise and large-signal curve on the filter's bias lines
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
+.include ../harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
@@ -37,6 +38,10 @@ hnn nn 0 vgon 1meg
 
 * saved vectors
 .save v(drive_gain) onoise_spectrum onoise_total i(vgop) i(vgon) i(vgp) i(vgn) i(voop) i(voon)
+
+
+* The default sparse solver, not KLU as in the other decks: ngspice runs no
+* noise analysis with KLU.
 
 .control
 set num_threads=1
