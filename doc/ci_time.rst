@@ -16,6 +16,130 @@ example, took 294.2 s in one run and 243.1 s a run over six runs with mismatch
 samples, so a difference of up to a fifth between two runs can come from the load.
 Gm3 and Gm4 are extracted in every run.
 
+Solver and operating points
+---------------------------
+
+Three changes to the benches brought the CI run within its budget. None touches a
+circuit.
+
+- KLU. Every deck but the three with a noise analysis (noise, and the model
+  bench's ac and unit decks) sets ``.option klu`` in place of ngspice's default
+  sparse solver; ngspice runs no noise analysis with KLU. On the osc deck at
+  tt_027C_1v80, run alone with ngspice beside a copy with the default solver, both
+  took about 27600 Newton iterations over about 7160 time points, and the matrix
+  load, factor and solve times went from 235.7, 79.6 and 36.5 s to 204.7, 25.1 and
+  7.4 s (385.6 s to 273.1 s in all). On an operating point of the whole filter
+  they went from 6.6, 2.3 and 1.2 s to 4.2, 0.6 and 0.2 s.
+- Nodesets. Direct Newton does not converge on the whole filter from ngspice's
+  own start, so every operating point went through about 1030 iterations of
+  dynamic gmin stepping. The bias core alone does not converge directly either,
+  and with its vbp servo it needs true gmin stepping. benches/harness/nodesets.spice
+  holds the operating point at nominal code of every node of the schematic cells
+  and of the top level (263 nodes) at the three corners, picked by the supply, and
+  is written by benches/nodesets.py from a run of benches/nodesets.toml (``make
+  nodesets``). Nodes of Gm3 and Gm4 are left out, since their names follow the
+  extraction. From the nodesets Newton converges in 14 to 23 iterations at the three
+  corners, in two mismatch samples at ss_n40C_1v62 and ff_125C_1v98 and at four and
+  four units, to the same solution. Eighteen nodes (the bias core, the servo, the
+  cmfb amplifiers and the signal nodes) were enough at tt_027C_1v80 but not at the
+  outer corners; with the outer corners' own values at those eighteen, Newton
+  converged at ff_125C_1v98 but not at ss_n40C_1v62 or in a mismatch sample at
+  ff_125C_1v98.
+  ngspice releases nodesets once Newton has converged on them, so the operating
+  point is the circuit's own. The powerup and bias benches start from a supply ramp
+  and use none, and the cmfb and sense decks, whose extra blocks have no nodesets,
+  still go through gmin stepping. The model bench's loads and ngm decks, which hold
+  blocks of their own, use none either (doc/failures.rst, "Nodesets in a deck with
+  blocks of its own"). At the crossings of benches/crossings.toml the ac and tune
+  decks converged directly at three and went through gmin stepping at every
+  operating point at ff_125C_1v62, whose supply picks the slow corner's values;
+  their figures are those of commit 55df8b0 within 1.7e-4 of their values (the
+  common-mode errors) and 1.4e-5 (f0, tune).
+- The ac deck keeps the operating point of each of its three ac analyses
+  (``.option keepopinfo``, plots op1 to op3) and reads the common modes from them, in
+  place of a separate operating point before each analysis. The hd3 deck lets the
+  tone settle for 5 us in place of 10 us: the response settles with 2Q/w0, 0.48 us at
+  tt_027C_1v80 and 0.61 us at ss_n40C_1v62, and hd3 moved from -59.4625 to -59.4672
+  dBc.
+
+Each bench at tt_027C_1v80, before (commit 55df8b0) and after, with ``signoff sim
+signoff/orcbiquad.toml BENCHES --corner tt_027C_1v80 --samples 0 -j 5`` (cmfb,
+powerup and bias with ``-j 3``, both sets side by side), from the times of the files
+in each run folder. The nine benches of the first set took 34.1 CPU-minutes before
+and 15.5 after (user time of the whole command).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs in CI
+     - Before (s)
+     - After (s)
+   * - trim
+     - 3
+     - 613
+     - 325
+   * - osc
+     - 8
+     - 399
+     - 221
+   * - hd3
+     - 3
+     - 337
+     - 135
+   * - tune
+     - 3
+     - 304
+     - 47
+   * - model
+     - 6 (3 corners, fault q_loading at 3)
+     - 265
+     - 157
+   * - powerup
+     - 3
+     - 206
+     - 139
+   * - cmfb
+     - 3
+     - 129
+     - 94
+   * - ac
+     - 33 (3 corners, 10 samples at each)
+     - 73
+     - 12
+   * - idd
+     - 11 (tt, 10 samples)
+     - 40
+     - 20
+   * - sense
+     - 3
+     - 23
+     - 22
+   * - noise
+     - 3
+     - 19
+     - 7
+   * - bias (both ramps)
+     - 3
+     - 9
+     - 7
+
+Every figure that these runs print at tt_027C_1v80 is the one of the clean-clone run
+of 55df8b0 to its printed digits, or within rounding where the last digits move:
+the common-mode errors of the ac bench by 1.5e-5 of their value (9 nV), the osc
+amplitude by 0.004 mV and its frequency by 1e-5, the count error from 0.4194 to
+0.4193 %, the model's f0 error from 0.000902 to 0.000918 %, the output offset (below 1
+nV) by 1 %, and the powerup bench's common-mode error, a transient from the supply
+ramp, from 14.918 to 14.885 mV. The ac bench at ss_n40C_1v62 and ff_125C_1v98 with
+three samples each converged without gmin stepping and reads the figures of that
+run within 2e-4 of their values (peak gain within 2e-5 dB), and the drawn array's
+gm_ratio is unchanged at the three corners.
+
+The subcircuit and parameter expansion takes 3.1 s a deck (``rusage all``, osc deck)
+and 4.2 s in a mismatch sample of the ac deck. The 35.3 s recorded under "Clean-clone
+run with the matched ngm" below could not be reproduced on the same decks and is
+withdrawn; the operating points, not the expansion, were the cost of each deck.
+
 Bench times
 -----------
 

@@ -733,3 +733,19 @@ the draws of every later ngm and comparator device.
 --samples 40 --schematic; signoff sim signoff/orcbiquad.toml powerup and signoff sim
 benches/crossings.toml powerup at each corner and crossing; signoff sim
 benches/trim_mismatch.toml trim --corner ss_n40C_1v62 --samples 5)
+
+Nodesets in a deck with blocks of its own
+-----------------------------------------
+
+The nodesets of benches/harness/nodesets.spice first went into every deck that
+holds the filter, the model bench's loads and ngm decks included. Those two decks
+also hold blocks of their own (the ngm and comparator copies, a cmfb sense string)
+with no nodesets, and still went through gmin stepping at every corner. In the
+clean-clone run of commit b14a26d, the planted fault on the sense segments reran the
+model bench, and at ss_n40C_1v62 the loads deck's operating point failed dynamic and
+true gmin stepping and source stepping, and was found only by the transient
+fallback, so the bench exited with an error and the fault was not judged caught.
+Why the stepping failed from the nodesets was not traced. The same deck without
+the nodesets, with KLU or the default solver, finds the operating point by dynamic
+gmin stepping. The loads and ngm decks now use no nodesets. (runs: bash .ci/run on a clean clone of b14a26d; the fault run's loads
+deck with ngspice alone, with and without the nodesets)

@@ -1,7 +1,6 @@
 sense network, ngm and comparator admittances on the integrating nodes, on the filter's bias lines
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
-.include ../harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}

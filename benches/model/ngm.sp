@@ -1,7 +1,6 @@
 ngm large-signal curve on node 1, powered, on the filter's bias lines
 .include ../../top/orcbiquad.spice
 .include ../../top/transducer.spice
-.include ../harness/nodesets.spice
 
 * the filter at its nominal code supplies the bias lines
 vsupply vdd 0 {vdd}
