@@ -661,3 +661,64 @@ operating points, the model bench thirteen. Merging the model bench's five decks
 into one would save four expansions but make each of its operating points and
 sweeps about twice as costly, a saving of about 50 s a run by that count, and was
 not done.
+
+Clean-clone run with KLU and nodesets
+-------------------------------------
+
+``bash .ci/run`` on a clean clone at commit 7110825, with an empty HOME and 8 cores,
+ended in SIGNOFF PASS for both configurations, 33 of 33 rows and three of three
+faults, and 79 unit tests passed, in 1150.8 s of wall time (19.2 minutes) and 7082.6
+s of user and system CPU (118 CPU-minutes), within the budget of 30 minutes and 180
+CPU-minutes. The rows took 857 s and the planted faults the last 255 s. The five
+longest runs were the trim bench at ff_125C_1v98 (503 s), tt_027C_1v80 (481 s) and
+ss_n40C_1v62 (444 s), and the osc bench at ff_125C_1v98 (328 s) and in its second
+mismatch sample at tt_027C_1v80 (299 s), each read from the times of the files in
+its run folder while up to eight runs shared the machine. The fault on the sense
+segments reran the model bench at the three corners in 109 to 144 s each.
+
+At 118 CPU-minutes, a machine with 2 cores needs at least 59 minutes, against its
+120. The first clean-clone run of these changes, at commit b14a26d, took 1085.9 s
+and 109 CPU-minutes and failed on the fault reruns (doc/failures.rst, "Nodesets in
+a deck with blocks of its own").
+
+.. list-table:: Sum of the run folders' spans by bench in that run, in minutes
+   (the drawn array's own configuration, the fault reruns and the unit tests are
+   not counted)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - osc
+     - 8
+     - 38.4
+   * - trim
+     - 3
+     - 23.8
+   * - ac
+     - 33
+     - 9.8
+   * - hd3
+     - 3
+     - 9.1
+   * - model
+     - 3
+     - 7.5
+   * - powerup
+     - 3
+     - 5.5
+   * - cmfb
+     - 3
+     - 5.3
+   * - idd
+     - 11
+     - 5.0
+   * - tune
+     - 3
+     - 3.6
+   * - flow
+     - 1
+     - 3.1
+   * - sense, noise, bias, logic
+     - 13
+     - 2.2

@@ -319,11 +319,15 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - open. A clean-clone run at commit 8b6aa08 took 37.4 minutes on 8 cores and
-       228 CPU-minutes, over both budgets, on a machine on which the ac and osc
-       benches of the earlier design take 1.3 to 2 times as long as in the earlier
-       figures (doc/ci_time.rst, "Clean-clone run with the matched ngm"). Listed
-       in signoff/pending.
+     - met. A clean-clone run at commit 8b6aa08 took 37.4 minutes on 8 cores and
+       228 CPU-minutes, over both budgets (doc/ci_time.rst, "Clean-clone run with
+       the matched ngm"). Every deck but the noise decks now solves with KLU, the
+       decks of the whole filter start Newton from nodesets of its operating point
+       at the three corners in place of about a thousand iterations of gmin
+       stepping, the ac deck keeps the operating points of its ac analyses and the
+       hd3 tone settles for 5 us (doc/ci_time.rst, "Solver and operating points").
+       The clean-clone run of commit 7110825 took 19.2 minutes on 8 cores and 118
+       CPU-minutes (doc/ci_time.rst, "Clean-clone run with KLU and nodesets").
 
 Findings after the matched bias
 -------------------------------

@@ -94,10 +94,11 @@ doc/model.rst and the datasheet, and its test-mode ratio is within 0.18 % of the
 transistors' at the corners and the crossings (doc/model_corners.rst). Outside CI,
 the count error reads 0.18 to 1.98 % at the four crossings of the ranges
 (doc/crossings.rst). signoff/pending holds the count error in one of fifteen mismatch
-samples (4.68 % against 4 %, doc/tester_procedure.rst), the amplitude in one of five
-mismatch samples at each outer corner (79.1 and 132.6 mV against 80 to 130 mV,
-doc/design_review.rst), and the CI time, which exceeds its budget on the present
-machine (doc/ci_time.rst).
+samples (4.68 % against 4 %, doc/tester_procedure.rst) and the amplitude in one of
+five mismatch samples at each outer corner (79.1 and 132.6 mV against 80 to 130 mV,
+doc/design_review.rst). The clean-clone CI run of commit 7110825 took 19.2 minutes
+on 8 cores and 118 CPU-minutes, within its budget of 30 minutes and 180
+CPU-minutes (doc/ci_time.rst).
 
 ![Bandpass response](doc/ac_response.png)
 
