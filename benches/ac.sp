@@ -6,7 +6,7 @@ orcbiquad ac response at nominal code
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm t30 t31 t32 t33 t40 t41 t42 t43 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm t30 t31 t32 t33 t40 t41 t42 t43 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 cloadp outp 0 100f
 cloadn outn 0 100f
 

@@ -6,7 +6,7 @@ orcbiquad third harmonic at f0, 100 mvpp differential input
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1 sin(0 0.05 2meg)
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 vt3 t3on 0 {vdd}
 vt4 t4on 0 {vdd}
 cloadp outp 0 100f

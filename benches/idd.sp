@@ -6,7 +6,7 @@ orcbiquad supply current and output offset, test mode off
 vsupply vdd 0 {vdd}
 vsig sig 0 0
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 et3 t3on 0 vdd 0 1
 et4 t4on 0 vdd 0 1
 cloadp outp 0 100f

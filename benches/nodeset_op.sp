@@ -5,7 +5,7 @@ orcbiquad operating point at nominal code, the source of benches/harness/nodeset
 vsupply vdd 0 {vdd}
 vsig sig 0 0
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm t30 t31 t32 t33 t40 t41 t42 t43 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm t30 t31 t32 t33 t40 t41 t42 t43 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 cloadp outp 0 100f
 cloadn outn 0 100f
 

@@ -6,7 +6,7 @@ orcbiquad output noise at nominal code
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm t3on t3on 0 0 t4on t4on 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 vt3 t3on 0 {vdd}
 vt4 t4on 0 {vdd}
 cloadp outp 0 100f

@@ -4,6 +4,9 @@ orcbiquad test-mode start-up and oscillation amplitude
 * test enable, raised at 2.3 us and dropped at 30 us
 vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd} 30u {vdd} 30.002u 0)
 
+* search off, the pins' code
+vsearch search_drive 0 0
+
 * saved vectors
 .save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) v(preset) v(comp)
 

@@ -6,7 +6,7 @@ orcbiquad common modes and ngm reference after power-up at four and eight units
 vsupply vdd 0 pwl(0 0 1u {vdd})
 vsig sig 0 0
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm 0 0 0 0 t4on t4on t4on t4on 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm 0 0 0 0 t4on t4on t4on t4on 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 et4 t4on 0 vdd 0 1
 cloadp outp 0 100f
 cloadn outn 0 100f

@@ -7,7 +7,7 @@ orcbiquad sense-network loss against gm2 at 2 mhz
 vsupply vdd 0 {vdd}
 vsig sig 0 0
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 cloadp outp 0 100f
 cloadn outn 0 100f
 ecm cmb 0 vcm 0 1

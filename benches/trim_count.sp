@@ -4,6 +4,9 @@ orcbiquad test-mode count at nominal code
 * test enable, raised once
 vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd})
 
+* search off, the pins' code
+vsearch search_drive 0 0
+
 * saved vectors
 .save v(count0) v(count1) v(count2) v(count3) v(count4) v(count5) v(count6) v(count7)
 .save v(count8) v(count9) v(count_valid) v(osc_fail)

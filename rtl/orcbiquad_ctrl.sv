@@ -4,12 +4,18 @@ module orcbiquad_ctrl (
   input  logic       clk_ref,
   input  logic       rst_n,
   input  logic       test_en,
+  input  logic       pd,
+  input  logic       search_en,
   input  logic       comp,
   output logic       osc_en,
   output logic       preset,
   output logic [9:0] count,
   output logic       count_valid,
-  output logic       osc_fail
+  output logic       osc_fail,
+  output logic       search_sel,
+  output logic [3:0] search3,
+  output logic [3:0] search4,
+  output logic       code_valid
 );
 
   // run timing in clk_ref cycles
@@ -31,9 +37,9 @@ module orcbiquad_ctrl (
   logic       return_seen;
 
   // test mode clear and start
-  // test_en low clears both domains without a clock edge, so osc_en falls even
-  // when clk_ref stops at the same time. Only the release is synchronised.
-  assign test_clear_n = rst_n & test_en;
+  // test_en low or pd clears both domains without a clock edge, so osc_en falls
+  // even when clk_ref stops at the same time. Only the release is synchronised.
+  assign test_clear_n = rst_n & test_en & ~pd;
 
   orcbiquad_sync start_sync (
     .clk     (clk_ref),
@@ -132,5 +138,11 @@ module orcbiquad_ctrl (
       end
     end
   end
+
+  // code search, not built yet
+  assign search_sel = 1'b0;
+  assign search3 = 4'b0000;
+  assign search4 = 4'b0000;
+  assign code_valid = 1'b0;
 
 endmodule

@@ -8,7 +8,7 @@ gm_unit operating point on the bias block's lines
 vsupply vdd 0 {vdd}
 vsig sig 0 0
 xsrc fip fin vcm sig transducer
-xdut fip fin fop fon vcm vdd vdd 0 0 vdd vdd 0 0 0 0 fcomp vdd 0 orcbiquad
+xdut fip fin fop fon vcm vdd vdd 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 fcomp vdd 0 orcbiquad
 cfop fop 0 100f
 cfon fon 0 100f
 ecm cmb 0 vcm 0 1

@@ -6,7 +6,7 @@ orcbiquad ac response and output noise at nominal code for the model comparison
 vsupply vdd 0 {vdd}
 vsig sig 0 dc 0 ac 1
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 cloadp outp 0 100f
 cloadn outn 0 100f
 

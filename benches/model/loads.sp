@@ -6,7 +6,7 @@ sense network, ngm and comparator admittances on the integrating nodes, on the f
 vsupply vdd 0 {vdd}
 vsig sig 0 0
 xsrc inp inn vcm sig transducer
-xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 comp vdd 0 orcbiquad
+xdut inp inn outp outn vcm vdd vdd 0 0 vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 comp vdd 0 orcbiquad
 cloadp outp 0 100f
 cloadn outn 0 100f
 ecm cmb 0 vcm 0 1

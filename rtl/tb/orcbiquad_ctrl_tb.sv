@@ -34,12 +34,18 @@ module orcbiquad_ctrl_tb;
     .clk_ref     (clk_ref),
     .rst_n       (rst_n),
     .test_en     (test_en),
+    .pd          (1'b0),
+    .search_en   (1'b0),
     .comp        (comp),
     .osc_en      (osc_en),
     .preset      (preset),
     .count       (count),
     .count_valid (count_valid),
-    .osc_fail    (osc_fail)
+    .osc_fail    (osc_fail),
+    .search_sel  (),
+    .search3     (),
+    .search4     (),
+    .code_valid  ()
   );
 
   task automatic report(input string text);
