@@ -92,3 +92,20 @@ def choose_code(frequency_hz, target_hz=TARGET_HZ, code=NOMINAL):
             if best is None or key < best[0]:
                 best = (key, n3, n4, predicted)
     return best[1], best[2], best[3]
+
+
+def search_code(count, ratio=RATIO, gate_s=GATE_S):
+    """Unit counts that the on-chip search applies after a count at the nominal code.
+
+    The search has no window: a part outside the trimmable range gets the end code,
+    and a saturated count the fewest units. A count of 0 chooses nothing, and the
+    logic treats it as a failed run."""
+    count = whole_count(count)
+    if not 0 <= count <= COUNT_MAX:
+        raise TesterError(f"count {count} is outside 0 to {COUNT_MAX}")
+    if count == 0:
+        return None
+    if NOMINAL not in ratio:
+        raise TesterError(f"no oscillator ratio for unit counts {NOMINAL}")
+    n3, n4, _ = choose_code(count / gate_s / ratio[NOMINAL])
+    return n3, n4
