@@ -2,7 +2,8 @@ CONFIG ?= signoff/orcbiquad.toml
 BENCH ?= ac
 CORNER ?= tt_027C_1v80
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
-RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_ctrl.sv
+RTL := rtl/orcbiquad_sync.sv rtl/orcbiquad_search_choice.sv rtl/orcbiquad_ctrl.sv
+RTL_INCLUDES := rtl/orcbiquad_search_thresholds.svh
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 
 RUN ?= build/signoff/orcbiquad
@@ -10,13 +11,13 @@ JOBS ?= 2
 MODEL_JOBS ?= 3
 MODEL_CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98,ss_n40C_1v62_rcnom,ff_125C_1v62,ss_027C_1v80_rclow,ff_027C_1v80_rchigh
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table model-corners nodesets datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table search-thresholds model-corners nodesets datasheet pending clean
 
 all: cosim
 
 cosim: build/cosim/orcbiquad_ctrl_cosim.vvp
 
-build/cosim/orcbiquad_ctrl_cosim.vvp: $(RTL) benches/cosim/orcbiquad_ctrl_cosim.sv benches/cosim/build.sh
+build/cosim/orcbiquad_ctrl_cosim.vvp: $(RTL) $(RTL_INCLUDES) benches/cosim/orcbiquad_ctrl_cosim.sv benches/cosim/build.sh
 	bash benches/cosim/build.sh
 
 logic:
@@ -103,6 +104,11 @@ oscillator-table: cosim layout
 	signoff sim $(CONFIG) model --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 -j $(MODEL_JOBS) --out build/model_table
 	python3 benches/model.py --table build/model_table
 	python3 doc/tester_tables.py
+	python3 model/orcbiquad/search_thresholds.py
+
+# count thresholds of the on-chip search from the tester procedure, written into rtl/
+search-thresholds:
+	python3 model/orcbiquad/search_thresholds.py
 
 # model against the transistors' test mode at the corners and crossings, outside CI
 model-corners: cosim layout

@@ -5,7 +5,9 @@ export PLATFORM = sky130hd
 export FLOW_DIR := $(abspath $(dir $(lastword $(MAKEFILE_LIST))))
 export PROJECT_DIR := $(abspath $(FLOW_DIR)/..)
 
-export VERILOG_FILES = $(PROJECT_DIR)/rtl/orcbiquad_sync.sv $(PROJECT_DIR)/rtl/orcbiquad_ctrl.sv
+export VERILOG_FILES = $(PROJECT_DIR)/rtl/orcbiquad_sync.sv $(PROJECT_DIR)/rtl/orcbiquad_search_choice.sv \
+  $(PROJECT_DIR)/rtl/orcbiquad_ctrl.sv
+export VERILOG_INCLUDE_DIRS = $(PROJECT_DIR)/rtl
 export SDC_FILE = $(FLOW_DIR)/constraint.sdc
 export SYNTH_HDL_FRONTEND = slang
 

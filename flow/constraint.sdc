@@ -18,12 +18,15 @@ set_load 0.02 [all_outputs]
 set_output_delay -max 100 -clock clk_ref [all_outputs]
 set_output_delay -min 0 -clock clk_ref [all_outputs]
 
-# rst_n and test_en are asynchronous and reach only clears and the start
+# rst_n, test_en and pd are asynchronous and reach only clears and the start
 # synchroniser. The comparator domain leaves its clear without regard to comp,
 # so the release must reach all of its flops well inside a comp period. They
 # keep that bound but no hold check.
-set_max_delay 50 -ignore_clock_latency -from [get_ports {rst_n test_en}]
-set_false_path -hold -from [get_ports {rst_n test_en}]
+set_max_delay 50 -ignore_clock_latency -from [get_ports {rst_n test_en pd}]
+set_false_path -hold -from [get_ports {rst_n test_en pd}]
+
+# search_en is a static pin
+set_false_path -from [get_ports search_en]
 
 # derates
 set_timing_derate -early -cell_delay -net_delay 0.95

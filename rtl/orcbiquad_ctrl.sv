@@ -139,10 +139,135 @@ module orcbiquad_ctrl (
     end
   end
 
-  // code search, not built yet
-  assign search_sel = 1'b0;
-  assign search3 = 4'b0000;
-  assign search4 = 4'b0000;
-  assign code_valid = 1'b0;
+  // code search
+  // This part runs on clk_ref and only rst_n clears it, so a searched code
+  // outlives test_en low and pd. test_en and pd clear test_sync, count_valid and
+  // osc_fail without a clock, so each is sampled by one capture flop and the
+  // state machine reads only the captures.
+  localparam logic [3:0] NOMINAL_CODE = 4'b0011;
+
+  logic       run_seen;
+  logic       run_before;
+  logic       result_seen;
+  logic       result_before;
+  logic       fail_seen;
+  logic       choice_found;
+  logic [3:0] choice3;
+  logic [3:0] choice4;
+  logic       result_found;
+  logic [3:0] result3;
+  logic [3:0] result4;
+  logic       searching;
+  logic       held;
+  logic [3:0] held3;
+  logic [3:0] held4;
+  logic       last_step4;
+
+  orcbiquad_search_choice choice (
+    .count (count),
+    .found (choice_found),
+    .code3 (choice3),
+    .code4 (choice4)
+  );
+
+  // capture
+  // A result is taken only when count_valid is seen at two clk_ref edges in a
+  // row. The choice is held from the first of them, so a clear that races the
+  // first sample can lose the result but never leave a mixed code.
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      run_seen <= 1'b0;
+      run_before <= 1'b0;
+      result_seen <= 1'b0;
+      result_before <= 1'b0;
+      fail_seen <= 1'b0;
+      result_found <= 1'b0;
+      result3 <= NOMINAL_CODE;
+      result4 <= NOMINAL_CODE;
+    end else begin
+      run_seen <= test_sync;
+      run_before <= run_seen;
+      result_seen <= count_valid & ~osc_fail;
+      result_before <= result_seen;
+      fail_seen <= count_valid & osc_fail;
+
+      if (!result_seen) begin
+        result_found <= choice_found;
+        result3 <= choice3;
+        result4 <= choice4;
+      end
+    end
+  end
+
+  // run events
+  logic start;
+  logic accept;
+  logic stop;
+
+  assign start = run_seen & ~run_before & search_en;
+  assign accept = searching & result_seen & result_before & result_found;
+  assign stop = searching & (~run_seen | fail_seen | (result_seen & result_before & ~result_found));
+
+  // one unit per cycle toward the target
+  // When both arrays must move they take turns, so no bias line takes the
+  // gate charge of two units in one cycle.
+  logic [3:0] target3;
+  logic [3:0] target4;
+  logic       step3;
+  logic       step4;
+  logic [3:0] next3;
+  logic [3:0] next4;
+
+  assign target3 = (searching || !held) ? NOMINAL_CODE : held3;
+  assign target4 = (searching || !held) ? NOMINAL_CODE : held4;
+  assign step4 = (search4 != target4) & ((search3 == target3) | ~last_step4);
+  assign step3 = (search3 != target3) & ~step4;
+
+  // thermometer codes order as numbers, so a compare gives the direction
+  assign next3 = !step3 ? search3 : (search3 < target3) ? {search3[2:0], 1'b1} : {1'b0, search3[3:1]};
+  assign next4 = !step4 ? search4 : (search4 < target4) ? {search4[2:0], 1'b1} : {1'b0, search4[3:1]};
+
+  // held code and outputs
+  logic       searching_next;
+  logic       held_next;
+  logic [3:0] held3_next;
+  logic [3:0] held4_next;
+
+  assign searching_next = start | (searching & ~accept & ~stop);
+  assign held_next = held | accept;
+  assign held3_next = accept ? result3 : held3;
+  assign held4_next = accept ? result4 : held4;
+
+  always_ff @(posedge clk_ref or negedge rst_n) begin
+    if (!rst_n) begin
+      searching <= 1'b0;
+      held <= 1'b0;
+      held3 <= NOMINAL_CODE;
+      held4 <= NOMINAL_CODE;
+      last_step4 <= 1'b1;
+      search3 <= NOMINAL_CODE;
+      search4 <= NOMINAL_CODE;
+      search_sel <= 1'b0;
+      code_valid <= 1'b0;
+    end else begin
+      searching <= searching_next;
+      held <= held_next;
+      held3 <= held3_next;
+      held4 <= held4_next;
+      search3 <= next3;
+      search4 <= next4;
+
+      if (step4) begin
+        last_step4 <= 1'b1;
+      end else if (step3) begin
+        last_step4 <= 1'b0;
+      end
+
+      // with no code held, search_sel falls once the arrays are back at nominal
+      search_sel <= start | (search_sel & (searching | held | (search3 != NOMINAL_CODE)
+                                           | (search4 != NOMINAL_CODE)));
+      code_valid <= held_next & ~searching_next & (next3 == held3_next) & (next4 == held4_next);
+    end
+  end
 
 endmodule

@@ -20,9 +20,10 @@ done
 
 mkdir -p "$out"
 
-iverilog -g2012 -s orcbiquad_ctrl_cosim -o "$vvp_file" \
+iverilog -g2012 -s orcbiquad_ctrl_cosim -I "$root/rtl" -o "$vvp_file" \
   "$root/benches/cosim/orcbiquad_ctrl_cosim.sv" \
   "$root/rtl/orcbiquad_sync.sv" \
+  "$root/rtl/orcbiquad_search_choice.sv" \
   "$root/rtl/orcbiquad_ctrl.sv"
 
 # model card for the decks
