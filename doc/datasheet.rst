@@ -77,7 +77,7 @@ Block diagram
        mode, output held low when off
    * - orcbiquad_ctrl
      - 1
-     - Test sequencer and edge counter (SystemVerilog)
+     - Test sequencer, edge counter and code search (SystemVerilog)
 
 Pins
 ----
@@ -122,9 +122,15 @@ Pins
    * - osc_fail
      - out
      - the present run has no complete count
+   * - search_en
+     - static in
+     - test-mode runs choose and apply the tuning code on chip
+   * - code_valid
+     - out
+     - a searched code is held and applied
 
-osc_en, preset and comp connect the analog core to orcbiquad_ctrl and are not pins of
-the IP.
+osc_en, preset, comp, search_sel, search3 and search4 connect the analog core to
+orcbiquad_ctrl and are not pins of the IP.
 
 Operating conditions
 --------------------
@@ -310,6 +316,143 @@ codes.
 .. include:: datasheet_tables.rst
    :start-after: .. begin startup
    :end-before: .. end startup
+
+On-chip code search
+-------------------
+
+With search_en high, a test-mode run chooses the tuning code from its own count and
+applies it, so a part can be tuned in the system with no tester. orcbiquad_ctrl
+holds the searched code and drives it on search3 and search4, and a static CMOS
+multiplexer in the analog core (tune_mux) applies it to the arrays when search_sel
+is high and passes tune3 and tune4 otherwise. The multiplexer sits in the core
+because the logic's outputs are zero in every operating-point, AC and noise
+analysis, so every such bench runs with search_sel low and the pins in control.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 60
+
+   * - Port of orcbiquad_ctrl
+     - Direction
+     - Function
+   * - search_en
+     - static in
+     - the next test-mode run counts at the nominal code and its count sets the code
+   * - pd
+     - in, asynchronous
+     - clears the run as test_en low does, and keeps the held code
+   * - rst_n
+     - in, asynchronous
+     - clears the held code, search_sel and code_valid
+   * - search_sel
+     - out, to tune_mux
+     - 1 while a search runs or a code is held, and the arrays then follow search3
+       and search4; 0 after reset, when they follow tune3 and tune4
+   * - search3[3:0], search4[3:0]
+     - out, to tune_mux
+     - applied code of units 4 to 7 of Gm3 and Gm4, thermometer from bit 0, 0011
+       after reset
+   * - code_valid
+     - out
+     - the applied code equals the held code, and no search is running
+
+The search runs inside an ordinary test-mode run, timed as under Test mode in
+clk_ref edges from the synchronised rise of test_en. Every change of the applied
+code is one unit of one array on one clk_ref edge. When both arrays must move, they
+take turns, so no bias line takes the gate charge of two units in one cycle.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 60 40
+
+   * - Event
+     - clk_ref rising edge
+   * - the run is seen, search_sel rises and code_valid falls
+     - 2
+   * - the applied code steps to the nominal (6, 6), at most four units
+     - 3 to 6
+   * - gate opens, count as under Test mode
+     - 20 to 84
+   * - count_valid rises
+     - K = 87 to 89
+   * - count_valid seen high on two edges in a row, the chosen code becomes the
+       held code
+     - K + 3
+   * - the applied code steps to the held code, at most four units, and
+       code_valid rises on the edge that completes it (on K + 3 for (6, 6))
+     - K + 4 to K + 7
+   * - after osc_fail at edge 92, the applied code steps back to the held code
+     - 95 to 98
+
+A search therefore takes one count of about 92 us and then one unit per 1 us cycle,
+and code_valid rises at most 96 us after the synchronised test_en. test_en must stay
+high for at least three clk_ref cycles after count_valid rises, or the run counts
+as aborted. It is normally held until code_valid, so that the code is switched while
+the oscillator still runs, and may then fall.
+
+The choice is the tester procedure's own (search_code in model/orcbiquad/tester.py):
+the count is scaled by the oscillator ratio at the nominal code and the unit counts
+whose ideal ratio brings it closest to 2.0 MHz are taken. The search applies no
+count window, so a part below the window gets (8, 8) and one above it or saturated
+gets (4, 4). A count of zero chooses nothing and is treated as a failed run. The
+logic compares the count against thresholds that model/orcbiquad/search_thresholds.py
+computes from that function for every count and writes into
+rtl/orcbiquad_search_thresholds.svh. `make search-thresholds` rewrites the include,
+and `make oscillator-table` does so whenever it regenerates the table.
+
+The held code and code_valid are registers on clk_ref that only rst_n clears, so
+they outlive test_en low and pd, and a duty-cycled receiver searches once after
+reset. A run replaces the held code only when it ends with a valid count.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 33 33
+
+   * - Event
+     - Held code
+     - Applied code, search_sel, code_valid
+   * - rst_n low
+     - none
+     - 0011 and 0011, search_sel 0 so the pins act, code_valid 0
+   * - search run starts
+     - kept
+     - steps to (6, 6), search_sel 1, code_valid 0
+   * - run ends with a valid count of 1 or more
+     - the code chosen from the count
+     - steps to it, code_valid 1 once there
+   * - run ends with osc_fail or a count of 0, or test_en or pd falls before the
+       count is taken
+     - kept
+     - steps back to the held code, code_valid 1 once there; with no code held it
+       stays at (6, 6) and search_sel falls
+   * - pd, or test_en low, outside a search
+     - kept
+     - unchanged
+   * - run with search_en low
+     - kept
+     - unchanged, a held code stays applied
+
+The search's part of orcbiquad_ctrl runs on clk_ref alone. test_en and pd clear
+osc_en, count_valid, osc_fail and count without a clock, so each is sampled by one
+capture flop and the state machine reads only the captures. The choice is taken
+from the count on the first edge that sees count_valid and held there, and it is
+accepted only if count_valid is still high on the next edge, so a clear that races
+the first sample can lose a result but never leave a mixed code. For the same
+reason the count reaches the code register only after count_valid, as it reaches
+the count outputs. rst_n moves the arrays back to the pins at once, which can switch
+several units in one step.
+
+The logic bench checks the search against a reference model of its own in
+rtl/tb/orcbiquad_ctrl_tb.sv at every output strobe, with one unit per cycle and the
+turns of the two arrays checked on every step. It covers searches from the nominal
+and from a held code, a pd pulse with test mode off, a stopped comparator and an
+oscillation that dies in the gate after a good search, test_en dropped in the gate,
+pd and rst_n each asserted in one case per cycle 0 to 104 of a search, and a run
+with search_en low that leaves a held code applied. rtl/tb/orcbiquad_search_choice_tb.sv
+prints the code for every count from 0 to 1023, and benches/logic.py adds each
+disagreement with search_code to the failures figure. The run of benches/logic.py on
+these sources reads failures = 0 over 215 searches and 1975 code steps, with
+choice_disagreements = 0 and unknown_outputs = 0 (RTL in Icarus).
 
 Model against transistors
 -------------------------

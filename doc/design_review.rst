@@ -310,6 +310,22 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
      - counts 88 to 94 (ss) and 154 to 161 (ff), all inside the window, and f0
        at the chosen code 1.89 to 2.10 MHz. The count error reaches 5.59 percent
        in one sample at ss, listed in signoff/pending.
+   * - DR18
+     - serious
+     - If pd cleared the searched code, every wake-up of a duty-cycled receiver
+       would return to the nominal code, 1.71 MHz at ss before mismatch, and a new
+       search per burst would cost about 95 us of deaf, oscillating filter.
+     - The held code and code_valid are registers on clk_ref in orcbiquad_ctrl that
+       only rst_n clears. pd and test_en low clear the run but not the code, only a
+       run that ends with a valid count replaces it, and a failed or aborted run
+       steps the arrays back to it (doc/datasheet.rst, "On-chip code search").
+     - Row logic_bench (rtl/tb/orcbiquad_ctrl_tb.sv): a search, then a pd pulse with
+       the code unchanged; pd and rst_n each asserted in one case per cycle 0 to
+       104 of a search; a stopped comparator and an oscillation that dies in the
+       gate after a good search keep the held code; test_en dropped in the gate of
+       a search. Row logic_reset holds a code through pd and clears it with rst_n.
+     - met in RTL. failures = 0 over 215 searches, unknown_outputs = 0 (python3
+       benches/logic.py).
    * - DR21
      - serious
      - CI took 28 minutes on 8 cores and about 180 CPU-minutes, and the rows of

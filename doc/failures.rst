@@ -749,3 +749,12 @@ Why the stepping failed from the nodesets was not traced. The same deck without
 the nodesets, with KLU or the default solver, finds the operating point by dynamic
 gmin stepping. The loads and ngm decks now use no nodesets. (runs: bash .ci/run on a clean clone of b14a26d; the fault run's loads
 deck with ngspice alone, with and without the nodesets)
+
+Search logic on the old die
+---------------------------
+
+With the code search added, orcbiquad_ctrl grew from 39 to 74 flip-flops, and the
+stock flow stopped in global placement with a utilization of 117.9 percent, because
+the 3960 um2 of cells no longer fit the fixed 60 by 60 um core. The die is now 120
+by 120 um with a 100 by 100 um core, 46 percent filled by 4527 um2 of cells.
+(runs: python3 flow/run.py before and after the change)

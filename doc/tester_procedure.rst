@@ -234,6 +234,21 @@ not show a gain from the change, and the design of attempt 2 stands.
        copies), to cut the tail mirror's share of the ratio's spread. Not adopted.
      - 3.60 percent (sample 1), on draws that are not those of attempt 2
 
+On-chip search
+--------------
+
+A part can also choose and hold its own code (doc/datasheet.rst, "On-chip code
+search"). The search takes the same choice at the nominal code from the same table,
+but it applies no window: a count below the window gets (8, 8), one above it (4, 4),
+and a count of zero counts as a failed run. The tester's own steps are therefore the
+ones that screen a part, and they suit a system that stores the code and drives it
+on tune3 and tune4. The search suits a system that keeps no code of its own. It needs
+tune3 and tune4 held at the nominal 0011, so that the rise and fall of search_sel
+switch no unit. search_en is raised before test_en, and test_en is dropped once
+code_valid rises. The held code survives pd and test_en low, so a duty-cycled
+receiver searches once after reset, and only rst_n clears it and returns the arrays
+to the pins.
+
 osc_fail
 --------
 

@@ -19,9 +19,9 @@ export FAST_LIB_FILES = $(SKY130HD_LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
-# fixed die, about 60 % of the core filled
-export DIE_AREA = 0 0 80 80
-export CORE_AREA = 10 10 70 70
+# fixed die, about 45 % of the core filled
+export DIE_AREA = 0 0 120 120
+export CORE_AREA = 10 10 110 110
 export PLACE_DENSITY = 0.5
 
 # worst slack of each corner, beside the flow's own final report

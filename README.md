@@ -5,7 +5,10 @@ channel of an ultrasonic flow meter, on SKY130 1.8 V devices. It is centred at
 2.0 MHz with a Q of 3 and unity peak gain. The centre frequency is tuned by switching
 unit transconductors in the two integrators, four to eight units each. A test mode
 turns the filter into an oscillator and counts its frequency against a 1 MHz clock, so
-a production tester can choose the tuning code without an AC sweep.
+a production tester can choose the tuning code without an AC sweep. With search_en
+high, the logic chooses the code from the count itself, applies it one unit per
+clock cycle and holds it through power-down (doc/datasheet.rst, "On-chip code
+search").
 
 ```
                     tune3[3:0]                        tune4[3:0]
@@ -120,7 +123,8 @@ make test    # logic testbench, unit tests, then signoff run on every configurat
 `make sim BENCH=osc CORNER=ss_n40C_1v62` runs one bench at one corner. `make layout`
 draws gm_integrator into build/gds, `make flow` takes orcbiquad_ctrl through the
 stock OpenROAD flow, `make oscillator-table` regenerates the model's test-mode
-ratios and k_osc from its three corners, `make model-corners` holds the model's
+ratios and k_osc from its three corners together with the search's thresholds,
+which `make search-thresholds` rewrites alone, `make model-corners` holds the model's
 test mode against the transistors' at the corners and crossings
 (doc/model_corners.rst), and `make datasheet` regenerates the datasheet's tables and plots
 from a finished sign-off run. `make blocks` runs the block decks and `make
@@ -146,7 +150,7 @@ everything that failed is on signoff/pending.
 | cells/ | gm_unit, gm_integrator, cmfb, ngm, bias, comparator |
 | layout/ | klayout.db script that draws gm_integrator, and its PNG renderer |
 | top/ | the analog top level and the bench transducer model |
-| rtl/ | orcbiquad_ctrl, its synchroniser, its testbench and reset test |
+| rtl/ | orcbiquad_ctrl, its synchroniser, the search's choice and its generated thresholds, the testbenches |
 | flow/ | OpenROAD configuration, constraints and the flow bench |
 | benches/ | ngspice decks, the trim and model commands, block decks, d_cosim wrapper |
 | model/ | the filter model, measurements, the tester procedure and its oscillator table |
