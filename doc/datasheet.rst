@@ -454,6 +454,12 @@ disagreement with search_code to the failures figure. The run of benches/logic.p
 these sources reads failures = 0 over 215 searches and 1975 code steps, with
 choice_disagreements = 0 and unknown_outputs = 0 (RTL in Icarus).
 
+With the search, orcbiquad_ctrl holds 74 flip-flops in 4527 um2 of sky130hd cells
+on a 120 by 120 um die. Routed by the stock OpenROAD flow, it meets setup with 48.6
+ns and hold with 0.154 ns of slack over the slow and fast corners with a 5 percent
+derate, with no routing violation (`signoff sim signoff/orcbiquad.toml logic flow
+--samples 0`, flow bench).
+
 Model against transistors
 -------------------------
 
