@@ -48,12 +48,13 @@ test: cosim layout logic pytest
 corners: cosim layout
 	signoff run $(CONFIG)
 
-# block decks at the three corners: unit operating point, ngm ratio and ngm amplitude
+# block decks at the three corners: unit operating point, ngm ratio, ngm amplitude and the tuning mux
 blocks:
 	for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
 	  signoff sim benches/blocks/blocks.toml unit_op --corner $$corner --samples 0 --schematic --out build/blocks/unit_op_$$corner || exit 1; \
 	  signoff sim benches/blocks/blocks.toml ngm_ratio --corner $$corner --samples 0 --schematic --out build/blocks/ngm_ratio_$$corner || exit 1; \
 	  signoff sim benches/blocks/blocks.toml ngm_amplitude --corner $$corner --samples 0 --schematic --out build/blocks/ngm_amplitude_$$corner || exit 1; \
+	  signoff sim benches/blocks/blocks.toml tune_mux --corner $$corner --samples 0 --schematic --out build/blocks/tune_mux_$$corner || exit 1; \
 	done
 
 # threshold and current spread of each device geometry in the f0 path, two mismatch draws at each corner
