@@ -1,5 +1,6 @@
 orcbiquad test-mode start-up and oscillation amplitude
 .include harness/testmode.spice
+.include harness/search_outputs.spice
 
 * test enable, raised at 2.3 us and dropped at 30 us
 vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd} 30u {vdd} 30.002u 0)

@@ -43,9 +43,7 @@ actrl [d_clk_ref d_rst_n d_test_en d_pd d_search_en d_comp]
 + d_search_sel d_s33 d_s32 d_s31 d_s30 d_s43 d_s42 d_s41 d_s40 d_code_valid]
 + orcbiquad_ctrl_cosim
 adac [d_osc_en d_preset d_count_valid d_osc_fail d_count9 d_count8 d_count7
-+ d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0
-+ d_search_sel d_s33 d_s32 d_s31 d_s30 d_s43 d_s42 d_s41 d_s40 d_code_valid]
++ d_count6 d_count5 d_count4 d_count3 d_count2 d_count1 d_count0]
 + [osc_en preset count_valid osc_fail count9 count8 count7
-+ count6 count5 count4 count3 count2 count1 count0
-+ search_sel s33 s32 s31 s30 s43 s42 s41 s40 code_valid] dac_rail
++ count6 count5 count4 count3 count2 count1 count0] dac_rail
 ccount count0 0 1f
