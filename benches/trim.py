@@ -1,4 +1,5 @@
-"""Trim bench: count at nominal code in test mode, code choice, AC at both codes.
+"""Trim bench: count at nominal code in test mode, code choice, AC at both codes, and the
+code that the logic searched and applied in the same run.
 
 Run by sign-off once per corner, with SIGNOFF_HEADER, SIGNOFF_NETLIST and SIGNOFF_DIR set.
 """
@@ -48,6 +49,18 @@ def ac_f0(folder, n3, n4):
     return figures["f0_hz"]
 
 
+def searched_code(figures):
+    """Unit counts from the logic's search outputs, and whether both are thermometer codes."""
+    code = []
+    thermometer = True
+    for array in (3, 4):
+        bits = [int(figures[f"search{array}_{bit}"]) for bit in range(4)]
+        ones = sum(bits)
+        thermometer = thermometer and bits == [1] * ones + [0] * (4 - ones)
+        code.append(4 + ones)
+    return tuple(code), thermometer
+
+
 def main():
     folder = Path(os.environ["SIGNOFF_DIR"])
     counted = simulate(folder, "count", deck("trim_count.sp", "trim count at nominal code"))
@@ -71,6 +84,29 @@ def main():
     print(f"f0_nominal_hz = {f0_nominal:.6g}")
     print(f"f0_trimmed_hz = {f0_trimmed:.6g}")
     print(f"count_error_pct = {abs(frequency - f0_nominal) / f0_nominal * 100:.4g}")
+
+    # the logic's own choice, applied in the same run
+    if counted.get("code_valid") != 1:
+        raise measure.MeasureError("the logic raised no code_valid after the count")
+    for name in ("search_sel", "search_time_us", "f_search_osc_hz", "search_cm_excursion_mv"):
+        if name not in counted:
+            raise measure.MeasureError(f"the count run printed no {name}")
+    searched, thermometer = searched_code(counted)
+    known = {NOMINAL: f0_nominal, (n3, n4): f0_trimmed}
+    search_f0 = known[searched] if searched in known else ac_f0(folder, *searched)
+    search_osc_f0 = counted["f_search_osc_hz"] / tester.RATIO[searched]
+
+    # a searched code that is not a thermometer code, or is not applied, disagrees
+    disagreements = int(searched != (n3, n4) or not thermometer or counted["search_sel"] != 1)
+
+    print(f"search_n3 = {searched[0]}")
+    print(f"search_n4 = {searched[1]}")
+    print(f"search_disagreements = {disagreements}")
+    print(f"search_f0_hz = {search_f0:.6g}")
+    print(f"search_osc_hz = {counted['f_search_osc_hz']:.6g}")
+    print(f"search_osc_f0_hz = {search_osc_f0:.6g}")
+    print(f"search_cm_excursion_mv = {counted['search_cm_excursion_mv']:.4g}")
+    print(f"search_time_us = {counted['search_time_us']:.4g}")
     return 0
 
 
