@@ -85,7 +85,7 @@ if code_valid
   let search_time_us = (t_code - t_test)*1e6
   echo "search_time_us = $&search_time_us"
 
-* test-mode frequency over the last three periods, 1 us after code_valid
+* test-mode frequency over three periods from 1 us after code_valid
   let t_settled = t_code + 1u
   meas tran edge_first when v(comp)=half rise=1 td=$&t_settled
   meas tran edge_last when v(comp)=half rise=4 td=$&t_settled

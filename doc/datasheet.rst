@@ -311,6 +311,100 @@ codes.
    :start-after: .. begin startup
    :end-before: .. end startup
 
+Code search, analog side
+------------------------
+
+The tuning pins and the code that orcbiquad_ctrl searches meet in tune_mux, a static
+CMOS cell placed between the pins and units 4 to 7 of Gm3 and Gm4. With search_sel
+low the arrays follow tune3 and tune4, as in every AC, noise and operating-point
+bench, where the logic's outputs are held at zero. With search_sel high they follow
+search3 and search4. Each bit is an AND-OR-invert gate of three pairs (search_sel and
+the searched level, its inverse and the pin, the pin and the searched level) into
+an inverter that drives one unit's enable. The third pair holds a bit whose pin and
+searched level agree while search_sel changes, so with the pins at nominal (0011)
+the rise and fall of search_sel move no unit. The cell draws only leakage
+current.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 46 18 18 18
+
+   * - tune_mux, 5 fF on each output
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - output change while search_sel changes, pin and searched level agree (mV)
+     - 0.74
+     - 0.70
+     - 0.86
+   * - delay from search_sel to an output (ns)
+     - 2.19
+     - 3.21
+     - 1.70
+   * - supply current, static (nA)
+     - 10.3
+     - 9.7
+     - 11.2
+
+These are schematic figures of the block deck (`signoff sim
+benches/blocks/blocks.toml tune_mux --corner CORNER --samples 0 --schematic`).
+
+The logic applies its code while the oscillator still runs, one unit per clk_ref
+cycle, taking turns between the arrays. Each unit that turns on connects its own
+gate lines, held at vdd and vss while it is off, to the shared vbp, vbcas and cmfb
+lines, so every step moves the bias of both arrays for a moment. The table gives the
+peak common-mode excursion of both integrating nodes against vcm over the switch,
+with the test mode running, from the switch decks (code driven by bench sources from
+20 us) and from the trim bench (the logic's own search, from count_valid to 4 us
+after code_valid).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 22 26 16 14
+
+   * - Run
+     - Corner
+     - Code
+     - Excursion (mV)
+     - Limit (mV)
+   * - switch_up
+     - ss_n40C_1v62
+     - (6, 6) to (8, 8)
+     - 647.8
+     - 100
+   * - switch_down
+     - ff_125C_1v98
+     - (6, 6) to (4, 4)
+     - 58.6
+     - 100
+   * - trim
+     - tt_027C_1v80
+     - (6, 6), unchanged
+     - 4.3
+     - 100
+   * - trim
+     - ss_n40C_1v62
+     - (6, 6) to (8, 7)
+     - 577.7
+     - 100
+   * - trim
+     - ff_125C_1v98
+     - (6, 6) to (5, 4)
+     - 65.4
+     - 100
+
+At ss_n40C_1v62 the switch is not within its limit. One unit alone lifts vbp by 39
+mV and pulls vbcas down by 53 mV, and the common modes of the two nodes then swing
+in opposite directions. After the switch the test-mode frequency over the model's
+ratio at the new code reads 1.987 MHz (tt), 1.366 MHz (ss) and 1.965 MHz (ff),
+against 1.8 to 2.2 MHz, while the AC centre frequency at the searched code is
+1.9995, 1.9642 and 1.9219 MHz. The searched code is therefore right at every corner.
+At ss the oscillation has not recovered 4 us after code_valid, and it takes about 10
+us after the last step to settle at the new code. The search takes 92.7 (tt), 95.7
+(ss) and 94.7 us (ff) from test_en rising to code_valid. All figures are schematic
+(`signoff sim signoff/orcbiquad.toml switch_up --corner ss_n40C_1v62`, `switch_down
+--corner ff_125C_1v98` and `trim` at each corner).
+
 Model against transistors
 -------------------------
 

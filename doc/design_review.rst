@@ -465,3 +465,57 @@ row says model.
        whole number.
      - tests/test_tester.py (inside, both edges, outside both ends, garbled).
      - met.
+
+Findings for the code search
+----------------------------
+
+DR17 and DR20 come from the review of the on-chip code search. Figures are
+schematic, from runs of this step with the search logic of orcbiquad_ctrl in
+d_cosim.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 8 27 30 18 12
+
+   * - No.
+     - Severity
+     - Failing case
+     - Fix
+     - Test or run
+     - Status
+   * - DR17
+     - serious
+     - A pin-or-search mux inside the logic would sit behind d_cosim, whose outputs
+       are zero in .op, .ac and .noise, so units 4 to 7 would be off in every AC
+       bench and tune would read one f0 at all 25 codes, as in DR1.
+     - tune_mux, a static CMOS cell in the analog core between the tune pins and
+       the arrays. The logic drives only search_sel, low when idle, and the
+       searched code. A third pair in each bit keeps a bit whose pin and searched
+       level agree from glitching when search_sel changes (doc/failures.rst,
+       "Tuning mux glitch on select falling").
+     - ac and tune at the three corners with search_sel low, against the
+       clean-clone run of commit b2b250f (signoff sim signoff/orcbiquad.toml ac
+       tune at each corner). The trim bench prints the logic's code (search_n3,
+       search_n4) and search_disagreements.
+     - met. f0 reads 1999511 (tt), 1574887 (ss) and 2578231 Hz (ff) as before,
+       and every other ac and tune figure is within 8e-5 of its value there,
+       relative. The logic's code equals the tester procedure's at the three
+       corners: (6, 6), (8, 7) and (5, 4).
+   * - DR20
+     - serious
+     - Switching the array while the oscillator runs: the load gates of four
+       units at once would lift vbp by about 0.12 V and pull vbcas down by about
+       0.25 V, and at ss put the input pairs into triode with the ngm on node 1.
+     - The logic applies the searched code one unit per clk_ref cycle, taking
+       turns between the arrays, Gm3 first.
+     - switch_up (six and six to eight and eight at ss_n40C_1v62) and
+       switch_down (six and six to four and four at ff_125C_1v98), rows
+       switch_common_mode_up and switch_common_mode_down. search_common_mode and
+       search_osc_f0 of the trim bench at the three corners.
+     - not met at ss. switch_down reads 58.6 mV at ff and the trim bench 4.3
+       (tt) and 65.4 mV (ff). At ss one unit alone lifts vbp by 39 mV and pulls
+       vbcas down by 53 mV, and the common modes swing by up to 647.8 mV
+       (switch_up) and 577.7 mV (trim), after which the test-mode frequency over
+       the model's ratio reads 1.366 MHz against 1.8 to 2.2 (doc/failures.rst,
+       "Code switch while oscillating at the slow corner"). The fix lies in
+       gm_unit or bias.

@@ -749,3 +749,47 @@ Why the stepping failed from the nodesets was not traced. The same deck without
 the nodesets, with KLU or the default solver, finds the operating point by dynamic
 gmin stepping. The loads and ngm decks now use no nodesets. (runs: bash .ci/run on a clean clone of b14a26d; the fault run's loads
 deck with ngspice alone, with and without the nodesets)
+
+Tuning mux glitch on select falling
+-----------------------------------
+
+The first tune_mux was an AND-OR-invert of sel with the searched level and of its
+inverse selb with the pin, into an inverter. When sel fell, the searched term turned
+off an inverter delay before the pin term turned on, so a bit whose pin and searched
+level were both high fell to vss for a moment. The logic lowers search_sel with
+both the pins and the searched code at nominal (0011), so the four units on at
+nominal in Gm3 and Gm4 would have been switched off and on together, the event that
+DR20 forbids. In the tune_mux block deck such an output fell from vdd to -8.5 mV
+(tt), 1.507 V (ss) and 19.5 mV (ff). Each bit now has the consensus term pin and
+search as a third pair, which holds the output while sel and selb cross, and the
+glitch reads 0.7 to 0.9 mV at the three corners. The same deck read 1.7 uA of
+leakage at ff_125C_1v98 for the first cut and 0.9 uA with the third pair at
+l=0.15, so every device is now l=0.5, which gives 11 nA at the cost of 3.2 ns of
+delay at ss. (run: signoff sim benches/blocks/blocks.toml
+tune_mux --corner CORNER --samples 0 --schematic at the three corners)
+
+Code switch while oscillating at the slow corner
+------------------------------------------------
+
+The switch_up deck steps the oscillating filter from six and six to eight and eight
+units at ss_n40C_1v62, one unit per clk_ref cycle from 20 us, Gm3 first. The first
+unit alone lifted vbp from 0.329 to 0.368 V and pulled vbcas down by 53 mV within
+30 ns, and within 0.35 us node 2's common mode fell by 259 mV and node 1's rose by
+181 mV. The common modes then swung in opposite directions at each later step, up
+to 648 mV from vcm, and 3 us after the last step the oscillation had grown to 270
+mV peak at 0.93 MHz. In a copy of the deck run to 44 us, both common modes were back
+within 13 mV of vcm 7 us after the last step, and the oscillation settled at 97 mV
+and 1.92 MHz (2.08 MHz over the model's ratio at eight and eight) about 10 us after
+it. An enabled unit connects its own gate lines, held at vdd (loads) and vss
+(cascode) while it is off, to the shared vbp, vbcas and cmfb lines, and the charge
+they share moves the bias of every unit in both arrays at once. One unit per cycle
+(DR20) spreads the four units in time but does not bound the step that one unit
+makes. The trim bench at ss_n40C_1v62, where the logic moves from (6, 6) to (8, 7),
+reads 577.7 mV and a test-mode frequency over the model's ratio of 1.366 MHz 1 to 3
+us after code_valid. The switch_down deck, from six and six to four and four units
+at ff_125C_1v98, reads 58.6 mV, with shifts of 7.1 mV on vbp and 6.1 mV on vbcas.
+Not fixed. The remedy lies in the units' enable switches or in the drive of the
+bias lines, in gm_unit and bias. (runs:
+signoff sim signoff/orcbiquad.toml switch_up --corner ss_n40C_1v62 and switch_down
+--corner ff_125C_1v98; signoff sim signoff/orcbiquad.toml trim --corner
+ss_n40C_1v62)

@@ -143,7 +143,7 @@ everything that failed is on signoff/pending.
 
 | Folder | Contents |
 |---|---|
-| cells/ | gm_unit, gm_integrator, cmfb, ngm, bias, comparator |
+| cells/ | gm_unit, gm_integrator, cmfb, ngm, bias, comparator, tune_mux |
 | layout/ | klayout.db script that draws gm_integrator, and its PNG renderer |
 | top/ | the analog top level and the bench transducer model |
 | rtl/ | orcbiquad_ctrl, its synchroniser, its testbench and reset test |
