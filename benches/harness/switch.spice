@@ -43,6 +43,7 @@ echo "vbp_shift_mv = $&vbp_shift_mv"
 echo "vbcas_shift_mv = $&vbcas_shift_mv"
 
 * oscillation before and after, node 1 amplitude and comparator period
+* One period after the switch, which still fits at four and four units at ss.
 let vd1 = v(outp)-v(outn)
 meas tran before_pp pp vd1 from=18u to=20u
 meas tran after_pp pp vd1 from=25u to=26u
@@ -53,9 +54,9 @@ echo "amp_after_mvpk = $&amp_after_mvpk"
 meas tran before_first when v(comp)=half rise=1 td=17u
 meas tran before_last when v(comp)=half rise=5 td=17u
 meas tran after_first when v(comp)=half rise=1 td=23.5u
-meas tran after_last when v(comp)=half rise=3 td=23.5u
+meas tran after_last when v(comp)=half rise=2 td=23.5u
 let f_before_hz = 4/(before_last - before_first)
-let f_after_hz = 2/(after_last - after_first)
+let f_after_hz = 1/(after_last - after_first)
 echo "f_before_hz = $&f_before_hz"
 echo "f_after_hz = $&f_after_hz"
 rusage all
