@@ -372,6 +372,21 @@ after code_valid).
      - (6, 6) to (8, 8)
      - 647.8
      - 100
+   * - switch_up
+     - tt_027C_1v80
+     - (6, 6) to (8, 8)
+     - 271.3
+     -
+   * - switch_up
+     - ff_125C_1v98
+     - (6, 6) to (8, 8)
+     - 292.8
+     -
+   * - switch_down
+     - ss_n40C_1v62
+     - (6, 6) to (4, 4)
+     - 27.5
+     -
    * - switch_down
      - ff_125C_1v98
      - (6, 6) to (4, 4)
@@ -393,17 +408,19 @@ after code_valid).
      - 65.4
      - 100
 
-At ss_n40C_1v62 the switch is not within its limit. One unit alone lifts vbp by 39
-mV and pulls vbcas down by 53 mV, and the common modes of the two nodes then swing
-in opposite directions. After the switch the test-mode frequency over the model's
+The rows hold switch_up at ss_n40C_1v62, switch_down at ff_125C_1v98 and the trim
+bench at every corner, and a run with no limit lies outside them. A step up is not within 100 mV at any corner. At
+ss_n40C_1v62 one unit alone lifts vbp by 39 mV and pulls vbcas down by 53 mV, and
+the common modes of the two nodes then swing in opposite directions. A step down
+moves vbp by 7 mV or less. After the switch the test-mode frequency over the model's
 ratio at the new code reads 1.987 MHz (tt), 1.366 MHz (ss) and 1.965 MHz (ff),
 against 1.8 to 2.2 MHz, while the AC centre frequency at the searched code is
 1.9995, 1.9642 and 1.9219 MHz. The searched code is therefore right at every corner.
 At ss the oscillation has not recovered 4 us after code_valid, and it takes about 10
 us after the last step to settle at the new code. The search takes 92.7 (tt), 95.7
 (ss) and 94.7 us (ff) from test_en rising to code_valid. All figures are schematic
-(`signoff sim signoff/orcbiquad.toml switch_up --corner ss_n40C_1v62`, `switch_down
---corner ff_125C_1v98` and `trim` at each corner).
+(`signoff sim signoff/orcbiquad.toml switch_up`, `switch_down` and `trim` at each
+corner).
 
 Model against transistors
 -------------------------

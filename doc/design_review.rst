@@ -516,6 +516,8 @@ d_cosim.
        (tt) and 65.4 mV (ff). At ss one unit alone lifts vbp by 39 mV and pulls
        vbcas down by 53 mV, and the common modes swing by up to 647.8 mV
        (switch_up) and 577.7 mV (trim), after which the test-mode frequency over
-       the model's ratio reads 1.366 MHz against 1.8 to 2.2 (doc/failures.rst,
-       "Code switch while oscillating at the slow corner"). The fix lies in
-       gm_unit or bias.
+       the model's ratio reads 1.366 MHz against 1.8 to 2.2. Every step up
+       misses, 271.3 mV at tt and 292.8 mV at ff in switch_up, because a unit
+       that turns on shares its gate lines' charge with vbp, vbcas and the cmfb
+       line (doc/failures.rst, "Code switch while oscillating at the slow
+       corner"). The fix lies in gm_unit or bias.

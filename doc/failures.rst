@@ -786,10 +786,12 @@ they share moves the bias of every unit in both arrays at once. One unit per cyc
 (DR20) spreads the four units in time but does not bound the step that one unit
 makes. The trim bench at ss_n40C_1v62, where the logic moves from (6, 6) to (8, 7),
 reads 577.7 mV and a test-mode frequency over the model's ratio of 1.366 MHz 1 to 3
-us after code_valid. The switch_down deck, from six and six to four and four units
-at ff_125C_1v98, reads 58.6 mV, with shifts of 7.1 mV on vbp and 6.1 mV on vbcas.
-Not fixed. The remedy lies in the units' enable switches or in the drive of the
+us after code_valid. The switch_up deck reads 271.3 mV at tt_027C_1v80 and 292.8 mV
+at ff_125C_1v98, with vbp lifted by 49 and 46 mV, so a step up misses at every
+corner. A step down takes little charge from the lines, because a unit that turns off
+only opens its switches and pulls its own gate lines to the rails. The switch_down
+deck reads 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
+7.1 and 5.2 mV. Not fixed. The remedy lies in the units' enable switches or in the drive of the
 bias lines, in gm_unit and bias. (runs:
-signoff sim signoff/orcbiquad.toml switch_up --corner ss_n40C_1v62 and switch_down
---corner ff_125C_1v98; signoff sim signoff/orcbiquad.toml trim --corner
-ss_n40C_1v62)
+signoff sim signoff/orcbiquad.toml switch_up and switch_down at each corner, trim
+--corner ss_n40C_1v62)
