@@ -28,7 +28,7 @@ xb43 sel selb pin4_3 search4_3 tune4_3 vdd vss tune_mux_bit
 .subckt tune_mux_bit sel selb pin search out vdd vss
 
 * pull-down, three pairs in parallel
-xna outb sel na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; narrowest drawable gate, and l=0.5 cuts the whole mux's leakage at ff and 125 c from 0.9 ua to 11 na
+xna outb sel na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; narrowest drawable gate, and l=0.5 cuts the whole mux's leakage at ff and 125 c from 0.9 ua to 1.4 na
 xnb na search vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnc outb selb nc vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xnd nc pin vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4

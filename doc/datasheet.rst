@@ -342,9 +342,9 @@ current.
      - 3.21
      - 1.70
    * - supply current, static (nA)
-     - 10.3
-     - 9.7
-     - 11.2
+     - 0.68
+     - 0.69
+     - 1.39
 
 These are schematic figures of the block deck (`signoff sim
 benches/blocks/blocks.toml tune_mux --corner CORNER --samples 0 --schematic`).

@@ -759,12 +759,12 @@ off an inverter delay before the pin term turned on, so a bit whose pin and sear
 level were both high fell to vss for a moment. The logic lowers search_sel with
 both the pins and the searched code at nominal (0011), so the four units on at
 nominal in Gm3 and Gm4 would have been switched off and on together, the event that
-DR20 forbids. In the tune_mux block deck such an output fell from vdd to -8.5 mV
-(tt), 1.507 V (ss) and 19.5 mV (ff). Each bit now has the consensus term pin and
+DR20 forbids. In the tune_mux block deck such an output fell from vdd to -8.0 mV
+(tt), 1.558 V (ss) and 19.2 mV (ff). Each bit now has the consensus term pin and
 search as a third pair, which holds the output while sel and selb cross, and the
-glitch reads 0.7 to 0.9 mV at the three corners. The same deck read 1.7 uA of
-leakage at ff_125C_1v98 for the first cut and 0.9 uA with the third pair at
-l=0.15, so every device is now l=0.5, which gives 11 nA at the cost of 3.2 ns of
+glitch reads 0.7 to 0.9 mV at the three corners. The same deck read 1.72 uA of
+leakage at ff_125C_1v98 for the first cut and 0.89 uA with the third pair at
+l=0.15, so every device is now l=0.5, which gives 1.4 nA at the cost of 3.2 ns of
 delay at ss. (run: signoff sim benches/blocks/blocks.toml
 tune_mux --corner CORNER --samples 0 --schematic at the three corners)
 

@@ -3,7 +3,7 @@ tune_mux check
 vdd vdd 0 {vdd}
 
 * select from the logic, 2 ns edges as its dac bridge
-vsel sel 0 pwl(0 0 20n 0 22n {vdd} 70n {vdd} 72n 0)
+vsel sel 0 pwl(0 0 20n 0 22n {vdd} 520n {vdd} 522n 0)
 
 * pins 0011 on both arrays, searched code 0111 and 0001, so that every pair of
 * levels is on some bit
@@ -39,13 +39,13 @@ ct43 t43 0 5f
 
 .control
 set num_threads=1
-tran 0.01n 120n 0 0.01n
+tran 0.01n 1000n 0 0.02n
 let supply = @vdd[dc]
 let half = supply/2
 
 * outputs whose pin and searched level agree must not move
-meas tran high_low min v(t30) from=10n to=120n
-meas tran low_high max v(t33) from=10n to=120n
+meas tran high_low min v(t30) from=10n to=1000n
+meas tran low_high max v(t33) from=10n to=1000n
 let glitch_mv = 1e3*max(supply - high_low, low_high)
 echo "glitch_mv = $&glitch_mv"
 
@@ -56,8 +56,10 @@ let delay_ns = 1e9*max(rise_ns, fall_ns)
 echo "delay_ns = $&delay_ns"
 
 * static current with either select
-meas tran idd_search avg i(vdd) from=50n to=65n
-meas tran idd_pins avg i(vdd) from=100n to=115n
+* The stacks' inner nodes settle through off devices for a few hundred ns at
+* nanoamps, so the windows sit at the end of each half.
+meas tran idd_search avg i(vdd) from=400n to=500n
+meas tran idd_pins avg i(vdd) from=900n to=1000n
 let idd_na = 1e9*max(abs(idd_search), abs(idd_pins))
 echo "idd_na = $&idd_na"
 .endc
