@@ -791,7 +791,10 @@ at ff_125C_1v98, with vbp lifted by 49 and 46 mV, so a step up misses at every
 corner. A step down takes little charge from the lines, because a unit that turns off
 only opens its switches and pulls its own gate lines to the rails. The switch_down
 deck reads 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
-7.1 and 5.2 mV. Not fixed. The remedy lies in the units' enable switches or in the drive of the
-bias lines, in gm_unit and bias. (runs:
+7.1 and 5.2 mV. In a scratch copy of the top level with ideal 200 pF capacitors
+on vbp and vbcas, switch_up at ss_n40C_1v62 moved vbp by 5 mV and read 111.2 mV, so
+the two bias lines carry most of the excursion. The rest was not traced. Not
+fixed. The remedy lies in the units' enable switches
+or in the drive of the bias lines, in gm_unit and bias. (runs:
 signoff sim signoff/orcbiquad.toml switch_up and switch_down at each corner, trim
 --corner ss_n40C_1v62)
