@@ -1,4 +1,4 @@
-* code switch in test mode, the rest of the switch decks; the code steps at 20 to 23 us
+* code switch in test mode, shared by the switch decks, whose code steps at 20 to 23 us
 
 * test enable, raised once, search off so that the logic leaves the code to the bench
 vtest test_drive 0 pwl(0 0 2.3u 0 2.302u {vdd})
