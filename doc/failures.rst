@@ -758,3 +758,52 @@ stock flow stopped in global placement with a utilization of 117.9 percent, beca
 the 3960 um2 of cells no longer fit the fixed 60 by 60 um core. The die is now 120
 by 120 um with a 100 by 100 um core, 46 percent filled by 4527 um2 of cells.
 (runs: python3 flow/run.py before and after the change)
+
+Tuning mux glitch on select falling
+-----------------------------------
+
+The first tune_mux was an AND-OR-invert of sel with the searched level and of its
+inverse selb with the pin, into an inverter. When sel fell, the searched term turned
+off an inverter delay before the pin term turned on, so a bit whose pin and searched
+level were both high fell to vss for a moment. The logic lowers search_sel with
+both the pins and the searched code at nominal (0011), so the four units on at
+nominal in Gm3 and Gm4 would have been switched off and on together, the event that
+DR20 forbids. In the tune_mux block deck such an output fell from vdd to -8.0 mV
+(tt), 1.558 V (ss) and 19.2 mV (ff). Each bit now has the consensus term pin and
+search as a third pair, which holds the output while sel and selb cross, and the
+glitch reads 0.7 to 0.9 mV at the three corners. The same deck read 1.72 uA of
+leakage at ff_125C_1v98 for the first cut and 0.89 uA with the third pair at
+l=0.15, so every device is now l=0.5, which gives 1.4 nA at the cost of 3.2 ns of
+delay at ss. (run: signoff sim benches/blocks/blocks.toml
+tune_mux --corner CORNER --samples 0 --schematic at the three corners)
+
+Code switch while oscillating at the slow corner
+------------------------------------------------
+
+The switch_up deck steps the oscillating filter from six and six to eight and eight
+units at ss_n40C_1v62, one unit per clk_ref cycle from 20 us, Gm3 first. The first
+unit alone lifted vbp from 0.329 to 0.368 V and pulled vbcas down by 53 mV within
+30 ns, and within 0.35 us node 2's common mode fell by 259 mV and node 1's rose by
+181 mV. The common modes then swung in opposite directions at each later step, up
+to 648 mV from vcm, and 3 us after the last step the oscillation had grown to 270
+mV peak at 0.93 MHz. In a copy of the deck run to 44 us, both common modes were back
+within 13 mV of vcm 7 us after the last step, and the oscillation settled at 97 mV
+and 1.92 MHz (2.08 MHz over the model's ratio at eight and eight) about 10 us after
+it. An enabled unit connects its own gate lines, held at vdd (loads) and vss
+(cascode) while it is off, to the shared vbp, vbcas and cmfb lines, and the charge
+they share moves the bias of every unit in both arrays at once. One unit per cycle
+(DR20) spreads the four units in time but does not bound the step that one unit
+makes. The trim bench at ss_n40C_1v62, where the logic moves from (6, 6) to (8, 7),
+reads 577.7 mV and a test-mode frequency over the model's ratio of 1.366 MHz 1 to 3
+us after code_valid. The switch_up deck reads 271.3 mV at tt_027C_1v80 and 292.8 mV
+at ff_125C_1v98, with vbp lifted by 49 and 46 mV, so a step up misses at every
+corner. A step down takes little charge from the lines, because a unit that turns off
+only opens its switches and pulls its own gate lines to the rails. The switch_down
+deck reads 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
+7.1 and 5.2 mV. In a scratch copy of the top level with ideal 200 pF capacitors
+on vbp and vbcas, switch_up at ss_n40C_1v62 moved vbp by 5 mV and read 111.2 mV, so
+the two bias lines carry most of the excursion. The rest was not traced. Not
+fixed. The remedy lies in the units' enable switches
+or in the drive of the bias lines, in gm_unit and bias. (runs:
+signoff sim signoff/orcbiquad.toml switch_up and switch_down at each corner, trim
+--corner ss_n40C_1v62)
