@@ -1,23 +1,23 @@
 * tuning code select, the pins or the searched code, static cmos
 .subckt tune_mux sel pin3_0 pin3_1 pin3_2 pin3_3 pin4_0 pin4_1 pin4_2 pin4_3
 + search3_0 search3_1 search3_2 search3_3 search4_0 search4_1 search4_2 search4_3
-+ tune3_0 tune3_1 tune3_2 tune3_3 tune4_0 tune4_1 tune4_2 tune4_3 vbp vdd vss
++ tune3_0 tune3_1 tune3_2 tune3_3 tune4_0 tune4_1 tune4_2 tune4_3 vbn vbcas vbp vcmfb1 vcmfb2 vdd vss
 
 * select inverter
 xselp selb sel vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xseln selb sel vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
 * gm3 array
-xb30 sel selb pin3_0 search3_0 tune3_0 vbp vdd vss tune_mux_bit
-xb31 sel selb pin3_1 search3_1 tune3_1 vbp vdd vss tune_mux_bit
-xb32 sel selb pin3_2 search3_2 tune3_2 vbp vdd vss tune_mux_bit
-xb33 sel selb pin3_3 search3_3 tune3_3 vbp vdd vss tune_mux_bit
+xb30 sel selb pin3_0 search3_0 tune3_0 vbn vbcas vbp vcmfb2 vdd vss tune_mux_bit
+xb31 sel selb pin3_1 search3_1 tune3_1 vbn vbcas vbp vcmfb2 vdd vss tune_mux_bit
+xb32 sel selb pin3_2 search3_2 tune3_2 vbn vbcas vbp vcmfb2 vdd vss tune_mux_bit
+xb33 sel selb pin3_3 search3_3 tune3_3 vbn vbcas vbp vcmfb2 vdd vss tune_mux_bit
 
 * gm4 array
-xb40 sel selb pin4_0 search4_0 tune4_0 vbp vdd vss tune_mux_bit
-xb41 sel selb pin4_1 search4_1 tune4_1 vbp vdd vss tune_mux_bit
-xb42 sel selb pin4_2 search4_2 tune4_2 vbp vdd vss tune_mux_bit
-xb43 sel selb pin4_3 search4_3 tune4_3 vbp vdd vss tune_mux_bit
+xb40 sel selb pin4_0 search4_0 tune4_0 vbn vbcas vbp vcmfb1 vdd vss tune_mux_bit
+xb41 sel selb pin4_1 search4_1 tune4_1 vbn vbcas vbp vcmfb1 vdd vss tune_mux_bit
+xb42 sel selb pin4_2 search4_2 tune4_2 vbn vbcas vbp vcmfb1 vdd vss tune_mux_bit
+xb43 sel selb pin4_3 search4_3 tune4_3 vbn vbcas vbp vcmfb1 vdd vss tune_mux_bit
 
 .ends tune_mux
 
@@ -25,7 +25,7 @@ xb43 sel selb pin4_3 search4_3 tune4_3 vbp vdd vss tune_mux_bit
 * The third term (pin and search) holds the output while sel and selb cross. Without
 * it a bit whose pin and searched level are both high fell to vss for a moment when
 * sel fell, which switched off every unit on at nominal code at once.
-.subckt tune_mux_bit sel selb pin search out vbp vdd vss
+.subckt tune_mux_bit sel selb pin search out vbn vbcas vbp vcmfb vdd vss
 
 * pull-down, three pairs in parallel
 xna outb sel na vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; narrowest drawable gate, and l=0.5 cuts the whole mux's leakage at ff and 125 c from 0.9 ua to 1.4 na
@@ -43,12 +43,25 @@ xpd pc pin pa vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 p
 xpe outb pin pc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 xpf outb search pc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* output inverter, rising edge slowed
-* A unit turning on shares its gate lines' charge with vbp and vbcas. The rise is
-* spread over about 0.6 us so that the charge enters slower than the common-mode
-* loops respond; the fall, which takes little charge, stays fast.
-xstarve ps vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; a fifth of a fixed-load finger, about 0.13 ua
-xop out outb ps vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* output inverter
+xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; one unit's seven enable gates, about 4 ff, switch within 3 ns at ss against a 1 us step
 xon out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xslow out vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5   ; 50 ff with the enable gates sets the rise
+
+
+* turn-on charge cancellation
+* A unit turning on pulls its load gates down from vdd and its tail and cascode
+* gates up from vss onto the shared lines. Gates of the same device types on each
+* line, whose channels are driven the other way by the enable and its inverse,
+* return about the same charge on the same edge.
+xcinp outc out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; about 10 ns fall into the pmos gates at ss
+xcinn outc out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xcbp1 outc vbp outc outc sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fixed-load fingers, saturated in the unit, so fewer here
+xcbp2 outc vbp outc outc sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xcbp3 outc vbp outc outc sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccf1 outc vcmfb outc outc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; controlled-load fingers
+xccf2 outc vcmfb outc outc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccf3 outc vcmfb outc outc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccas out vbcas out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; one of the two cascode fingers
+xctail out vbn out vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58   ; tail finger, narrower for its saturation
+
 .ends tune_mux_bit

@@ -31,7 +31,7 @@ xcomp outp outn comp osc_en vbn vdd vss comparator
 * tuning code, the pins or the searched code
 xmux search_sel tune3_0 tune3_1 tune3_2 tune3_3 tune4_0 tune4_1 tune4_2 tune4_3
 + search3_0 search3_1 search3_2 search3_3 search4_0 search4_1 search4_2 search4_3
-+ units3_0 units3_1 units3_2 units3_3 units4_0 units4_1 units4_2 units4_3 vbp vdd vss tune_mux
++ units3_0 units3_1 units3_2 units3_3 units4_0 units4_1 units4_2 units4_3 vbn vbcas vbp vcmfb1 vcmfb2 vdd vss tune_mux
 
 * gm1 and gm2 unit wires, 1 ff an input and 1.5 ff an output a unit
 cu1p outp vss 8f
