@@ -50,18 +50,25 @@ xon out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4
 
 * turn-on charge cancellation
 * A unit turning on pulls its load gates down from vdd and its tail and cascode
-* gates up from vss onto the shared lines. Gates of the same device types on each
-* line, whose channels are driven the other way by the enable and its inverse,
-* return about the same charge on the same edge.
-xcinp outc out vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; about 10 ns fall into the pmos gates at ss
-xcinn outc out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xcbp1 outc vbp outc outc sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the fixed-load fingers, which are saturated in the unit
-xcbp2 outc vbp outc outc sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xccf1 outc vcmfb outc outc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; controlled-load fingers
-xccf2 outc vcmfb outc outc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xccf3 outc vcmfb outc outc sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xccas1 out vbcas out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; the two cascode fingers
-xccas2 out vbcas out vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xctail out vbn out vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58   ; tail finger, narrower for its saturation
+* gates up from vss onto the shared lines, and gives nothing back when it turns off.
+* Gates of the same device types on each line, whose channels are driven the other
+* way, return about the same charge on the turn-on edge. Their drivers are starved
+* on the turn-off edge, so that the charge they take back then enters the lines
+* over about a microsecond, slower than the common-mode loops respond.
+xdnp downs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; half a fixed-load finger, about 0.3 ua
+xdnq down out downs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdnn down out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; fast fall with the unit's own switches
+xupp up outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; fast rise with the unit's own switches
+xupq up outb ups vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xupn ups vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; a tail at l=8, about 0.1 ua
+
+xcbp1 down vbp down down sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the fixed-load fingers, which are saturated in the unit
+xcbp2 down vbp down down sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xccf1 down vcmfb down down sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; controlled-load fingers
+xccf2 down vcmfb down down sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccf3 down vcmfb down down sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xccas1 up vbcas up vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; the two cascode fingers
+xccas2 up vbcas up vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xctail up vbn up vss sky130_fd_pr__nfet_01v8 w=2.5 l=2 ad=0.73 as=0.73 pd=5.58 ps=5.58   ; tail finger, narrower for its saturation
 
 .ends tune_mux_bit

@@ -24,8 +24,15 @@ vs41 s41 0 0
 vs42 s42 0 0
 vs43 s43 0 0
 
+* bias lines near their levels in the filter
+vbn vbn 0 0.68
+vbcas vbcas 0 1.2
+vbp vbp 0 0.55
+vcmfb1 vcmfb1 0 0.74
+vcmfb2 vcmfb2 0 0.74
+
 xdut sel p30 p31 p32 p33 p40 p41 p42 p43 s30 s31 s32 s33 s40 s41 s42 s43
-+ t30 t31 t32 t33 t40 t41 t42 t43 vdd 0 tune_mux
++ t30 t31 t32 t33 t40 t41 t42 t43 vbn vbcas vbp vcmfb1 vcmfb2 vdd 0 tune_mux
 
 * one unit's enable gates and wire on each output
 ct30 t30 0 5f
