@@ -44,17 +44,14 @@ xpe outb pin pc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26
 xpf outb search pc vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 * output inverter
-xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; one unit's seven enable gates, about 4 ff, switch within 3 ns at ss against a 1 us step
+xop out outb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 ad=0.24 as=0.24 pd=2.26 ps=2.26   ; one unit's seven enable gates and the cancelling drivers, about 20 ff, switch within 5 ns at ss against a 1 us step
 xon out outb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.12 as=0.12 pd=1.4 ps=1.4
 
-
 * turn-on charge cancellation
-* A unit turning on pulls its load gates down from vdd and its tail and cascode
-* gates up from vss onto the shared lines, and gives nothing back when it turns off.
-* Gates of the same device types on each line, whose channels are driven the other
-* way, return about the same charge on the turn-on edge. Their drivers are starved
-* on the turn-off edge, so that the charge they take back then enters the lines
-* over about a microsecond, slower than the common-mode loops respond.
+* A unit that turns on shares its gate lines' charge with vbp, vbcas, vbn and the
+* cmfb line, and gives none back when it turns off. Gates of its own device types,
+* with channels driven the other way, cancel that charge on the turn-on edge, and
+* their drivers are starved on the turn-off edge so that it returns over about 1 us.
 xdnp downs vbp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=8 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; half a fixed-load finger, about 0.3 ua
 xdnq down out downs vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdnn down out vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; fast fall with the unit's own switches
@@ -62,7 +59,7 @@ xupp up outb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 p
 xupq up outb ups vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xupn ups vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.12 as=0.12 pd=1.4 ps=1.4   ; a tail at l=8, about 0.1 ua
 
-xcbp1 down vbp down down sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the fixed-load fingers, which are saturated in the unit
+xcbp1 down vbp down down sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the fixed-load fingers, as the unit's are saturated, in an n-well on down
 xcbp2 down vbp down down sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xccf1 down vcmfb down down sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; controlled-load fingers
 xccf2 down vcmfb down down sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58

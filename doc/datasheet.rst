@@ -471,14 +471,25 @@ search3 and search4. Each bit is an AND-OR-invert gate of three pairs (search_se
 the searched level, its inverse and the pin, the pin and the searched level) into
 an inverter that drives one unit's enable. The third pair holds a bit whose pin and
 searched level agree while search_sel changes, so with the pins at nominal (0011)
-the rise and fall of search_sel move no unit. The cell draws only leakage
-current.
+the rise and fall of search_sel move no unit.
+
+A unit that turns on connects its own gate lines, held at vdd and vss while it is
+off, to the shared vbp, vbcas, vbn and cmfb lines, and shares their charge with
+every other unit. Each bit therefore also carries gates of the unit's own device
+types on those lines, two fixed-load fingers on vbp, three controlled-load fingers
+on the cmfb line of its array, two cascode fingers on vbcas and a tail finger on
+vbn. Their channels are driven the other way on the turn-on edge, so they return
+about the charge that the unit takes, and the cancellation follows the corners as
+the unit's own devices do. A unit that turns off gives nothing back to the lines,
+so the drivers of these channels are starved on the turn-off edge, from vbp and vbn,
+and the cancelled charge returns over about a microsecond, slower than the
+common-mode loops respond. The cell draws only leakage current.
 
 .. list-table::
    :header-rows: 1
    :widths: 46 18 18 18
 
-   * - tune_mux, 5 fF on each output
+   * - tune_mux, 5 fF on each output, bias lines from sources
      - tt_027C_1v80
      - ss_n40C_1v62
      - ff_125C_1v98

@@ -523,17 +523,20 @@ d_cosim.
        units at once would lift vbp by about 0.12 V and pull vbcas down by about
        0.25 V, and at ss put the input pairs into triode with the ngm on node 1.
      - The logic applies the searched code one unit per clk_ref cycle, taking
-       turns between the arrays, Gm3 first.
+       turns between the arrays, Gm3 first. Each tune_mux bit cancels the charge
+       that its unit's gate lines share with vbp, vbcas, vbn and the cmfb line on
+       the turn-on edge, with gates of the unit's own device types whose channels
+       move the other way, and takes it back slowly on the turn-off edge. A slowed
+       enable was tried first and made tt and ff worse (doc/failures.rst, "Code
+       switch while oscillating at the slow corner").
      - switch_up (six and six to eight and eight at ss_n40C_1v62) and
        switch_down (six and six to four and four at ff_125C_1v98), rows
-       switch_common_mode_up and switch_common_mode_down. search_common_mode and
-       search_osc_f0 of the trim bench at the three corners.
-     - not met at ss. switch_down reads 58.6 mV at ff and the trim bench 4.3
-       (tt) and 65.4 mV (ff). At ss one unit alone lifts vbp by 39 mV and pulls
-       vbcas down by 53 mV, and the common modes swing by up to 647.8 mV
-       (switch_up) and 577.7 mV (trim), after which the test-mode frequency over
-       the model's ratio reads 1.366 MHz against 1.8 to 2.2. Every step up
-       misses, 271.3 mV at tt and 292.8 mV at ff in switch_up, because a unit
-       that turns on shares its gate lines' charge with vbp, vbcas and the cmfb
-       line (doc/failures.rst, "Code switch while oscillating at the slow
-       corner"). The fix lies in gm_unit or bias.
+       switch_common_mode_up and switch_common_mode_down, both run at the three
+       corners. search_common_mode and search_osc_f0 of the trim bench.
+     - met in the schematic with Gm3 and Gm4 extracted. Before the change
+       switch_up read 647.8 mV at ss, 271.3 at tt and 292.8 at ff, and the trim
+       bench 577.7 mV at ss with a test-mode frequency of 1.366 MHz after the
+       switch. The slowed enable read 278.7 (ss), 891.0 (tt) and 1018.5 mV (ff).
+       With the cancellation switch_up reads 43.0 (ss), 58.6 (tt) and 68.4 mV
+       (ff), switch_down 66.3, 72.7 and 84.0 mV, and the trim bench at ss
+       TRIMROW

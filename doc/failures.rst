@@ -802,8 +802,69 @@ only opens its switches and pulls its own gate lines to the rails. The switch_do
 deck reads 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
 7.1 and 5.2 mV. In a scratch copy of the top level with ideal 200 pF capacitors
 on vbp and vbcas, switch_up at ss_n40C_1v62 moved vbp by 5 mV and read 111.2 mV, so
-the two bias lines carry most of the excursion. The rest was not traced. Not
-fixed. The remedy lies in the units' enable switches
-or in the drive of the bias lines, in gm_unit and bias. (runs:
-signoff sim signoff/orcbiquad.toml switch_up and switch_down at each corner, trim
---corner ss_n40C_1v62)
+the two bias lines carry most of the excursion. With 200 pF on vbn as well it read
+154.0 mV, and vcmfb2 rose by 64 mV as the first Gm3 unit turned on, so the
+controlled-load gates carry the rest through the cmfb line of the switching array.
+The other node moves the opposite way because the array on it takes its inputs from
+the disturbed node, and its tails have little headroom at ss. (runs: signoff sim
+signoff/orcbiquad.toml switch_up and switch_down at each corner, trim --corner
+ss_n40C_1v62, and the ideal capacitors in a scratch copy of the top level that also
+saved the lines)
+
+Three changes to tune_mux were tried, all in the schematic with Gm3 and Gm4
+extracted.
+
+The first slowed the rising edge of every output with a pull-up starved from vbp
+(w=0.42 l=8, about 0.13 uA) into a 50 fF MIM capacitor, so that an enable rose over
+about 0.6 us (commit 30c1bbc). switch_up read 278.7 mV at ss_n40C_1v62, 891.0 mV at
+tt_027C_1v80 and 1018.5 mV at ff_125C_1v98, and at tt and ff the oscillation had
+nearly stopped 2 us after the last step (15 and 6 mV peak). A slow enable does not
+slow the charge, because a pass switch hands its gate line's charge over as soon as
+it conducts. At tt and ff the on and off switches of a gate line also conduct
+together over several hundred millivolts of the ramp, which pulls vbp and the cmfb
+line toward vdd for a large part of the cycle. switch_down and the trim bench were
+not run on it. (runs: build/runs/a1_up_ss and a1_up_ttff)
+
+The second cancels the charge instead. Each bit carries gates of the unit's own
+device types on the lines it disturbs, and their channels are driven the other way
+on the turn-on edge. Fixed-load fingers on vbp and controlled-load fingers on the
+array's cmfb line have their channels on a node that falls as the enable rises, and
+cascode and tail fingers on vbcas and vbn on a node that rises with it. The unit's
+loads are saturated and the cancelling gates are not, so fewer fingers are needed
+than the unit has. With three fixed-load fingers and one cascode finger (commit
+1caa6dc), switch_up read 62.4 (ss), 78.8 (tt) and 121.2 mV (ff), and at ff vbp
+settled 12 mV low after each step. With two of each (commit 86e298f) it read 45.6,
+48.1 and 77.3 mV, but switch_down rose to 111.7 mV at ss and 143.8 mV at ff. A unit
+that turns off gives no charge back to the lines, since its gates are cut off before
+they are pulled to the rails, whereas the cancelling gates took theirs back in one
+step. Their drivers are now starved on the turn-off edge, from vbp and vbn at about
+0.3 and 0.1 uA (commit 582cfc0), so that this charge enters the lines over about a
+microsecond and the common-mode loops follow it. The turn-on edge stays fast, in
+step with the unit's own switches.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20 20
+
+   * - Excursion (mV), commit 582cfc0
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - switch_up, (6, 6) to (8, 8)
+     - 58.6
+     - 43.0
+     - 68.4
+   * - switch_down, (6, 6) to (4, 4)
+     - 72.7
+     - 66.3
+     - 84.0
+
+TRIMLINE
+
+vbp and vbcas still move by 22 to 34 mV, but for a few nanoseconds, because the
+cancelling gates act a little ahead of the unit's switches. The cancellation tracks
+the corners only as far as the saturation of the unit's loads does, and the largest
+figure, switch_down at ff, keeps 16 mV of margin. A change of gm_unit, the third
+option, was not needed. (runs: signoff sim signoff/orcbiquad.toml switch_up and
+switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, and trim
+--corner ss_n40C_1v62, build/runs/a2c_trim_ss)

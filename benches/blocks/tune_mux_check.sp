@@ -3,7 +3,7 @@ tune_mux check
 vdd vdd 0 {vdd}
 
 * select from the logic, 2 ns edges as its dac bridge
-vsel sel 0 pwl(0 0 20n 0 22n {vdd} 520n {vdd} 522n 0)
+vsel sel 0 pwl(0 0 20n 0 22n {vdd} 3020n {vdd} 3022n 0)
 
 * pins 0011 on both arrays, searched code 0111 and 0001, so that every pair of
 * levels is on some bit
@@ -46,13 +46,13 @@ ct43 t43 0 5f
 
 .control
 set num_threads=1
-tran 0.01n 1000n 0 0.02n
+tran 0.01n 6000n 0 0.05n
 let supply = @vdd[dc]
 let half = supply/2
 
 * outputs whose pin and searched level agree must not move
-meas tran high_low min v(t30) from=10n to=1000n
-meas tran low_high max v(t33) from=10n to=1000n
+meas tran high_low min v(t30) from=10n to=6000n
+meas tran low_high max v(t33) from=10n to=6000n
 let glitch_mv = 1e3*max(supply - high_low, low_high)
 echo "glitch_mv = $&glitch_mv"
 
@@ -63,10 +63,11 @@ let delay_ns = 1e9*max(rise_ns, fall_ns)
 echo "delay_ns = $&delay_ns"
 
 * static current with either select
-* The stacks' inner nodes settle through off devices for a few hundred ns at
-* nanoamps, so the windows sit at the end of each half.
-meas tran idd_search avg i(vdd) from=400n to=500n
-meas tran idd_pins avg i(vdd) from=900n to=1000n
+* The stacks' inner nodes settle through off devices at nanoamps, and the
+* cancelling gates' channels return over about a microsecond, so the windows sit
+* at the end of each 3 us half.
+meas tran idd_search avg i(vdd) from=2800n to=3000n
+meas tran idd_pins avg i(vdd) from=5800n to=6000n
 let idd_na = 1e9*max(abs(idd_search), abs(idd_pins))
 echo "idd_na = $&idd_na"
 .endc
