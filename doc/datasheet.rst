@@ -494,29 +494,30 @@ common-mode loops respond. The cell draws only leakage current.
      - ss_n40C_1v62
      - ff_125C_1v98
    * - output change while search_sel changes, pin and searched level agree (mV)
-     - 0.74
-     - 0.70
-     - 0.86
+     - 0.37
+     - 0.38
+     - 0.44
    * - delay from search_sel to an output (ns)
-     - 2.19
-     - 3.21
-     - 1.70
-   * - supply current, static (nA)
-     - 0.68
-     - 0.69
-     - 1.39
+     - 3.09
+     - 4.60
+     - 2.39
+   * - supply current, 2.8 to 3 us after an output changes (nA)
+     - 0.23
+     - 6.77
+     - 1.95
 
 These are schematic figures of the block deck (`signoff sim
-benches/blocks/blocks.toml tune_mux --corner CORNER --samples 0 --schematic`).
+benches/blocks/blocks.toml tune_mux --corner CORNER --samples 0 --schematic`). Every
+stack in the cell has an off device in either state. The larger current at
+ss_n40C_1v62 is most likely the end of the cancelling gates' charge through the
+starved drivers, which run slowest there, and it was not followed further.
 
 The logic applies its code while the oscillator still runs, one unit per clk_ref
-cycle, taking turns between the arrays. Each unit that turns on connects its own
-gate lines, held at vdd and vss while it is off, to the shared vbp, vbcas and cmfb
-lines, so every step moves the bias of both arrays for a moment. The table gives the
-peak common-mode excursion of both integrating nodes against vcm over the switch,
-with the test mode running, from the switch decks (code driven by bench sources from
-20 us) and from the trim bench (the logic's own search, from count_valid to 4 us
-after code_valid).
+cycle, taking turns between the arrays, and tune_mux cancels most of the charge
+that each step shares with the bias lines. The table gives the peak common-mode
+excursion of both integrating nodes against vcm over the switch, with the test mode
+running, from the switch decks (code driven by bench sources from 20 us) and from
+the trim bench (the logic's own search, from count_valid to 4 us after code_valid).
 
 .. list-table::
    :header-rows: 1
@@ -530,57 +531,59 @@ after code_valid).
    * - switch_up
      - ss_n40C_1v62
      - (6, 6) to (8, 8)
-     - 647.8
+     - 43.0
      - 100
    * - switch_up
      - tt_027C_1v80
      - (6, 6) to (8, 8)
-     - 271.3
+     - 58.6
      -
    * - switch_up
      - ff_125C_1v98
      - (6, 6) to (8, 8)
-     - 292.8
+     - 68.4
      -
    * - switch_down
      - ss_n40C_1v62
      - (6, 6) to (4, 4)
-     - 27.5
+     - 66.3
+     -
+   * - switch_down
+     - tt_027C_1v80
+     - (6, 6) to (4, 4)
+     - 72.7
      -
    * - switch_down
      - ff_125C_1v98
      - (6, 6) to (4, 4)
-     - 58.6
+     - 84.0
      - 100
    * - trim
      - tt_027C_1v80
      - (6, 6), unchanged
-     - 4.3
+     - 4.1
      - 100
    * - trim
      - ss_n40C_1v62
      - (6, 6) to (8, 7)
-     - 577.7
+     - 45.2
      - 100
    * - trim
      - ff_125C_1v98
      - (6, 6) to (5, 4)
-     - 65.4
+     - 82.8
      - 100
 
 The rows hold switch_up at ss_n40C_1v62, switch_down at ff_125C_1v98 and the trim
-bench at every corner, and a run with no limit lies outside them. A step up is not within 100 mV at any corner. At
-ss_n40C_1v62 one unit alone lifts vbp by 39 mV and pulls vbcas down by 53 mV, and
-the common modes of the two nodes then swing in opposite directions. A step down
-moves vbp by 7 mV or less. After the switch the test-mode frequency over the model's
-ratio at the new code reads 1.987 MHz (tt), 1.366 MHz (ss) and 1.965 MHz (ff),
-against 1.8 to 2.2 MHz, while the AC centre frequency at the searched code is
-1.9995, 1.9642 and 1.9219 MHz. The searched code is therefore right at every corner.
-At ss the oscillation has not recovered 4 us after code_valid, and it takes about 10
-us after the last step to settle at the new code. The search takes 92.7 (tt), 95.7
+bench at every corner, and a run with no limit lies outside them. On a step up vbp
+and vbcas still move by up to 36 mV, for a few nanoseconds, and on a step down the
+cancelled charge returns to the lines over about a microsecond. After the switch the
+test-mode frequency over the model's ratio at the new code reads 1.995 MHz (tt), 1.906
+MHz (ss) and 1.821 MHz (ff), against 1.8 to 2.2 MHz, while the AC centre frequency at
+the searched code is 1.9995, 1.9642 and 1.9219 MHz. The search takes 92.7 (tt), 95.7
 (ss) and 94.7 us (ff) from test_en rising to code_valid. All figures are schematic
-(`signoff sim signoff/orcbiquad.toml switch_up`, `switch_down` and `trim` at each
-corner).
+with Gm3 and Gm4 extracted (`signoff sim signoff/orcbiquad.toml switch_up`,
+`switch_down` and `trim` at each corner).
 
 Model against transistors
 -------------------------

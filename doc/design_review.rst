@@ -538,5 +538,9 @@ d_cosim.
        bench 577.7 mV at ss with a test-mode frequency of 1.366 MHz after the
        switch. The slowed enable read 278.7 (ss), 891.0 (tt) and 1018.5 mV (ff).
        With the cancellation switch_up reads 43.0 (ss), 58.6 (tt) and 68.4 mV
-       (ff), switch_down 66.3, 72.7 and 84.0 mV, and the trim bench at ss
-       TRIMROW
+       (ff), switch_down 66.3, 72.7 and 84.0 mV, and the trim bench 4.1 (tt),
+       45.2 (ss) and 82.8 mV (ff). The test-mode frequency after the switch reads
+       1.995, 1.906 and 1.821 MHz, the last 1.2 % inside its limit, most likely
+       because at ff the cancelled charge of three units turning off is still
+       returning to vbp during the measurement. ac and tune read as before (f0
+       1999508 Hz at tt against 1999511).

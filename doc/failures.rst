@@ -794,12 +794,12 @@ it. An enabled unit connects its own gate lines, held at vdd (loads) and vss
 they share moves the bias of every unit in both arrays at once. One unit per cycle
 (DR20) spreads the four units in time but does not bound the step that one unit
 makes. The trim bench at ss_n40C_1v62, where the logic moves from (6, 6) to (8, 7),
-reads 577.7 mV and a test-mode frequency over the model's ratio of 1.366 MHz 1 to 3
-us after code_valid. The switch_up deck reads 271.3 mV at tt_027C_1v80 and 292.8 mV
+read 577.7 mV and a test-mode frequency over the model's ratio of 1.366 MHz 1 to 3
+us after code_valid. The switch_up deck read 271.3 mV at tt_027C_1v80 and 292.8 mV
 at ff_125C_1v98, with vbp lifted by 49 and 46 mV, so a step up misses at every
 corner. A step down takes little charge from the lines, because a unit that turns off
 only opens its switches and pulls its own gate lines to the rails. The switch_down
-deck reads 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
+deck read 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
 7.1 and 5.2 mV. In a scratch copy of the top level with ideal 200 pF capacitors
 on vbp and vbcas, switch_up at ss_n40C_1v62 moved vbp by 5 mV and read 111.2 mV, so
 the two bias lines carry most of the excursion. With 200 pF on vbn as well it read
@@ -811,7 +811,7 @@ signoff/orcbiquad.toml switch_up and switch_down at each corner, trim --corner
 ss_n40C_1v62, and the ideal capacitors in a scratch copy of the top level that also
 saved the lines)
 
-Three changes to tune_mux were tried, all in the schematic with Gm3 and Gm4
+Two changes to tune_mux were tried, both in the schematic with Gm3 and Gm4
 extracted.
 
 The first slowed the rising edge of every output with a pull-up starved from vbp
@@ -840,7 +840,9 @@ they are pulled to the rails, whereas the cancelling gates took theirs back in o
 step. Their drivers are now starved on the turn-off edge, from vbp and vbn at about
 0.3 and 0.1 uA (commit 582cfc0), so that this charge enters the lines over about a
 microsecond and the common-mode loops follow it. The turn-on edge stays fast, in
-step with the unit's own switches.
+step with the unit's own switches. (runs: build/runs/a2_up_ss, a2_up_ttff,
+a2b_up_ff and a2b_down, and the second sizing at ss and tt in the scratch copy
+that saved the lines)
 
 .. list-table::
    :header-rows: 1
@@ -859,12 +861,18 @@ step with the unit's own switches.
      - 66.3
      - 84.0
 
-TRIMLINE
+The trim bench reads 45.2 mV at ss_n40C_1v62, where the logic moves from (6, 6) to
+(8, 7), and 82.8 mV at ff_125C_1v98, where it moves to (5, 4). The test-mode
+frequency over the model's ratio 1 to 3 us after code_valid reads 1.906 and 1.821
+MHz against 1.8 to 2.2 MHz. The ff figure was 1.965 MHz before the change, and the
+slow return of the cancelled charge after three units turn off is the likely cause
+of the drop. At tt_027C_1v80 the code stays at (6, 6) and the bench reads 4.1 mV and
+1.995 MHz.
 
-vbp and vbcas still move by 22 to 34 mV, but for a few nanoseconds, because the
-cancelling gates act a little ahead of the unit's switches. The cancellation tracks
-the corners only as far as the saturation of the unit's loads does, and the largest
-figure, switch_down at ff, keeps 16 mV of margin. A change of gm_unit, the third
-option, was not needed. (runs: signoff sim signoff/orcbiquad.toml switch_up and
-switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, and trim
---corner ss_n40C_1v62, build/runs/a2c_trim_ss)
+vbp and vbcas still move by up to 36 mV. On a step up this lasts a few nanoseconds,
+because the cancelling gates act a little ahead of the unit's switches, and on a step
+down it is the slow return. The cancellation tracks the corners only as far as the
+saturation of the unit's loads does, and the largest figure, switch_down at ff,
+keeps 16 mV of margin. A change of gm_unit was not needed. (runs: signoff sim signoff/orcbiquad.toml switch_up and
+switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, and trim at
+each corner, build/runs/a2c_trim_ss, a2c_trim_tt and a2c_trim_ff)
