@@ -3,6 +3,8 @@ orcbiquad common-mode loop gain of both integrating nodes at four, six and eight
 
 * the filter as in the top level, with a probe on each common-mode control line
 * between the cmfb amplifier (d1, d2) and the load gates it drives (l1, l2)
+* The tuning mux drives no unit here, but its cancelling gates load the lines
+* as in the top level.
 xbias vbn vbcas vbp vcm vdd 0 bias
 xgm1a inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm1b inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
@@ -14,6 +16,8 @@ xcm1 v1p v1n vcm d1 vbn vdd 0 cmfb
 xcm2 v2p v2n vcm d2 vbn vdd 0 cmfb
 xngm v1p v1n v2p v2n 0 0 vbn vdd 0 ngm
 xcomp v1p v1n comp 0 vbn vdd 0 comparator
+xmux 0 t0 t1 t2 t3 t0 t1 t2 t3 0 0 0 0 0 0 0 0 m30 m31 m32 m33 m40 m41 m42 m43
++ vbn vbcas vbp l1 l2 vdd 0 tune_mux
 cu1p v1p 0 8f
 cu1n v1n 0 8f
 cuip inp 0 2f

@@ -873,6 +873,11 @@ vbp and vbcas still move by up to 36 mV. On a step up this lasts a few nanosecon
 because the cancelling gates act a little ahead of the unit's switches, and on a step
 down it is the slow return. The cancellation tracks the corners only as far as the
 saturation of the unit's loads does, and the largest figure, switch_down at ff,
-keeps 16 mV of margin. A change of gm_unit was not needed. (runs: signoff sim signoff/orcbiquad.toml switch_up and
-switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, and trim at
-each corner, build/runs/a2c_trim_ss, a2c_trim_tt and a2c_trim_ff)
+keeps 16 mV of margin. The cancelling gates load the cmfb lines, so the cmfb bench
+now carries tune_mux as the top level does, and its worst margins read 67.0 (node 1)
+and 65.0 deg (node 2) at ff_125C_1v98, against 70.1 and 65.4 deg without it. ac and
+tune read as before, f0 1999508 Hz at tt against 1999511. A change of gm_unit was
+not needed. (runs: signoff sim signoff/orcbiquad.toml switch_up and
+switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, trim at each
+corner, build/runs/a2c_trim_ss, a2c_trim_tt and a2c_trim_ff, cmfb, ac and tune at
+each corner, build/runs/a2c_cmfb_mux, a2c_ac and a2c_tune)
