@@ -877,7 +877,21 @@ keeps 16 mV of margin. The cancelling gates load the cmfb lines, so the cmfb ben
 now carries tune_mux as the top level does, and its worst margins read 67.0 (node 1)
 and 65.0 deg (node 2) at ff_125C_1v98, against 70.1 and 65.4 deg without it. ac and
 tune read as before, f0 1999508 Hz at tt against 1999511. A change of gm_unit was
-not needed. (runs: signoff sim signoff/orcbiquad.toml switch_up and
-switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, trim at each
-corner, build/runs/a2c_trim_ss, a2c_trim_tt and a2c_trim_ff, cmfb, ac and tune at
-each corner, build/runs/a2c_cmfb_mux, a2c_ac and a2c_tune)
+not needed to meet the rows. (runs: signoff sim signoff/orcbiquad.toml switch_up
+and switch_down at each corner, build/runs/a2c_up, a2c_down and a2c_tt, trim at
+each corner, build/runs/a2c_trim_ss, a2c_trim_tt and a2c_trim_ff, and cmfb, ac and
+tune at each corner, build/runs/a2c_cmfb_mux, a2c_ac and a2c_tune)
+
+The slow return has a cost after a step down. In switch_down at ff_125C_1v98 it
+holds vbp up to 23 mV high for about 2 us, and the line then swings 20 mV low for
+several microseconds after the last step, most likely as the vbp servo unwinds. The
+deck's largest excursion (84.0 mV, about 1.5 us after the last step) falls there.
+The oscillation period taken from 23.5 us reads 1.478 MHz against 1.631 MHz before
+the change, at 133 against 110 mV of amplitude, and the trim bench's 1.821 MHz at ff
+most likely has the same cause. A unit whose own turn-off returns its charge to the
+lines would let the cancelling gates follow both edges at full speed with no starved
+driver. Load gates that stay on vbp while the unit is off, with the loads switched
+at their sources, would do that, at the cost of a change to gm_unit and its layout.
+A stiffer vbp from the bias block would shorten the disturbance as well. (runs:
+base_down_ff and a2c_down_ff, copies of the switch_down deck at commits bcfb026 and
+836b6fe that saved the lines)
