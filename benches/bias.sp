@@ -1,6 +1,6 @@
 bias start-up after the supply ramp
 vsupply vdd 0 PWL(0 0 {tramp} {vdd})
-xbias vbn vbcas vbp vcm vdd 0 bias
+xbias vbn vbnloop vbcas vbp vcm wake 0 vdd 0 bias
 
 * tails of the 16 units that are on, two common-mode amplifiers and the comparator
 etails tailnode 0 vdd 0 0.14

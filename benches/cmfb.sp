@@ -3,16 +3,16 @@ orcbiquad common-mode loop gain of both integrating nodes at four, six and eight
 
 * the filter as in the top level, with a probe on each common-mode control line
 * between the cmfb amplifier (d1, d2) and the load gates it drives (l1, l2)
-xbias vbn vbcas vbp vcm vdd 0 bias
+xbias vbn vbnloop vbcas vbp vcm wake 0 vdd 0 bias
 xgm1a inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm1b inp inn v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2a v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2b v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm3 v1p v1n v2p v2n t0 t1 t2 t3 vbn vbcas vbp l2 vdd 0 gm_integrator
 xgm4 v2n v2p v1p v1n t0 t1 t2 t3 vbn vbcas vbp l1 vdd 0 gm_integrator
-xcm1 v1p v1n vcm d1 vbn vdd 0 cmfb
-xcm2 v2p v2n vcm d2 vbn vdd 0 cmfb
-xngm v1p v1n v2p v2n 0 0 vbn vdd 0 ngm
+xcm1 v1p v1n vcm d1 vbnloop wake 0 vdd 0 cmfb
+xcm2 v2p v2n vcm d2 vbnloop wake 0 vdd 0 cmfb
+xngm v1p v1n v2p v2n 0 0 vbn 0 wake vdd 0 ngm
 xcomp v1p v1n comp 0 vbn vdd 0 comparator
 cu1p v1p 0 8f
 cu1n v1n 0 8f

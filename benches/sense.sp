@@ -13,7 +13,7 @@ cloadn outn 0 100f
 ecm cmb 0 vcm 0 1
 
 * one sense network, driven differentially about vcm
-xcm sp sn vcm vcmfb xdut.vbn vdd 0 cmfb
+xcm sp sn vcm vcmfb xdut.vbnloop 0 0 vdd 0 cmfb
 vsp sp cmb dc 0 ac 0.5
 vsn sn cmb dc 0 ac -0.5
 

@@ -1,4 +1,4 @@
-.subckt bias vbn vbcas vbp vcm vdd vss
+.subckt bias vbtail vbloop vbcas vbp vcm wake pd vdd vss
 
 * constant-gm core
 xmp1a pleft pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; four fingers of w=20 l=4, the old w=20 l=1 at 16 times the area
@@ -63,7 +63,7 @@ xmnnb3 diodeb2 vbn diodeb3 vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.0
 xmnnb4 diodeb3 vbn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
 
 * vbp from a replica unit held at vcm
-xservo vbn vbcas vcm vbp vbp vdd vss vbp_servo
+xservo vbn vbcas vcm vbp vbp servo vdd vss vbp_servo
 
 * vcm and vbcas
 xmpra vbcas pgate vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=4 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; copy of xmp1, no room for a cascode
@@ -82,16 +82,33 @@ xrtail3 tail2 tail3 vss sky130_fd_pr__res_high_po_0p35 l=31
 xrtail4 tail3 vss vss sky130_fd_pr__res_high_po_0p35 l=31
 
 * start-up
-xmsp kick vbn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up on vbn, so it acts whenever the core is off; 1 to 420 na once xmsn holds kick low
+xmsp kick vbn kicksupply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=10 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; weak pull-up on vbn, so it acts whenever the core is off; 1 to 420 na once xmsn holds kick low
 xmsn kick vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; overpowers the pull-up once vbn is up
 xmsk vdd kick ngate vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; small kick into the core gate
+
+* power-down
+* The start-up pull-up is opened rather than overpowered: with vbn at vss it
+* would pass about half a microamp into a pull-down.
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkicksupply kicksupply pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkickoff kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpgateoff pgate pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xngateoff ngate pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xvbnoff vbn pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xvbcasoff vbcas pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xvcmoff vcm pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xvbpoff vbp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* wake-up sequence, tail line and servo held until vbp has settled
+xready vbn vbp servo vcm vbtail vbloop wake pd vdd vss bias_ready
 
 .ends bias
 
 * The replica is a whole unit with both outputs on one node: a half-unit tail of
 * w=1.85 carries 1 to 13 % less than half of the unit's w=3.7 tail, and a
 * stack of two w=3.7 devices 5 to 9 % less, so neither can stand in for it.
-.subckt vbp_servo vbn vbcas vcm vbp vbpsense vdd vss
+.subckt vbp_servo vbn vbcas vcm vbp vbpsense servo vdd vss
 
 * replica unit
 xrtail rtail vbn vss vss sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.07 as=1.07 pd=7.98 ps=7.98 ; same as the unit tail
@@ -145,3 +162,48 @@ xtrim1 vbp servo trim1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122
 xtrim2 trim1 servo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends vbp_servo
+
+* vbp takes microseconds to come down from vdd and vbn well under one, so
+* tails released with vbn would run against loads that are still off and pull
+* both common modes to vss. The tail lines stay at vss, and the servo
+* capacitor on vcm, until a copy of one vbp diode finger outruns a third of
+* the vbp diode's fixed share, and ready then latches until pd. wake stays high
+* for a few microseconds more, while the ngm cell holds the four integrating
+* nodes together: node 1 below the input range of gm3 sends node 2 high and
+* keeps node 1 low through gm4, and the cmfb amplifiers' sense strings lag too
+* far to break that latch. The integrators start only when wake falls, so they
+* keep the state that they held before pd.
+.subckt bias_ready vbn vbp servo vcm vbtail vbloop wake pd vdd vss
+
+* detector
+xsense detect vbp vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one vbp diode finger, half of its current once settled
+xsink1 detect vbn sink1 vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; three of the fixed-share fingers in series, about a third of that share
+xsink2 sink1 vbn sink2 vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xsink3 sink2 vbn vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=2 ad=0.348 as=0.348 pd=2.98 ps=2.98
+xreset detect pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlatch detect readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; holds ready against vbp's later moves, weaker than xreset
+xready1p readyb detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xready1n readyb detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xready2p ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xready2n ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* units' and cmfb amplifiers' tail lines
+xtailn vbtail ready vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xtailp vbtail readyb vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xtailoff vbtail readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xloopn vbloop ready vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xloopp vbloop readyb vbn vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xloopoff vbloop readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* servo capacitor shorted to vcm, a transmission gate since vcm is near 1 v
+xfreezen servo readyb vcm vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xfreezep servo ready vcm vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* wake, a weak vbp copy into a capacitor
+xdelaysource delay vbp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=16 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; about 50 na
+xdelayreset delay readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xdelaycap delay vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; 0.8 pf, about six microseconds to the inverter's threshold
+xwake1p wake delay vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xwake1n wake delay vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+.ends bias_ready

@@ -1,5 +1,5 @@
 * common-mode feedback, resistive sense and nmos error pair
-.subckt cmfb inp inn vcm vcmfb vbn vdd vss
+.subckt cmfb inp inn vcm vcmfb vbn wake pd vdd vss
 
 * sense string, 4 mohm a side as 8 segments, each pair bridged by a mim cap
 xrp1 inp sp1 vss sky130_fd_pr__res_high_po w=0.35 l=538   ; 500 kohm segment
@@ -75,8 +75,8 @@ xitail5 itail4 vbn itail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.1
 xitail6 itail5 vbn itail6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xitail7 itail6 vbn itail7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xitail8 itail7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xiref pa vcm itail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 32 um2 for 0.9 mv pair offset sigma, weak inversion
-xisen pb mid itail vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xiref pa vcm ifreeze vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; 32 um2 for 0.9 mv pair offset sigma, weak inversion
+xisen pb mid ifreeze vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * three mirrors, so hold swings to either rail whatever the sensed level
 * With one mirror the output could not fall below the pair's tail node, and a
@@ -107,8 +107,8 @@ xltail5 ltail4 vbn ltail5 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.1
 xltail6 ltail5 vbn ltail6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xltail7 ltail6 vbn ltail7 vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xltail8 ltail7 vbn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xlref la vcm ltail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; weak inversion, as the integrator pair
-xlsen lb hold ltail vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xlref la vcm lfreeze vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; weak inversion, as the integrator pair
+xlsen lb hold lfreeze vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xla1 la la vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; twenty fingers against one of the same size, a dc gain of about 20
 xla2 la la vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xla3 la la vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -154,4 +154,21 @@ xlbo nd lb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 
 
 * wire estimates
 cwl vcmfb vss 20f   ; line to the array
+
+* power-down, node and controlled-load line at vdd
+* hold gets no switch: it keeps its charge against vcm, so a wake-up starts
+* from the integrator's settled state rather than its slow recovery.
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xinpoff inp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xinnoff inn pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xvcmfboff vcmfb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* integrator held while wake is high
+* The switches sit between the tails and the pairs, so the tail line keeps its
+* gate load and hold keeps its charge with both pairs off.
+xwakep wakeb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xwaken wakeb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xifreeze ifreeze wakeb itail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlfreeze lfreeze wakeb ltail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cmfb

@@ -1,5 +1,5 @@
 * negative conductance on node 1, with its tail and the start preset
-.subckt ngm v1p v1n v2p v2n osc_en preset vbn vdd vss
+.subckt ngm v1p v1n v2p v2n osc_en preset vbn pd wake vdd vss
 
 * cross-connected pair
 xna v1p v1n ts vss sky130_fd_pr__nfet_01v8 w=15 l=0.5 ad=4.35 as=4.35 pd=30.58 ps=30.58   ; w/l 30 for weak inversion, tanh limiting
@@ -53,7 +53,7 @@ xpc22 pmc rp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=11.3 l=11.3 ad=3.28 as=3.28 p
 * The kick pulls the pmos line down only while the tail diode is off, so it
 * adds nothing to the running reference.
 xkp1 kick tg kick1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42   ; weak pull-up, two in series
-xkp2 kick1 tg vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xkp2 kick1 tg kicksupply vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xkn kick tg vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58   ; overpowers the pull-up once tg is up
 xks rp kick vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -183,16 +183,16 @@ xidle5 idle4 vbn ladder vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 ad=0.122 as=0.122
 * by the two sources has no defined voltage and stalls Newton. The start
 * finger moves from v1n to v1p while preset, which unbalances node 1 without
 * moving its common mode.
-xref11 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; ten tail columns, a quarter of the tail
-xref12 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref13 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref14 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref15 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref16 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref17 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref18 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref19 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xref110 pd tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref11 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68   ; ten tail columns, a quarter of the tail
+xref12 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref13 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref14 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref15 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref16 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref17 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref18 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref19 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
+xref110 psup tg qa vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xref21 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xref22 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xref23 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
@@ -203,10 +203,10 @@ xref27 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.6
 xref28 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xref29 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
 xref210 qa tg vss vss sky130_fd_pr__nfet_01v8 w=1.05 l=6 ad=0.304 as=0.304 pd=2.68 ps=2.68
-xpdio pd pd vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38   ; 5% narrow, so the supply meets the tail at its lower drain voltage
-xsp sp pd vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; half the tail
-xsn sn pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the tail less the start finger
-xsi si pd vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; start finger, moves to v1p while preset
+xpdio psup psup vdd vdd sky130_fd_pr__pfet_01v8 w=1.9 l=8 ad=0.551 as=0.551 pd=4.38 ps=4.38   ; 5% narrow, so the supply meets the tail at its lower drain voltage
+xsp sp psup vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58   ; half the tail
+xsn sn psup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; half the tail less the start finger
+xsi si psup vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58   ; start finger, moves to v1p while preset
 xspon sp osc_enb v1p vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsnon sn osc_enb v1n vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xsion si osc_enb sj vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
@@ -230,4 +230,24 @@ xin2 presetb preset vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 
 * wire estimates
 cwt ts vss 5f
+
+* power-down, reference and tail diode off
+* The kick's pull-up is opened rather than overpowered: with tg at vss it
+* would pass most of a microamp.
+xpdn pdb pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpdp pdb pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkicksupply kicksupply pd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xkickoff kick pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xrpoff rp pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xtgoff tg pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* the four integrating nodes held together while wake is high
+xwakep wakeb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xwaken wakeb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xw1n v1p wake v1n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a few microamps of imbalance between the nodes
+xw1p v1p wakeb v1n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw2n v2p wake v2n vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw2p v2p wakeb v2n vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw12n v1n wake v2p vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xw12p v1n wakeb v2p vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 .ends ngm

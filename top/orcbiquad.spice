@@ -4,7 +4,7 @@
 + osc_en preset comp vdd vss
 
 * bias
-xbias vbn vbcas vbp vcm vdd vss bias
+xbias vbn vbnloop vbcas vbp vcm wake pd vdd vss bias
 
 * gm1, input onto node 1
 xgm1a inp inn outp outn vdd vbn vbcas vbp vcmfb1 vdd vss gm_unit
@@ -21,11 +21,11 @@ xgm3 outp outn v2p v2n units3_0 units3_1 units3_2 units3_3 vbn vbcas vbp vcmfb2 
 xgm4 v2n v2p outp outn units4_0 units4_1 units4_2 units4_3 vbn vbcas vbp vcmfb1 vdd vss gm_integrator
 
 * common-mode loops
-xcm1 outp outn vcm vcmfb1 vbn vdd vss cmfb
-xcm2 v2p v2n vcm vcmfb2 vbn vdd vss cmfb
+xcm1 outp outn vcm vcmfb1 vbnloop wake pd vdd vss cmfb
+xcm2 v2p v2n vcm vcmfb2 vbnloop wake pd vdd vss cmfb
 
 * test mode
-xngm outp outn v2p v2n osc_en preset vbn vdd vss ngm
+xngm outp outn v2p v2n osc_en preset vbn pd wake vdd vss ngm
 xcomp outp outn comp osc_en vbn vdd vss comparator
 
 * tuning code, the pins or the searched code
@@ -45,6 +45,7 @@ cw1n outn vss 20f
 cw2p v2p vss 20f
 cw2n v2n vss 20f
 cwbn vbn vss 50f
+cwbnloop vbnloop vss 20f
 cwbp vbp vss 50f
 cwcas vbcas vss 50f
 .ends orcbiquad

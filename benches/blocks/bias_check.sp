@@ -6,7 +6,7 @@ bias lines under their loads
 
 vsupply vdd 0 PWL(0 0 1u {supply})
 vblock vdd blocksupply 0
-xbias vbn vbcas vbp vcm blocksupply 0 bias
+xbias vbn vbnloop vbcas vbp vcm wake 0 blocksupply 0 bias
 
 * one unit in full, its nodes held at vcm and vcm - 70 mv as the common-mode loop would
 xunittail unittail vbn 0 0 sky130_fd_pr__nfet_01v8 w=3.7 l=2 ad=1.073 as=1.073 pd=7.98 ps=7.98
@@ -52,8 +52,8 @@ xvbpcopy vbpcopy vbp vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=
 * vbp servo loop on a second bias block with a steady supply, broken between
 * the line that the servo drives and the replica's load gates
 vloopsupply loopvdd 0 {supply}
-xloopbias loopvbn loopvbcas loopvbp loopvcm loopvdd 0 bias
-xloop loopvbn loopvbcas loopvcm loopline loopsense loopvdd 0 vbp_servo
+xloopbias loopvbn loopvbnloop loopvbcas loopvbp loopvcm loopwake 0 loopvdd 0 bias
+xloop loopvbn loopvbcas loopvcm loopline loopsense loopservo loopvdd 0 vbp_servo
 eloopdrain loopdrain 0 loopvcm 0 1
 xlooploads loopdrain loopline loopvdd loopvdd sky130_fd_pr__pfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=40
 cloopwire loopline 0 50f

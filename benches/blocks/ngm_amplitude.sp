@@ -1,7 +1,7 @@
 ngm oscillation amplitude against its ratio to gm2
 .include ../../top/transducer.spice
 
-xbias vbn vbcas vbp vcm vdd 0 bias
+xbias vbn vbnloop vbcas vbp vcm wake 0 vdd 0 bias
 vsupply vdd 0 {vdd}
 ecm cmb 0 vcm 0 1
 .nodeset v(xbias.ngate)=0.78 v(xbias.pgate)=0.6
@@ -13,9 +13,9 @@ xgm2a v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm2b v1n v1p v1p v1n vdd vbn vbcas vbp l1 vdd 0 gm_unit
 xgm3 v1p v1n v2p v2n vdd vdd 0 0 vbn vbcas vbp l2 vdd 0 gm_integrator
 xgm4 v2n v2p v1p v1n vdd vdd 0 0 vbn vbcas vbp l1 vdd 0 gm_integrator
-xcm1 v1p v1n vcm l1 vbn vdd 0 cmfb
-xcm2 v2p v2n vcm l2 vbn vdd 0 cmfb
-xngm v1p v1n v2p v2n en pre vbn vdd 0 ngm
+xcm1 v1p v1n vcm l1 vbnloop wake 0 vdd 0 cmfb
+xcm2 v2p v2n vcm l2 vbnloop wake 0 vdd 0 cmfb
+xngm v1p v1n v2p v2n en pre vbn 0 wake vdd 0 ngm
 xcomp v1p v1n comp en vbn vdd 0 comparator
 cu1p v1p 0 8f
 cu1n v1n 0 8f
@@ -44,7 +44,7 @@ ven en 0 pwl(0 0 1u 0 1.002u {vdd})
 vpre pre 0 pwl(0 0 1u 0 1.002u {vdd} 3u {vdd} 3.002u 0)
 
 * held ngm and gm2 for the ratio, on the same lines
-xngmh hp hn h2p h2n vdd 0 vbn vdd 0 ngm
+xngmh hp hn h2p h2n vdd 0 vbn 0 0 vdd 0 ngm
 vhp hp cmb dc 0 ac 0.5
 vhn hn cmb dc 0 ac -0.5
 vh2p h2p cmb 0

@@ -14,7 +14,7 @@ cfon fon 0 100f
 ecm cmb 0 vcm 0 1
 
 * negative conductance, powered, inputs held about vcm
-xngm np nn v2p v2n en 0 xdut.vbn vdd 0 ngm
+xngm np nn v2p v2n en 0 xdut.vbn 0 0 vdd 0 ngm
 ven en 0 {vdd}
 vnp np cmb dc 0 ac 0.5
 vnn nn cmb dc 0 ac -0.5

@@ -13,14 +13,14 @@ ecm cmb 0 vcm 0 1
 vdrive drive 0 dc 0 ac 1
 
 * one sense network, its control line free
-xsense sp sn vcm sline xdut.vbn vdd 0 cmfb
+xsense sp sn vcm sline xdut.vbnloop 0 0 vdd 0 cmfb
 espx spx cmb drive 0 0.5
 esnx snx cmb drive 0 -0.5
 vsp spx sp 0
 vsn snx sn 0
 
 * ngm idle, node 1 driven, node 2 held
-xngm1i i1p i1n i2p i2n 0 0 xdut.vbn vdd 0 ngm
+xngm1i i1p i1n i2p i2n 0 0 xdut.vbn 0 0 vdd 0 ngm
 ei1px i1px cmb drive 0 0.5
 ei1nx i1nx cmb drive 0 -0.5
 vi1p i1px i1p 0
@@ -29,7 +29,7 @@ vi2p i2p cmb 0
 vi2n i2n cmb 0
 
 * ngm idle, node 2 driven, node 1 held
-xngm2i j1p j1n j2p j2n 0 0 xdut.vbn vdd 0 ngm
+xngm2i j1p j1n j2p j2n 0 0 xdut.vbn 0 0 vdd 0 ngm
 ej2px j2px cmb drive 0 0.5
 ej2nx j2nx cmb drive 0 -0.5
 vj2p j2px j2p 0
@@ -38,7 +38,7 @@ vj1p j1p cmb 0
 vj1n j1n cmb 0
 
 * ngm on, node 1 driven, node 2 held
-xngm1o k1p k1n k2p k2n vdd 0 xdut.vbn vdd 0 ngm
+xngm1o k1p k1n k2p k2n vdd 0 xdut.vbn 0 0 vdd 0 ngm
 ek1px k1px cmb drive 0 0.5
 ek1nx k1nx cmb drive 0 -0.5
 vk1p k1px k1p 0
@@ -47,7 +47,7 @@ vk2p k2p cmb 0
 vk2n k2n cmb 0
 
 * ngm on, node 2 driven, node 1 held
-xngm2o l1p l1n l2p l2n vdd 0 xdut.vbn vdd 0 ngm
+xngm2o l1p l1n l2p l2n vdd 0 xdut.vbn 0 0 vdd 0 ngm
 el2px l2px cmb drive 0 0.5
 el2nx l2nx cmb drive 0 -0.5
 vl2p l2px l2p 0

@@ -12,7 +12,7 @@ cloadn outn 0 100f
 ecm cmb 0 vcm 0 1
 
 * ngm on, node 1 ramped, node 2 held
-xngm k1p k1n k2p k2n vdd 0 xdut.vbn vdd 0 ngm
+xngm k1p k1n k2p k2n vdd 0 xdut.vbn 0 0 vdd 0 ngm
 vdrive drive 0 pwl(0 0 1u -0.4 2u -0.4 12u 0.4)
 ek1px k1px cmb drive 0 0.5
 ek1nx k1nx cmb drive 0 -0.5
