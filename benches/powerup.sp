@@ -21,7 +21,6 @@ cloadn outn 0 100f
 .control
 set num_threads=1
 tran 20n 40u uic
-wrdata /tmp/pdw/pu_new.dat v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm)
 let cm1 = (v(outp)+v(outn))/2 - v(vcm)
 let cm2 = (v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm)
 meas tran cm1_lo min cm1 from=30u to=40u
