@@ -10,7 +10,7 @@ JOBS ?= 2
 MODEL_JOBS ?= 3
 MODEL_CORNERS := tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98,ss_n40C_1v62_rcnom,ff_125C_1v62,ss_027C_1v80_rclow,ff_027C_1v80_rchigh
 
-.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace flow oscillator-table model-corners nodesets datasheet pending clean
+.PHONY: all cosim layout logic pytest sim run test corners blocks mismatch-budget crossings osc-mismatch trim-mismatch cm-trace wake flow oscillator-table model-corners nodesets datasheet pending clean
 
 all: cosim
 
@@ -87,6 +87,14 @@ osc-mismatch: cosim layout
 	for corner in tt_027C_1v80 ss_n40C_1v62 ff_125C_1v98; do \
 	  signoff sim $(CONFIG) osc --corner $$corner --samples 5 -j $(JOBS) --out build/osc_mismatch/$$corner || exit 1; \
 	done
+
+# wake-up from pd at four and four and at eight and eight units, and the hold
+# nodes' leakage in pd, outside CI
+wake: cosim layout
+	for units in 4 8; do \
+	  signoff sim $(CONFIG) idd --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 --at units3=$$units --at units4=$$units -j $(JOBS) --out build/wake/units$$units || exit 1; \
+	done
+	signoff sim benches/blocks/blocks.toml hold_leakage --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 --schematic -j $(JOBS) --out build/wake/hold_leakage
 
 # orcbiquad_ctrl through the stock OpenROAD flow, sky130hd at the slow and fast corners
 flow:
