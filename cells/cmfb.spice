@@ -166,9 +166,17 @@ xvcmfboff vcmfb pdb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.1
 
 * integrator held while wake is high
 * The switches sit between the tails and the pairs, so the tail line keeps its
-* gate load and hold keeps its charge with both pairs off.
+* gate load. The pairs' sources and the mirrors' gates are pulled to the rails,
+* so no mirror copies a leakage onto hold: at ff and 125 c the open switch's
+* leakage through the sensing device took 17 pa from hold, and the pair's drain
+* junction, copied by the pmos mirror, added 32 pa.
 xwakep wakeb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xwaken wakeb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xifreeze ifreeze wakeb itail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xlfreeze lfreeze wakeb ltail vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xiopen ifreeze wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xlopen lfreeze wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpaoff pa wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xpboff pb wakeb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+xndoff nd wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 .ends cmfb

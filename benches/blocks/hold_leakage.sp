@@ -19,7 +19,8 @@ rpd pd_drive pd 1k
 vhold1 xdut.xcm1.hold vcm 20m
 vhold2 xdut.xcm2.hold vcm 20m
 
-.option klu
+* gmin's 1e-12 S across every junction would add about 2 pa a drain at 1.8 v
+.option klu gmin=1e-15
 
 .control
 set num_threads=1
