@@ -104,6 +104,9 @@ Pins
    * - tune3[3:0], tune4[3:0]
      - static in
      - thermometer enables of units 4 to 7 of Gm3 and Gm4, nominal 0011
+   * - pd
+     - in
+     - power-down, active high, asynchronous
    * - test_en
      - in
      - test mode, asynchronous
@@ -310,6 +313,16 @@ codes.
 .. include:: datasheet_tables.rst
    :start-after: .. begin startup
    :end-before: .. end startup
+
+Power-down
+----------
+
+With pd high every analog block is off and the supply current falls to leakage, a
+fraction of a microamp at the typical corner. When pd falls, the bias restarts and
+the filter is back within 20 us, starting from the state of its common-mode
+integrators before pd. The sequence, the current in power-down at every corner, the
+wake-up time at four, six and eight units and the drift of the held integrators are
+given in the Power-down document (doc/power_down.rst).
 
 Model against transistors
 -------------------------

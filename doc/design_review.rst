@@ -465,3 +465,35 @@ row says model.
        whole number.
      - tests/test_tester.py (inside, both edges, outside both ends, garbled).
      - met.
+   * - DR19
+     - serious
+     - At wake-up vbn returns within about 1 us but vbp, about 6 pF of l=8 load
+       gates, takes several microseconds, so tails released with vbn run against
+       loads that are still off and pull both common modes to vss, and the servo
+       winds up meanwhile.
+     - The units' and the cmfb amplifiers' tail lines stay at vss and the servo
+       capacitor on vcm until a detector in the bias cell sees vbp settled. The
+       plan's common modes coming down from vdd onto separate nodes latched
+       (node 1 low, node 2 high) and then oscillated between the rails, at wake-up
+       and at power-up, so the ngm cell ties the four integrating nodes together
+       until about 6 us after ready (doc/power_down.rst, doc/failures.rst,
+       "Common modes coming down from vdd after power-down").
+     - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
+       (8, 8), powerup at the three corners.
+     - met. wake_time reads 13.05 (tt), 16.24 (ss) and 11.30 (ff) us at the
+       nominal code and 10.74 to 17.97 us at (4, 4) and (8, 8), the greatest at ss
+       with eight and eight units.
+   * - M6
+     - serious
+     - A wake-up that restarts the cmfb integrators needs over 40 us to bring the
+       common modes within 10 mV at ss_n40C_1v62.
+     - Each hold node has no switch and keeps its charge against vcm in pd, the
+       integrators are held until the nodes are released, and their pairs and
+       mirrors are held at the rails meanwhile so that no mirror copies a leakage
+       onto hold (doc/failures.rst, "Leakage copied onto the hold nodes").
+     - wake_time after a 4 us pulse; the hold nodes' leakage from the operating
+       point in pd (make wake, build/wake/hold_leakage).
+     - met for a short pulse. The leakage into each hold node is 0.84 pA (tt),
+       0.19 pA (ss) and 18.3 pA (ff), a drift of +3.4, +0.7 and +84 mV over 10 ms.
+       A wake-up after 10 ms of pd at ff_125C_1v98 is not covered and is not
+       expected to meet 20 us.

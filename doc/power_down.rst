@@ -1,0 +1,153 @@
+Power-down
+==========
+
+The pin pd turns every analog block of orcbiquad off. It is active high and
+asynchronous, and it also reaches orcbiquad_ctrl, where it clears a test-mode run as
+test_en low does. In power-down the bias core and its start-up are off, vbn and
+vbcas sit at vss, vbp and both controlled-load lines at vdd, and the units, the cmfb
+amplifiers, the ngm cell with its own tail reference and the comparator are off
+through their lines. The four integrating nodes are pulled to vdd and vcm to vss,
+and the vbp servo's capacitor is shorted to vcm. No block draws current but
+leakage, and no node is left without a defined level.
+
+The hold node of each cmfb integrator has no switch. It keeps its charge on its
+2.5 pF capacitor, which is referred to vcm, so hold less vcm is kept while vcm falls
+to vss and comes back, and a wake-up starts from the integrators' settled state
+rather than from their slow recovery after a power-up.
+
+Wake-up
+-------
+
+When pd falls, the bias core starts and vbn is back within about 1 us, but vbp,
+which drives about 6 pF of load gates, takes several microseconds to come down from
+vdd. The wake-up therefore runs in three steps, timed inside the bias cell.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 78
+
+   * - Step
+     - State
+   * - pd falls
+     - The bias core, vcm, vbcas and vbp restart. The units' and the cmfb
+       amplifiers' tail lines stay at vss and the servo capacitor stays on vcm. The
+       ngm cell ties the four integrating nodes together and the integrators are
+       held (wake high).
+   * - ready
+     - A copy of one vbp diode finger outruns a third of the vbp diode's fixed
+       share, so vbp is close to its level. ready latches until pd. Both tail
+       lines are connected to vbn and the servo is released. The tied nodes come
+       down from vdd as one common mode under both cmfb amplifiers.
+   * - wake falls
+     - About 6 us after ready (0.8 pF charged by a copy of vbp). The nodes are
+       released and the integrators start from the state that they held.
+
+The nodes are tied while the common modes come down because two separate nodes
+latch there: node 1 below the input range of Gm3 sends node 2 high, node 2 high
+keeps Gm4 sinking from node 1, and the cmfb sense strings lag too far to break it
+(doc/failures.rst, "Common modes coming down from vdd after power-down"). Tied,
+the four nodes are one node with no differential state and one common-mode loop,
+which pulls a low node back up because every input pair on it starves together.
+The integrators are held by switches between their
+tails and their pairs, with the pairs' sources and the mirrors' gates pulled to
+the rails, so their tail line keeps its load on vbn and no mirror copies a leakage
+onto hold.
+
+Measurement
+-----------
+
+The idd bench runs from the operating point at the nominal code with test mode
+off. It reads the supply current and the output offset from 5 to 10 us, raises pd
+at 10 us through 1 kOhm with 10 ns edges, reads the supply current in power-down
+over the last microsecond of a 4 us pulse and lowers pd at 14 us. wake_time is the
+time from pd falling until the supply current is within 1 percent of its value
+before pd, both common modes are within 10 mV of vcm and the differential output is
+within 2 mV of its value before pd, all three for the rest of the run (to 36 us).
+The supply current is read through a 0.1 us meter in the bench, because the solver
+rings on the supply branch from one step to the next. A 4 us pulse already brings
+every line to its power-down level, so only the integrators' hold charge depends on
+the pulse length, and its drift over a long pulse is taken from the leakage below.
+
+The figures come from the schematic of every block but Gm3 and Gm4, which are the
+extracted gm_integrator. The nominal code is from ``signoff sim
+signoff/orcbiquad.toml idd --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98
+--samples 0`` (build/runs/final_idd), the other codes from ``make wake``
+(build/wake/units4 and build/wake/units8).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - supply current in power-down, (6, 6)
+     - 0.286 uA
+     - 0.232 uA
+     - 2.70 uA
+   * - supply current in power-down, (4, 4) and (8, 8)
+     - 0.285 and 0.288 uA
+     - 0.231 and 0.232 uA
+     - 2.07 and 3.33 uA
+   * - wake_time, (4, 4)
+     - 12.46 us
+     - 16.03 us
+     - 10.74 us
+   * - wake_time, (6, 6)
+     - 13.05 us
+     - 16.24 us
+     - 11.30 us
+   * - wake_time, (8, 8)
+     - 13.64 us
+     - 17.97 us
+     - 11.92 us
+   * - supply current before pd, (6, 6)
+     - 82.60 uA
+     - 56.57 uA
+     - 129.58 uA
+
+The detector's sink leg draws about a third of the vbp diode's fixed share in normal
+operation, so the supply current at tt reads 82.60 uA against 82.29 uA before
+power-down was added (build/runs/idd_before_tt). The row idd_powerdown holds the
+current in power-down to 1 uA at the typical corner.
+At ff_125C_1v98 it is junction and subthreshold leakage of the whole core, and it
+grows with the number of units that are enabled. The power-down current at tt is
+read 4 us into the pulse and still holds some settling. The operating point in
+power-down (hold_leakage deck, below) gives 0.0036 uA at tt_027C_1v80, 0.00003 uA at
+ss_n40C_1v62 and 2.38 uA at ff_125C_1v98.
+
+Hold-node drift
+---------------
+
+The hold nodes' leakage comes from the operating point of the whole filter in
+power-down, each hold node held 20 mV above vcm (benches/blocks/hold_leakage.sp,
+``make wake``, build/wake/hold_leakage, schematic). The deck sets gmin to 1e-15 S,
+because the default 1e-12 S across every junction adds about 2 pA a drain at 1.8 V.
+The current flows into hold from the reverse-biased drain junctions of the
+integrator's PMOS outputs, which sit about vdd above hold. The drift is taken over
+the 10 ms of a duty cycle with the hold capacitor at that corner's MIM value (2.45
+pF nominal, 2.73 pF high, 2.18 pF low).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 24 24 24
+
+   * - Figure
+     - tt_027C_1v80
+     - ss_n40C_1v62
+     - ff_125C_1v98
+   * - leakage into each hold node
+     - 0.84 pA
+     - 0.19 pA
+     - 18.3 pA
+   * - drift of hold less vcm over 10 ms
+     - +3.4 mV
+     - +0.7 mV
+     - +84 mV
+
+At tt and ss the drift is a few millivolts. At ff_125C_1v98 it is about 84 mV after
+10 ms, and a wake-up then starts with the common modes near 84 mV off. The
+integrators' slew of about 9 mV/us alone would take about 9 us to remove it, so a
+wake-up after a 10 ms pulse at that corner is not expected to meet 20 us. wake_time
+runs a 4 us pulse and does not cover this case, which has not been simulated.

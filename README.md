@@ -128,7 +128,9 @@ crossings` the crossings of the ranges. Outside CI, `make osc-mismatch` runs the
 osc bench with five mismatch samples at each corner, `make trim-mismatch` the trim
 bench with five samples at the slow and fast corners and at ff_125C_1v62, `make mismatch-budget` the
 device spreads behind doc/mismatch.rst, and `make cm-trace` the common-mode shift per
-millivolt of each device's threshold.
+millivolt of each device's threshold. `make wake` runs the wake-up from pd at four and four
+and at eight and eight units at the three corners, with the hold nodes' leakage in pd
+(doc/power_down.rst).
 
 ## Sign-off
 
