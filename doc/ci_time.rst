@@ -722,3 +722,17 @@ a deck with blocks of its own").
    * - sense, noise, bias, logic
      - 13
      - 2.2
+
+Power-down in the idd transient
+-------------------------------
+
+The power-down pulse and the wake-up run in the idd bench's own transient, which
+grows from 20 to 36 us: 10 us from the operating point for the supply current and
+the offset (5 to 10 us was enough, since the transient starts at its operating
+point), a 4 us pulse and 22 us for the wake-up, whose slowest case reads 17.97 us.
+With ``signoff sim signoff/orcbiquad.toml idd --corner tt_027C_1v80 --samples 0 -j
+1`` the bench took 31.0 s before (build/runs/idd_before_tt) and 47.2 s after
+(build/runs/idd_after_tt), wall time on the shared machine. The rows wake_time at
+ss_n40C_1v62 and ff_125C_1v98 add two runs of the bench to the eleven at tt, so the
+idd bench's share of CI grows from about 5.0 to about 10 CPU-minutes. This has not
+been measured in a clean-clone run.
