@@ -36,7 +36,7 @@ rmeter meter 0 1
 cmeter meter 0 100n
 
 * saved vectors
-.save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) i(vsupply) v(meter)
+.save v(outp) v(outn) v(xdut.v2p) v(xdut.v2n) v(vcm) i(vsupply) v(meter) v(xdut.wake) v(vdd)
 
 * KLU in place of the default sparse solver, for speed (doc/ci_time.rst,
 * "Solver and operating points").
@@ -62,13 +62,18 @@ let idd_powerdown_ua = -ipd*1e6
 echo "idd_powerdown_ua = $&idd_powerdown_ua"
 
 * wake-up, the last time that any of the three leaves its window
+* The sequence must also have ended: with the four nodes still tied and the
+* integrators held, the supply current, the common modes and an offset near zero
+* already sit in their windows.
+let sequence_error = v(xdut.wake)/(v(vdd)/2)
 let supply_error = abs(v(meter)/iavg - 1)/0.01
 let cm1_error = abs((v(outp)+v(outn))/2 - v(vcm))/10m
 let cm2_error = abs((v(xdut.v2p)+v(xdut.v2n))/2 - v(vcm))/10m
 let output_error = abs(vd - vos)/2m
 let worst_two = (cm1_error + cm2_error + abs(cm1_error - cm2_error))/2
 let worst_three = (worst_two + output_error + abs(worst_two - output_error))/2
-let worst = (worst_three + supply_error + abs(worst_three - supply_error))/2
+let worst_four = (worst_three + supply_error + abs(worst_three - supply_error))/2
+let worst = (worst_four + sequence_error + abs(worst_four - sequence_error))/2
 meas tran worst_end find worst at=35.9u
 if worst_end < 1
   meas tran woken when worst=1 fall=last from=14u to=35.9u
