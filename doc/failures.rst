@@ -814,3 +814,17 @@ supply branch once the circuit leaves its operating point, and the 1 percent win
 of wake_time read it as unsettled. The idd bench reads the supply current through a
 0.1 us meter in the bench. (run: signoff sim signoff/orcbiquad.toml idd --corner
 tt_027C_1v80, build/runs/idd_try8)
+
+Wake-up time blind to the tied nodes
+------------------------------------
+
+The planted fault tests/faults/wake_delay_capacitor_oversized.patch keeps wake high
+for hundreds of microseconds, so the four integrating nodes stay tied and the
+integrators held to the end of the idd run. wake_time still read 9.29 (tt), 15.76
+(ss) and 7.42 (ff) us, shorter than the design's, because the tied nodes hold both
+common modes at vcm, the supply current is the same, and the differential output,
+tied at zero, equals an offset that is near zero without mismatch. The bench now
+also waits for wake to fall, and the same patch reads no wake-up at all.
+(runs: signoff sim signoff/orcbiquad.toml idd at the three corners on a copy of
+the worktree with the patch applied, before and after the change)
+

@@ -62,8 +62,8 @@ at 10 us through 1 kOhm with 10 ns edges, reads the supply current in power-down
 over the last microsecond of a 4 us pulse and lowers pd at 14 us. wake_time is the
 time from pd falling until the supply current is within 1 percent of its value
 before pd, both common modes are within 10 mV of vcm and the differential output is
-within 2 mV of its value before pd, all three for the rest of the run (to 36 us).
-The supply current is read through a 0.1 us meter in the bench, because the solver
+within 2 mV of its value before pd, all three for the rest of the run (to 36 us),
+and wake has fallen. The supply current is read through a 0.1 us meter in the bench, because the solver
 rings on the supply branch from one step to the next. A 4 us pulse already brings
 every line to its power-down level, so only the integrators' hold charge depends on
 the pulse length, and its drift over a long pulse is taken from the leakage below.
