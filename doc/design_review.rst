@@ -481,8 +481,10 @@ row says model.
      - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
        (8, 8), powerup at the three corners.
      - met. wake_time reads 13.05 (tt), 16.24 (ss) and 11.30 (ff) us at the
-       nominal code and 10.74 to 17.97 us at (4, 4) and (8, 8), the greatest at ss
-       with eight and eight units.
+       nominal code, 10.74 to 17.97 us at (4, 4) and (8, 8), the greatest at ss
+       with eight and eight units, and 12.69 to 13.43 us over ten mismatch
+       samples at tt. The powerup bench reads 31.6 (tt), 6.2 (ss) and 25.7 (ff)
+       mV.
    * - M6
      - serious
      - A wake-up that restarts the cmfb integrators needs over 40 us to bring the

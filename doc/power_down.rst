@@ -107,6 +107,10 @@ signoff/orcbiquad.toml idd --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98
      - 56.57 uA
      - 129.58 uA
 
+Ten mismatch samples at tt_027C_1v80, the runs of the row output_offset, wake up
+in 12.69 to 13.43 us, and the output offset before pd reads 4.09 mV sigma (4.06 mV
+before power-down was added; build/runs/final_idd_samples).
+
 The detector's sink leg draws about a third of the vbp diode's fixed share in normal
 operation, so the supply current at tt reads 82.60 uA against 82.29 uA before
 power-down was added (build/runs/idd_before_tt). The row idd_powerdown holds the
