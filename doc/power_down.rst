@@ -53,6 +53,12 @@ tails and their pairs, with the pairs' sources and the mirrors' gates pulled to
 the rails, so their tail line keeps its load on vbn and no mirror copies a leakage
 onto hold.
 
+The same sequence runs at power-up, where pd is low and every line starts at vss.
+The powerup bench's common-mode error 30 to 40 us after the supply ramp reads
+31.6 (tt), 6.2 (ss) and 25.7 (ff) mV against its 50 mV, 14.9, 26.5 and 0.9 mV
+before, because the integrators now start about 6 us after ready and are still
+settling (build/runs/final_powerup).
+
 Measurement
 -----------
 
