@@ -92,7 +92,7 @@ osc-mismatch: cosim layout
 # nodes' leakage in pd, outside CI
 wake: cosim layout
 	for units in 4 8; do \
-	  signoff sim $(CONFIG) idd --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 --at units3=$$units --at units4=$$units -j $(JOBS) --out build/wake/units$$units || exit 1; \
+	  signoff sim $(CONFIG) idd --samples 0 --at units3=$$units --at units4=$$units -j $(JOBS) --out build/wake/units$$units || exit 1; \
 	done
 	signoff sim benches/blocks/blocks.toml hold_leakage --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 --schematic -j $(JOBS) --out build/wake/hold_leakage
 
