@@ -32,7 +32,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "harness" / "nodesets.spice"
 CORNERS = [("ss_n40C_1v62", 1.62), ("tt_027C_1v80", 1.80), ("ff_125C_1v98", 1.98)]
 LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$")
-LEFT_OUT = re.compile(r"^xdut\.xgm[34]\.|\.x0\.rb$|^xsrc\.|^(vdd|sig|t[34][0-3])$")
+LEFT_OUT = re.compile(r"^xdut\.xgm[34]\.|^xdut\.xmux\.|\.x0\.rb$|^xsrc\.|^(vdd|sig|t[34][0-3])$")
 
 
 def node_voltages(log):

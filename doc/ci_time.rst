@@ -38,7 +38,7 @@ circuit.
   and of the top level (263 nodes) at the three corners, picked by the supply, and
   is written by benches/nodesets.py from a run of benches/nodesets.toml (``make
   nodesets``). Nodes of Gm3 and Gm4 are left out, since their names follow the
-  extraction. From the nodesets Newton converges in 14 to 23 iterations at the three
+  extraction, and so are those of tune_mux, whose digital nodes sit at a rail. From the nodesets Newton converges in 14 to 23 iterations at the three
   corners, in two mismatch samples at ss_n40C_1v62 and ff_125C_1v98 and at four and
   four units, to the same solution. Eighteen nodes (the bias core, the servo, the
   cmfb amplifiers and the signal nodes) were enough at tt_027C_1v80 but not at the

@@ -410,12 +410,18 @@ def tuning_section(run, corners, problems):
 
 
 def count_section(run, corners):
-    names = [("count", "Count at nominal code", None), ("k_osc", "k_osc used", ""),
-             ("f_count_hz", "Count scaled to frequency", "Hz"), ("n3", "n3 chosen", None),
-             ("n4", "n4 chosen", None), ("f0_nominal_hz", "AC f0 at nominal code", "Hz"),
-             ("f0_trimmed_hz", "AC f0 at the chosen code", "Hz"),
-             ("count_error_pct", "Count against AC f0", "%")]
-    figures = {corner["name"]: run.figures("trim", corner["name"]) for corner in corners}
+    return figure_section(run, corners, "trim", [
+        ("count", "Count at nominal code", None), ("k_osc", "k_osc used", ""),
+        ("f_count_hz", "Count scaled to frequency", "Hz"), ("n3", "n3 chosen", None),
+        ("n4", "n4 chosen", None), ("f0_nominal_hz", "AC f0 at nominal code", "Hz"),
+        ("f0_trimmed_hz", "AC f0 at the chosen code", "Hz"),
+        ("count_error_pct", "Count against AC f0", "%"),
+    ])
+
+
+def figure_section(run, corners, bench, names):
+    """One line a figure of one bench, one column a corner; a corner the run left out reads as not run."""
+    figures = {corner["name"]: run.figures(bench, corner["name"]) for corner in corners}
     lines = []
     for key, label, unit in names:
         line = [label, shown_unit(unit) if unit else ""]
@@ -429,6 +435,39 @@ def count_section(run, corners):
                 line.append(number(found[key], unit))
         lines.append(line)
     return list_table(["Figure", "Unit"] + [corner["name"] for corner in corners], lines)
+
+
+def power_down_section(run, corners):
+    return figure_section(run, corners, "idd", [
+        ("idd_ua", "Supply current, test mode off", "uA"),
+        ("idd_powerdown_ua", "Supply current in power-down", "uA"),
+        ("wake_time_us", "Wake-up from pd falling", "us"),
+    ])
+
+
+def search_section(run, corners):
+    return figure_section(run, corners, "trim", [
+        ("count", "Count at nominal code", None),
+        ("search_n3", "n3 searched", None),
+        ("search_n4", "n4 searched", None),
+        ("search_disagreements", "Codes unlike the tester procedure's", None),
+        ("search_time_us", "test_en rising to code_valid", "us"),
+        ("search_f0_hz", "AC f0 at the searched code", "Hz"),
+        ("search_osc_f0_hz", "Test-mode frequency after the switch over the model's ratio", "Hz"),
+        ("search_cm_excursion_mv", "Common-mode excursion, count_valid to the end", "mV"),
+    ])
+
+
+def switch_section(run, corners):
+    lines = []
+    for bench, label in (("switch_up", "(6, 6) to (8, 8)"), ("switch_down", "(6, 6) to (4, 4)")):
+        line = [label, "mV"]
+        for corner in corners:
+            found = run.figures(bench, corner["name"])
+            line.append(number(found["cm_excursion_mv"], "mV") if found and "cm_excursion_mv" in found
+                        else NOT_RUN)
+        lines.append(line)
+    return list_table(["Code switch while oscillating", "Unit"] + [corner["name"] for corner in corners], lines)
 
 
 def transistor_value(run, bench, key, corner):
@@ -644,6 +683,9 @@ def generate(run, array, out):
         section("count", count_section(run, corners)),
         section("startup", figure_block(startup, f"Node 1 and the comparator output through test-mode entry "
                                         f"at {TYPICAL} ({where}, osc bench, {run.netlist('osc')}).")),
+        section("powerdown", power_down_section(run, corners)),
+        section("search", search_section(run, corners)),
+        section("switch", switch_section(run, corners)),
         section("model", model_section(run, corners)),
         section("supply", supply_section(run, array)),
     ]

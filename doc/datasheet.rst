@@ -323,12 +323,38 @@ codes.
 Power-down
 ----------
 
-With pd high every analog block is off and the supply current falls to leakage, a
-fraction of a microamp at the typical corner. When pd falls, the bias restarts and
-the filter is back within 20 us, starting from the state of its common-mode
-integrators before pd. The sequence, the current in power-down at every corner, the
-wake-up time at four, six and eight units and the drift of the held integrators are
-given in the Power-down document (doc/power_down.rst).
+With pd high every analog block is off and the supply current falls to leakage.
+pd also clears a test-mode run in orcbiquad_ctrl, as test_en low does, and keeps a
+searched code. When pd falls, the bias core restarts, the tail lines of the units and
+the cmfb amplifiers follow once a detector sees vbp settled, and the four integrating
+nodes come down from vdd tied together until wake falls about 6 us later. The
+common-mode integrators keep their state through pd, so the filter is back at its
+operating point within 20 us.
+
+.. code-block:: text
+
+   pd       ____/""""""""""""\_________________________________________
+   vbn      """"\____________/"""""""""""""""""""""""""""""""""""""""""""
+   vbp      ____/""""""""""""""""\_______________________________________
+   ready    """"\_________________/""""""""""""""""""""""""""""""""""""""
+   tails    """"\_________________/""""""""""""""""""""""""""""""""""""""
+   wake     ____/"""""""""""""""""""""""""""""""""""\____________________
+   nodes    run | at vdd     | tied, common mode to vcm   | released, run
+                |<- pd ----->|<------------ wake_time --------------->|
+
+wake_time is counted from pd falling until the supply current is within 1 percent of
+its value before pd, both common modes are within 10 mV of vcm, the differential
+output is within 2 mV of its value before pd, and wake has fallen. The idd bench
+measures both figures in its own transient at the nominal code, with a 4 us pulse.
+
+.. include:: datasheet_tables.rst
+   :start-after: .. begin powerdown
+   :end-before: .. end powerdown
+
+The Power-down document (doc/power_down.rst) gives the sequence in full, the wake-up
+at four and four and at eight and eight units, and the drift of the held integrators
+over a 10 ms duty cycle. At ff_125C_1v98 that drift reaches about 84 mV, and a
+wake-up after so long a pulse at that corner has not been simulated.
 
 On-chip code search
 -------------------
@@ -396,6 +422,16 @@ take turns, so no bias line takes the gate charge of two units in one cycle.
      - K + 4 to K + 7
    * - after osc_fail at edge 92, the applied code steps back to the held code
      - 95 to 98
+
+.. code-block:: text
+
+   test_en     __/""""""""""""""""""""""""""""""""""""""""""""""""""""""""\___
+   search_sel  ____/"""""""""""""""""""""""""""""""""""""""""""""""""""""""""""
+   applied     held |to (6, 6)| (6, 6) ........................ |one unit a cycle| held
+   gate        ____________/""""""" 64 cycles """""""\______________________
+   count_valid _____________________________________________/""""""""""""""\___
+   code_valid  """"\_______________________________________________/"""""""""""
+   clk_ref     0   2    3..6   20                  84   K      K+3  K+4..K+7
 
 A search therefore takes one count of about 92 us and then one unit per 1 us cycle,
 and code_valid rises at most 96 us after the synchronised test_en. test_en must stay
@@ -527,76 +563,29 @@ starved drivers, which run slowest there, and it was not followed further.
 
 The logic applies its code while the oscillator still runs, one unit per clk_ref
 cycle, taking turns between the arrays, and tune_mux cancels most of the charge
-that each step shares with the bias lines. The table gives the peak common-mode
-excursion of both integrating nodes against vcm over the switch, with the test mode
-running, from the switch decks (code driven by bench sources from 20 us) and from
-the trim bench (the logic's own search, from count_valid to 4 us after code_valid).
+that each step shares with the bias lines. The trim bench runs its count with
+search_en high, so one transient shows the whole search in transistors: the logic's
+code against the tester procedure's choice for the same count, the AC centre
+frequency at that code (a second, AC run), the test-mode frequency over three
+periods from 1 us after code_valid divided by the model's ratio at that code, and
+the peak common-mode excursion of both integrating nodes against vcm from
+count_valid to 4 us after code_valid. Its rows hold the code to the tester's, both
+frequencies to 1.8 to 2.2 MHz and the excursion to 100 mV at every corner.
 
-.. list-table::
-   :header-rows: 1
-   :widths: 22 22 26 16 14
+.. include:: datasheet_tables.rst
+   :start-after: .. begin search
+   :end-before: .. end search
 
-   * - Run
-     - Corner
-     - Code
-     - Excursion (mV)
-     - Limit (mV)
-   * - switch_up
-     - ss_n40C_1v62
-     - (6, 6) to (8, 8)
-     - 43.0
-     - 100
-   * - switch_up
-     - tt_027C_1v80
-     - (6, 6) to (8, 8)
-     - 58.6
-     -
-   * - switch_up
-     - ff_125C_1v98
-     - (6, 6) to (8, 8)
-     - 68.4
-     -
-   * - switch_down
-     - ss_n40C_1v62
-     - (6, 6) to (4, 4)
-     - 66.3
-     -
-   * - switch_down
-     - tt_027C_1v80
-     - (6, 6) to (4, 4)
-     - 72.7
-     -
-   * - switch_down
-     - ff_125C_1v98
-     - (6, 6) to (4, 4)
-     - 84.0
-     - 100
-   * - trim
-     - tt_027C_1v80
-     - (6, 6), unchanged
-     - 4.1
-     - 100
-   * - trim
-     - ss_n40C_1v62
-     - (6, 6) to (8, 7)
-     - 45.2
-     - 100
-   * - trim
-     - ff_125C_1v98
-     - (6, 6) to (5, 4)
-     - 82.8
-     - 100
+The searches at the three corners step at most three units. The switch decks drive
+search_sel and the searched code from bench sources, in the logic's order, from six
+and six to eight and eight units and to four and four, once the oscillation is
+steady, and read the same excursion. Their rows hold the step up at ss_n40C_1v62 and
+the step down at ff_125C_1v98 to 100 mV, the worst cases of DR20, and the run leaves
+the other corners out.
 
-The rows hold switch_up at ss_n40C_1v62, switch_down at ff_125C_1v98 and the trim
-bench at every corner, and a run with no limit lies outside them. On a step up vbp
-and vbcas still move by up to 36 mV, for a few nanoseconds, and on a step down the
-cancelled charge returns to the lines over about a microsecond. After the switch the
-test-mode frequency over the model's ratio at the new code reads 1.995 MHz (tt), 1.906
-MHz (ss) and 1.821 MHz (ff), against 1.8 to 2.2 MHz, while the AC centre frequency at
-the searched code is 1.9995, 1.9642 and 1.9219 MHz. The search takes 92.7 (tt), 95.7
-(ss) and 94.7 us (ff) from test_en rising to code_valid. All figures are schematic
-with Gm3 and Gm4 extracted (`signoff sim signoff/orcbiquad.toml switch_up`,
-`switch_down` and `trim` at each corner).
+.. include:: datasheet_tables.rst
+   :start-after: .. begin switch
+   :end-before: .. end switch
 
 Model against transistors
 -------------------------

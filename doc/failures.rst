@@ -980,3 +980,17 @@ at their sources, would do that, at the cost of a change to gm_unit and its layo
 A stiffer vbp from the bias block would shorten the disturbance as well. (runs:
 base_down_ff and a2c_down_ff, copies of the switch_down deck at commits bcfb026 and
 836b6fe that saved the lines)
+
+Nodesets naming a node that is gone
+-----------------------------------
+
+The nodesets were regenerated with the first tune_mux, whose bits had a node mid,
+and the cell was then redrawn without it. Every deck that includes the nodesets
+stopped with a .nodeset syntax error at that node, so the whole sign-off run gave
+no value for every row but the bias, cmfb and powerup benches. A nodeset on a node
+that no longer exists is an error in ngspice, not a slower start. The nodesets are
+now regenerated after every cell change before a run, and tune_mux's nodes are
+left out of them, since its outputs sit at a rail and its nodes change with the
+cell. (run: signoff run signoff/orcbiquad.toml on the merge of power-down, the
+search and the code-switch fix)
+

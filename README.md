@@ -8,10 +8,15 @@ turns the filter into an oscillator and counts its frequency against a 1 MHz clo
 a production tester can choose the tuning code without an AC sweep. With search_en
 high, the logic chooses the code from the count itself, applies it one unit per
 clock cycle and holds it through power-down (doc/datasheet.rst, "On-chip code
-search").
+search"). The pin pd turns the analog core off to leakage, and a sequenced wake-up
+brings it back to its operating point within 20 us (doc/power_down.rst).
 
 ```
-                    tune3[3:0]                        tune4[3:0]
+        tune3[3:0], tune4[3:0]       search3, search4, search_sel (from orcbiquad_ctrl)
+                  |                                   |
+                  +------------> tune_mux <-----------+
+                        units 4 to 7 |  of Gm3      of Gm4
+                        +------------+--------------------+
                         |                                 |
   inp ----+      +------v------+    node 2      +---------v---+
           | Gm1  |  Gm3, 8 x   |   (v2p, v2n)   |  Gm4, 8 x   |
@@ -21,15 +26,19 @@ search").
              v          |           node 1 (outp, outn)          |
      outp, outn <-------+----------------------------------------+
              |   Gm2, inputs crossed (damping)   cmfb on each node
-             |   ngm, preset (test mode)         bias (constant gm, vcm)
-             +-> comparator --> comp --> orcbiquad_ctrl --> count[9:0],
-                                  osc_en, preset <--   count_valid, osc_fail
+             |   ngm, preset (test mode)         bias (constant gm, vcm, wake-up)
+             +-> comparator --> comp --> orcbiquad_ctrl --> count[9:0], count_valid,
+                                  osc_en, preset <--   osc_fail, code_valid
+  pd ----------> bias, cmfb, ngm, orcbiquad_ctrl     search_en, test_en, clk_ref, rst_n
 ```
 
 H(s) = (gm1/C1) s / (s^2 + (gm2/C1) s + gm3 gm4/(C1 C2)), so Q = sqrt(gm3 gm4)/gm2 and
 the peak gain is gm1/gm2. Each integrator holds eight units of about 10 uS onto
 about 4.8 pF differential, wiring included. Units 0 to 3 are always on and units 4 to 7 follow the
-thermometer pins, nominal 0011.
+thermometer pins, nominal 0011, or the searched code once the logic holds one. Each
+bit of tune_mux carries gates of the unit's own devices on the bias lines, driven
+against the unit's switches, so a unit switched on while the filter runs shares
+little charge with the other units' bias.
 
 Every unit takes its tail current from a constant-gm core whose devices are drawn
 large at the units' own W/L, so the untrimmed f0 spreads by under 2 % sigma with
