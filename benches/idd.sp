@@ -80,7 +80,12 @@ if worst_end < 1
   let wake_time_us = (woken - 14u)*1e6
   echo "wake_time_us = $&wake_time_us"
 else
-  echo "ERROR: not awake at 35.9 us, worst window ratio $&worst_end"
+
+* not awake by the end: the time from pd falling to the end is a lower bound,
+* printed so that the row fails on a figure rather than on a missing one
+  let wake_time_us = (35.9u - 14u)*1e6
+  echo "wake_time_us = $&wake_time_us"
+  echo "not awake at 35.9 us, worst window ratio $&worst_end"
 end
 .endc
 .end

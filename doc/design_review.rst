@@ -310,22 +310,6 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
      - counts 88 to 94 (ss) and 154 to 161 (ff), all inside the window, and f0
        at the chosen code 1.89 to 2.10 MHz. The count error reaches 5.59 percent
        in one sample at ss, listed in signoff/pending.
-   * - DR18
-     - serious
-     - If pd cleared the searched code, every wake-up of a duty-cycled receiver
-       would return to the nominal code, 1.71 MHz at ss before mismatch, and a new
-       search per burst would cost about 95 us of deaf, oscillating filter.
-     - The held code and code_valid are registers on clk_ref in orcbiquad_ctrl that
-       only rst_n clears. pd and test_en low clear the run but not the code, only a
-       run that ends with a valid count replaces it, and a failed or aborted run
-       steps the arrays back to it (doc/datasheet.rst, "On-chip code search").
-     - Row logic_bench (rtl/tb/orcbiquad_ctrl_tb.sv): a search, then a pd pulse with
-       the code unchanged; pd and rst_n each asserted in one case per cycle 0 to
-       104 of a search; a stopped comparator and an oscillation that dies in the
-       gate after a good search keep the held code; test_en dropped in the gate of
-       a search. Row logic_reset holds a code through pd and clears it with rst_n.
-     - met in RTL. failures = 0 over 215 searches, unknown_outputs = 0 (python3
-       benches/logic.py).
    * - DR21
      - serious
      - CI took 28 minutes on 8 cores and about 180 CPU-minutes, and the rows of
@@ -481,47 +465,14 @@ row says model.
        whole number.
      - tests/test_tester.py (inside, both edges, outside both ends, garbled).
      - met.
-   * - DR19
-     - serious
-     - At wake-up vbn returns within about 1 us but vbp, about 6 pF of l=8 load
-       gates, takes several microseconds, so tails released with vbn run against
-       loads that are still off and pull both common modes to vss, and the servo
-       winds up meanwhile.
-     - The units' and the cmfb amplifiers' tail lines stay at vss and the servo
-       capacitor on vcm until a detector in the bias cell sees vbp settled. The
-       plan's common modes coming down from vdd onto separate nodes latched
-       (node 1 low, node 2 high) and then oscillated between the rails, at wake-up
-       and at power-up, so the ngm cell ties the four integrating nodes together
-       until about 6 us after ready (doc/power_down.rst, doc/failures.rst,
-       "Common modes coming down from vdd after power-down").
-     - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
-       (8, 8), powerup at the three corners.
-     - met. wake_time reads 13.05 (tt), 16.24 (ss) and 11.30 (ff) us at the
-       nominal code, 10.74 to 17.97 us at (4, 4) and (8, 8), the greatest at ss
-       with eight and eight units, and 12.69 to 13.43 us over ten mismatch
-       samples at tt. The powerup bench reads 31.6 (tt), 6.2 (ss) and 25.7 (ff)
-       mV.
-   * - M6
-     - serious
-     - A wake-up that restarts the cmfb integrators needs over 40 us to bring the
-       common modes within 10 mV at ss_n40C_1v62.
-     - Each hold node has no switch and keeps its charge against vcm in pd, the
-       integrators are held until the nodes are released, and their pairs and
-       mirrors are held at the rails meanwhile so that no mirror copies a leakage
-       onto hold (doc/failures.rst, "Leakage copied onto the hold nodes").
-     - wake_time after a 4 us pulse; the hold nodes' leakage from the operating
-       point in pd (make wake, build/wake/hold_leakage).
-     - met for a short pulse. The leakage into each hold node is 0.84 pA (tt),
-       0.19 pA (ss) and 18.3 pA (ff), a drift of +3.4, +0.7 and +84 mV over 10 ms.
-       A wake-up after 10 ms of pd at ff_125C_1v98 is not covered and is not
-       expected to meet 20 us.
 
-Findings for the code search
-----------------------------
+Findings for power-down and the code search
+-------------------------------------------
 
-DR17 and DR20 come from the review of the on-chip code search. Figures are
-schematic, from runs of this step with the search logic of orcbiquad_ctrl in
-d_cosim.
+DR17 to DR20 come from the review of power-down and the on-chip code search, and
+M6 from the powerup bench at a crossing. Figures are schematic with Gm3 and Gm4
+extracted, from runs of this step with orcbiquad_ctrl in d_cosim, unless a row
+names the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -551,6 +502,42 @@ d_cosim.
        and every other ac and tune figure is within 8e-5 of its value there,
        relative. The logic's code equals the tester procedure's at the three
        corners: (6, 6), (8, 7) and (5, 4).
+   * - DR18
+     - serious
+     - If pd cleared the searched code, every wake-up of a duty-cycled receiver
+       would return to the nominal code, 1.71 MHz at ss before mismatch, and a new
+       search per burst would cost about 95 us of deaf, oscillating filter.
+     - The held code and code_valid are registers on clk_ref in orcbiquad_ctrl that
+       only rst_n clears. pd and test_en low clear the run but not the code, only a
+       run that ends with a valid count replaces it, and a failed or aborted run
+       steps the arrays back to it (doc/datasheet.rst, "On-chip code search").
+     - Row logic_bench (rtl/tb/orcbiquad_ctrl_tb.sv): a search, then a pd pulse with
+       the code unchanged; pd and rst_n each asserted in one case per cycle 0 to
+       104 of a search; a stopped comparator and an oscillation that dies in the
+       gate after a good search keep the held code; test_en dropped in the gate of
+       a search. Row logic_reset holds a code through pd and clears it with rst_n.
+     - met in RTL. failures = 0 over 215 searches, unknown_outputs = 0 (python3
+       benches/logic.py).
+   * - DR19
+     - serious
+     - At wake-up vbn returns within about 1 us but vbp, about 6 pF of l=8 load
+       gates, takes several microseconds, so tails released with vbn run against
+       loads that are still off and pull both common modes to vss, and the servo
+       winds up meanwhile.
+     - The units' and the cmfb amplifiers' tail lines stay at vss and the servo
+       capacitor on vcm until a detector in the bias cell sees vbp settled. The
+       plan's common modes coming down from vdd onto separate nodes latched
+       (node 1 low, node 2 high) and then oscillated between the rails, at wake-up
+       and at power-up, so the ngm cell ties the four integrating nodes together
+       until about 6 us after ready (doc/power_down.rst, doc/failures.rst,
+       "Common modes coming down from vdd after power-down").
+     - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
+       (8, 8), powerup at the three corners.
+     - met. wake_time reads 13.05 (tt), 16.24 (ss) and 11.30 (ff) us at the
+       nominal code, 10.74 to 17.97 us at (4, 4) and (8, 8), the greatest at ss
+       with eight and eight units, and 12.69 to 13.43 us over ten mismatch
+       samples at tt. The powerup bench reads 31.6 (tt), 6.2 (ss) and 25.7 (ff)
+       mV.
    * - DR20
      - serious
      - Switching the array while the oscillator runs: the load gates of four
@@ -578,3 +565,17 @@ d_cosim.
        because at ff the cancelled charge of three units turning off is still
        returning to vbp during the measurement. ac and tune read as before (f0
        1999508 Hz at tt against 1999511).
+   * - M6
+     - serious
+     - A wake-up that restarts the cmfb integrators needs over 40 us to bring the
+       common modes within 10 mV at ss_n40C_1v62.
+     - Each hold node has no switch and keeps its charge against vcm in pd, the
+       integrators are held until the nodes are released, and their pairs and
+       mirrors are held at the rails meanwhile so that no mirror copies a leakage
+       onto hold (doc/failures.rst, "Leakage copied onto the hold nodes").
+     - wake_time after a 4 us pulse; the hold nodes' leakage from the operating
+       point in pd (make wake, build/wake/hold_leakage).
+     - met for a short pulse. The leakage into each hold node is 0.84 pA (tt),
+       0.19 pA (ss) and 18.3 pA (ff), a drift of +3.4, +0.7 and +84 mV over 10 ms.
+       A wake-up after 10 ms of pd at ff_125C_1v98 is not covered and is not
+       expected to meet 20 us.
