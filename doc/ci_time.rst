@@ -734,5 +734,93 @@ With ``signoff sim signoff/orcbiquad.toml idd --corner tt_027C_1v80 --samples 0 
 1`` the bench took 31.0 s before (build/runs/idd_before_tt) and 47.2 s after
 (build/runs/idd_after_tt), wall time on the shared machine. The rows wake_time at
 ss_n40C_1v62 and ff_125C_1v98 add two runs of the bench to the eleven at tt, so the
-idd bench's share of CI grows from about 5.0 to about 10 CPU-minutes. This has not
-been measured in a clean-clone run.
+idd bench's share of CI grows from about 5.0 to about 10 CPU-minutes. The
+clean-clone run below measured 15.3 minutes of run-folder spans for its thirteen
+runs.
+
+Clean-clone run with power-down and the search
+----------------------------------------------
+
+``bash .ci/run`` on a clean clone at commit 2bf143c, with an empty HOME and 8 cores,
+ended in SIGNOFF PASS for both configurations, 41 of 41 rows and five of five
+faults, and 93 unit tests passed, in 2035.4 s of wall time (33.9 minutes) and
+11738.0 s of user and system CPU (195.6 CPU-minutes). Both are over the budget of 30
+minutes and 180 CPU-minutes, by 3.9 minutes and 15.6 CPU-minutes, and a machine with
+2 cores would need at least 98 minutes against its 120. The rows took 1389 s and the
+planted faults the last 606 s. The five longest runs were the trim bench at
+ff_125C_1v98 (640 s), tt_027C_1v80 (586 s) and ss_n40C_1v62 (584 s), the tune bench
+at ss_n40C_1v62 (452 s) and the tune bench at tt_027C_1v80 (369 s), read from the
+times of the files in each run folder while up to eight runs shared the machine.
+
+The time went to four places.
+
+- Operating points. After a change of code, the ac and tune benches' operating
+  points no longer converge by Newton from the previous solution and go through
+  dynamic gmin stepping, at one code step as at four, with or without the nodesets.
+  The ac bench grew from 9.8 to 24.6 minutes and the tune bench from 3.6 to 18.8.
+  Two mismatch samples of the ac bench at ss_n40C_1v62 fell back to the transient
+  operating point at four or eight units and read common-mode errors of 94.0 and
+  62.4 mV there, which no row holds (common_mode_mismatch runs at tt_027C_1v80), and
+  the sense deck's operating point at ss_n40C_1v62 did as well, with a loss of
+  2.83 percent against 2.81 before. The cause was not found (doc/failures.rst, "Node
+  ties that stalled Newton").
+- Larger netlists. The power-down devices and tune_mux's cancelling gates slow every
+  transient of the whole filter: osc from 38.4 to 41.7 minutes and trim from 23.8 to
+  30.2, the trim bench also running on to code_valid and 4 us beyond, and powerup
+  from 5.5 to 12.5 with the wake sequence in every power-up.
+- New runs. The idd bench with the wake-up at three corners and in ten samples takes
+  15.3 minutes against 5.0, and the switch decks 4.5.
+- Faults. The sense-segment fault's model runs took 605 s of wall time after the
+  rows, against 109 to 144 s each before: its runs at ss_n40C_1v62 and
+  tt_027C_1v80 started together and took 224 and 410 s, and the run at ff_125C_1v98
+  started only when the first had ended.
+
+.. list-table:: Sum of the run folders' spans by bench in that run, in minutes
+   (the drawn array's own configuration, the fault reruns and the unit tests are
+   not counted)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - osc
+     - 8
+     - 41.7
+   * - trim
+     - 3
+     - 30.2
+   * - ac
+     - 33
+     - 24.6
+   * - tune
+     - 3
+     - 18.8
+   * - idd
+     - 13
+     - 15.3
+   * - powerup
+     - 3
+     - 12.5
+   * - model
+     - 3
+     - 9.9
+   * - hd3
+     - 3
+     - 9.2
+   * - cmfb
+     - 3
+     - 6.8
+   * - switch_up, switch_down
+     - 2
+     - 4.5
+   * - flow
+     - 1
+     - 3.4
+   * - sense, noise, bias, logic
+     - 13
+     - 4.5
+
+The CI time stands in signoff/pending until the operating points converge again
+after a change of code, which would bring the ac and tune benches back near their
+earlier 13 minutes, and the fault reruns run their corners side by side.
+

@@ -319,7 +319,11 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - met. A clean-clone run at commit 8b6aa08 took 37.4 minutes on 8 cores and
+     - not met since power-down and the search. The clean-clone run of commit
+       2bf143c took 33.9 minutes on 8 cores and 195.6 CPU-minutes (doc/ci_time.rst,
+       "Clean-clone run with power-down and the search"), listed in
+       signoff/pending. Before that, a clean-clone run at commit 8b6aa08 took 37.4
+       minutes on 8 cores and
        228 CPU-minutes, over both budgets (doc/ci_time.rst, "Clean-clone run with
        the matched ngm"). Every deck but the noise decks now solves with KLU, the
        decks of the whole filter start Newton from nodesets of its operating point
@@ -533,11 +537,15 @@ names the RTL.
        "Common modes coming down from vdd after power-down").
      - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
        (8, 8), powerup at the three corners.
-     - met. wake_time reads 13.05 (tt), 16.24 (ss) and 11.30 (ff) us at the
-       nominal code, 10.74 to 17.97 us at (4, 4) and (8, 8), the greatest at ss
-       with eight and eight units, and 12.69 to 13.43 us over ten mismatch
-       samples at tt. The powerup bench reads 31.6 (tt), 6.2 (ss) and 25.7 (ff)
-       mV.
+     - met at the nominal code, not at (8, 8) at ss. In the clean-clone CI run of
+       commit 2bf143c wake_time reads 14.84
+       (tt), 18.60 (ss) and 12.59 (ff) us at the nominal code, and 14.43 to 15.21
+       us over ten mismatch samples at tt; the powerup bench reads 31.2 (tt), 6.1
+       (ss) and 25.7 (ff) mV. The node ties at w=3 l=0.5 (doc/failures.rst, "Node
+       ties that stalled Newton") made the wake-up slower than the 13.05, 16.24
+       and 11.30 us of the first cut. make wake reads 11.63 to 16.49 us at
+       (4, 4) and 13.61 to 20.75 us at (8, 8), which misses 20 us at ss by 0.75
+       us and stands in signoff/pending (doc/power_down.rst).
    * - DR20
      - serious
      - Switching the array while the oscillator runs: the load gates of four
@@ -558,13 +566,13 @@ names the RTL.
        switch_up read 647.8 mV at ss, 271.3 at tt and 292.8 at ff, and the trim
        bench 577.7 mV at ss with a test-mode frequency of 1.366 MHz after the
        switch. The slowed enable read 278.7 (ss), 891.0 (tt) and 1018.5 mV (ff).
-       With the cancellation switch_up reads 43.0 (ss), 58.6 (tt) and 68.4 mV
-       (ff), switch_down 66.3, 72.7 and 84.0 mV, and the trim bench 4.1 (tt),
-       45.2 (ss) and 82.8 mV (ff). The test-mode frequency after the switch reads
-       1.995, 1.906 and 1.821 MHz, the last 1.2 % inside its limit, most likely
-       because at ff the cancelled charge of three units turning off is still
-       returning to vbp during the measurement. ac and tune read as before (f0
-       1999508 Hz at tt against 1999511).
+       In the clean-clone CI run of commit 2bf143c, with power-down, switch_up
+       reads 76.0 mV at ss and switch_down 82.9 mV at ff, and the trim bench 4.3
+       (tt), 73.7 (ss) and 79.3 mV (ff). The test-mode frequency after the switch
+       reads 1.995, 1.879 and 1.809 MHz over the model's ratio, the last 0.5 %
+       inside its limit, most likely because at ff the cancelled charge of three
+       units turning off is still returning to vbp during the measurement. ac and
+       tune read as before within 0.06 % (f0 1998330 Hz at tt against 1999511).
    * - M6
      - serious
      - A wake-up that restarts the cmfb integrators needs over 40 us to bring the

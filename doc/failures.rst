@@ -994,3 +994,38 @@ left out of them, since its outputs sit at a rail and its nodes change with the
 cell. (run: signoff run signoff/orcbiquad.toml on the merge of power-down, the
 search and the code-switch fix)
 
+Node ties that stalled Newton
+-----------------------------
+
+The wake-up ties the four integrating nodes together through transmission gates in
+the ngm cell, drawn first at w=1 l=0.15. In the first sign-off run with power-down,
+the search and tune_mux together, the operating point at four and four units at
+ss_n40C_1v62 failed Newton, both gmin steppings and source stepping, and the
+transient fallback left the filter still in its wake-up: the ac bench read a
+common-mode error of 79.3 mV at four and four units, one mismatch sample at tt read
+126.4 mV, and the tune bench read f0 at every code with four units in Gm4 about 8
+percent low (0.969 against 1.051 MHz at four and four) while its rows still passed.
+With the six ties taken out, or at l=0.5, the same operating point converged by
+dynamic gmin stepping, and with the first tune_mux in place of the present one it
+failed as before, so the ties' off state was the cause; why Newton stalls on it was
+not traced. They
+are now w=3 l=0.5, which keeps their on resistance. At w=1 l=0.5, wake_time at
+ss_n40C_1v62 rose from 16.2 to 19.9 us, and at w=3 it reads 18.6 us. The later
+operating points of the ac and tune benches (after a change of code) still need
+dynamic gmin stepping where Newton alone converged before power-down, which makes
+both benches slower. At tt_027C_1v80 the ac deck still needed gmin stepping at
+those points with the first tune_mux, with no tune_mux, and with the bias, the cmfb
+or the ngm cell swapped for its version before power-down, one at a time, so the
+cause was not found. (runs: signoff run signoff/orcbiquad.toml on the merged sources, then the ac
+and tune decks at ss_n40C_1v62 and tt_027C_1v80 with one change each)
+
+Planted wake-up fault with no figure
+------------------------------------
+
+Under the planted fault with the oversized wake delay, the idd bench ended before
+the filter was awake and printed an error in place of wake_time, so the sign-off run
+judged the row as giving no value, and the fault as not caught. A run that ends
+before the filter is awake now prints the time from pd falling to the end of the
+run, a lower bound, so the row fails on a figure. (run: signoff run
+signoff/orcbiquad.toml, faults)
+

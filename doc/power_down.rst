@@ -55,9 +55,9 @@ onto hold.
 
 The same sequence runs at power-up, where pd is low and every line starts at vss.
 The powerup bench's common-mode error 30 to 40 us after the supply ramp reads
-31.6 (tt), 6.2 (ss) and 25.7 (ff) mV against its 50 mV, 14.9, 26.5 and 0.9 mV
-before, because the integrators now start about 6 us after ready and are still
-settling (build/runs/final_powerup).
+31.2 (tt), 6.1 (ss) and 25.7 (ff) mV against its 50 mV in the clean-clone CI run of
+commit 2bf143c, against 14.9, 26.5 and 0.9 mV before power-down, because the
+integrators now start about 6 us after ready and are still settling.
 
 Measurement
 -----------
@@ -75,10 +75,9 @@ every line to its power-down level, so only the integrators' hold charge depends
 the pulse length, and its drift over a long pulse is taken from the leakage below.
 
 The figures come from the schematic of every block but Gm3 and Gm4, which are the
-extracted gm_integrator. The nominal code is from ``signoff sim
-signoff/orcbiquad.toml idd --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98
---samples 0`` (build/runs/final_idd), the other codes from ``make wake``
-(build/wake/units4 and build/wake/units8).
+extracted gm_integrator. The nominal code is from the clean-clone CI run of commit
+2bf143c (``signoff run signoff/orcbiquad.toml``, idd bench), the other codes from
+``make wake`` on the same sources (build/wake/units4 and build/wake/units8).
 
 .. list-table::
    :header-rows: 1
@@ -89,43 +88,47 @@ signoff/orcbiquad.toml idd --corner tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98
      - ss_n40C_1v62
      - ff_125C_1v98
    * - supply current in power-down, (6, 6)
-     - 0.286 uA
-     - 0.232 uA
-     - 2.70 uA
+     - 0.284 uA
+     - 0.233 uA
+     - 0.975 uA
    * - supply current in power-down, (4, 4) and (8, 8)
-     - 0.285 and 0.288 uA
-     - 0.231 and 0.232 uA
-     - 2.07 and 3.33 uA
+     - 0.283 and 0.286 uA
+     - 0.232 and 0.233 uA
+     - 0.910 and 1.039 uA
    * - wake_time, (4, 4)
-     - 12.46 us
-     - 16.03 us
-     - 10.74 us
+     - 13.50 us
+     - 16.49 us
+     - 11.63 us
    * - wake_time, (6, 6)
-     - 13.05 us
-     - 16.24 us
-     - 11.30 us
+     - 14.84 us
+     - 18.60 us
+     - 12.59 us
    * - wake_time, (8, 8)
-     - 13.64 us
-     - 17.97 us
-     - 11.92 us
+     - 16.17 us
+     - 20.75 us
+     - 13.61 us
    * - supply current before pd, (6, 6)
      - 82.60 uA
      - 56.57 uA
-     - 129.58 uA
+     - 127.9 uA
 
-Ten mismatch samples at tt_027C_1v80, the runs of the row output_offset, wake up
-in 12.69 to 13.43 us, and the output offset before pd reads 4.09 mV sigma (4.06 mV
-before power-down was added; build/runs/final_idd_samples).
+The wake-up at eight and eight units at ss_n40C_1v62 misses 20 us by 0.75 us and
+stands in signoff/pending. It read 17.97 us with the node ties at w=1 l=0.15, whose
+off state stalled Newton (doc/failures.rst, "Node ties that stalled Newton"), 19.91
+us at the nominal code with w=1 l=0.5, and 18.60 us at the nominal code with the
+present w=3 l=0.5. Ten mismatch samples at tt_027C_1v80, the runs of the row
+output_offset in the same CI run, wake up in 14.43 to 15.21 us, and the output
+offset before pd reads 4.09 mV sigma.
 
 The detector's sink leg draws about a third of the vbp diode's fixed share in normal
 operation, so the supply current at tt reads 82.60 uA against 82.29 uA before
 power-down was added (build/runs/idd_before_tt). The row idd_powerdown holds the
-current in power-down to 1 uA at the typical corner.
-At ff_125C_1v98 it is junction and subthreshold leakage of the whole core, and it
-grows with the number of units that are enabled. The power-down current at tt is
-read 4 us into the pulse and still holds some settling. The operating point in
-power-down (hold_leakage deck, below) gives 0.0036 uA at tt_027C_1v80, 0.00003 uA at
-ss_n40C_1v62 and 2.38 uA at ff_125C_1v98.
+current in power-down to 1 uA at the typical corner. At ff_125C_1v98 it is junction
+and subthreshold leakage of the whole core, and it grows with the number of units
+that are enabled. The power-down current is read 4 us into the pulse and still
+holds some settling. The operating point in power-down (hold_leakage deck, below)
+gives 0.0008 uA at tt_027C_1v80, 0.00003 uA at ss_n40C_1v62 and 0.65 uA at
+ff_125C_1v98.
 
 Hold-node drift
 ---------------

@@ -38,8 +38,9 @@ model/orcbiquad/oscillator_table.py and never fitted to a count. At the nominal 
 r is 0.93383 (the model gives 0.91757 at ss_n40C_1v62, 0.93260 at tt_027C_1v80 and
 0.95009 at ff_125C_1v98), so k_osc = 1/r = 1.07086. r falls as n3 grows (0.904 at
 (8, 4), 0.950 at (4, 8)), because Gm4 then sees a larger swing at node 2.
-A count taken at a code other than nominal is converted with that code's r,
-which a later on-chip search will need.
+A count taken at a code other than nominal is converted with that code's r, as the
+trim bench does for the test-mode frequency after the on-chip search has switched
+the arrays.
 
 .. include:: tester_ratio.rst
 
