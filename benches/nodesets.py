@@ -20,7 +20,11 @@ too far.
 
 Nodes left out: the inner nets of extracted cells (Gm3 and Gm4), whose names
 follow the extraction; the inner node of each kit resistor; the transducer's
-inner nodes; and the nodes that a source drives (vdd, sig, the tuning pins).
+inner nodes; the nodes that a source drives (vdd, sig, the tuning pins); and the
+units lines that tune_mux drives (units3_0 to units4_3), whose level follows the
+code. Held at the nominal code's levels while a bench solves another code, they
+stall Newton, and every operating point after a change of code fell back to
+dynamic gmin stepping (doc/failures.rst, "Unit lines in the nodesets").
 """
 
 import argparse
@@ -32,7 +36,7 @@ ROOT = Path(__file__).resolve().parent.parent
 OUT = ROOT / "benches" / "harness" / "nodesets.spice"
 CORNERS = [("ss_n40C_1v62", 1.62), ("tt_027C_1v80", 1.80), ("ff_125C_1v98", 1.98)]
 LINE = re.compile(r"^([a-z][a-z0-9_.]*) = ([-+0-9.eE]+)$")
-LEFT_OUT = re.compile(r"^xdut\.xgm[34]\.|^xdut\.xmux\.|\.x0\.rb$|^xsrc\.|^(vdd|sig|t[34][0-3])$")
+LEFT_OUT = re.compile(r"^xdut\.xgm[34]\.|^xdut\.xmux\.|^xdut\.units[34]_[0-3]$|\.x0\.rb$|^xsrc\.|^(vdd|sig|t[34][0-3])$")
 
 
 def node_voltages(log):
