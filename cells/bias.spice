@@ -167,8 +167,11 @@ xtrim2 trim1 servo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=16 ad=0.122 as=0.122
 * tails released with vbn would run against loads that are still off and pull
 * both common modes to vss. The tail lines stay at vss, and the servo
 * capacitor on vcm, until a copy of one vbp diode finger outruns a third of
-* the vbp diode's fixed share, and ready then latches until pd. wake stays high
-* for a few microseconds more, while the ngm cell holds the four integrating
+* the vbp diode's fixed share, and ready then latches until pd. Until ready,
+* three more copies of the vbp diode and its fixed share run the line at four
+* times the current towards the same level, so the load gates on vbp come
+* down in about a quarter of the time. wake stays high for a few microseconds
+* more, while the ngm cell holds the four integrating
 * nodes together: node 1 below the input range of gm3 sends node 2 high and
 * keeps node 1 low through gm4, and the cmfb amplifiers' sense strings lag too
 * far to break that latch. The integrators start only when wake falls, so they
@@ -186,6 +189,14 @@ xready1p readyb detect vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=
 xready1n readyb detect vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xready2p ready readyb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xready2n ready readyb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
+
+* wake-up boost: until ready, three more copies of the vbp diode and of its
+* fixed share, so that vbp heads for its own level at four times the current
+xboostsw boostd ready vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a few millivolts at the boost current
+xboostdio vbp vbp boostd vdd sky130_fd_pr__pfet_01v8 w=12 l=8 ad=3.48 as=3.48 pd=24.58 ps=24.58 ; six diode fingers of w=2 l=8 in one, three times the vbp diode
+xboostfix1 vbp vbn boostf1 vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.18 ps=15.18 ; three times the fixed share's w=1.2 m=2 stack
+xboostfix2 boostf1 vbn boostf2 vss sky130_fd_pr__nfet_01v8 w=7.2 l=2 ad=2.088 as=2.088 pd=15.18 ps=15.18
+xboostoff boostf2 readyb vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; opens at ready
 
 * units' and cmfb amplifiers' tail lines
 xtailn vbtail ready vbn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4

@@ -244,7 +244,7 @@ xtgoff tg pd vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 * the four integrating nodes held together while wake is high
 xwakep wakeb wake vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
 xwaken wakeb wake vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.4 ps=1.4
-xw1n v1p wake v1n vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a few microamps of imbalance between the nodes; at l=0.15 their off state stalled Newton at four and four units at ss, and w=3 keeps the on resistance of w=1 l=0.15
+xw1n v1p wake v1n vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; a few microamps of imbalance between the nodes; w=3 l=0.5 has the on resistance of w=1 l=0.15
 xw1p v1p wakeb v1n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xw2n v2p wake v2n vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xw2p v2p wakeb v2n vdd sky130_fd_pr__pfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58

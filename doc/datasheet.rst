@@ -329,8 +329,8 @@ searched code. When pd falls, the bias core restarts, the tail lines of the unit
 the cmfb amplifiers follow once a detector sees vbp settled, and the four integrating
 nodes come down from vdd tied together until wake falls about 6 us later. The
 common-mode integrators keep their state through pd, so the filter is back at its
-operating point within 20 us at the nominal code at every corner. At eight and eight
-units at ss_n40C_1v62 it takes 20.75 us, which signoff/pending lists.
+operating point within 20 us at every corner, at four, six and eight units in both
+arrays (9.5 to 14.1 us, doc/power_down.rst).
 
 .. code-block:: text
 

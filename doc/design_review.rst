@@ -537,15 +537,12 @@ names the RTL.
        "Common modes coming down from vdd after power-down").
      - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
        (8, 8), powerup at the three corners.
-     - met at the nominal code, not at (8, 8) at ss. In the clean-clone CI run of
-       commit 2bf143c wake_time reads 14.84
-       (tt), 18.60 (ss) and 12.59 (ff) us at the nominal code, and 14.43 to 15.21
-       us over ten mismatch samples at tt; the powerup bench reads 31.2 (tt), 6.1
-       (ss) and 25.7 (ff) mV. The node ties at w=3 l=0.5 (doc/failures.rst, "Node
-       ties that stalled Newton") made the wake-up slower than the 13.05, 16.24
-       and 11.30 us of the first cut. make wake reads 11.63 to 16.49 us at
-       (4, 4) and 13.61 to 20.75 us at (8, 8), which misses 20 us at ss by 0.75
-       us and stands in signoff/pending (doc/power_down.rst).
+     - met. With the wake-up boost on vbp (doc/power_down.rst), the idd bench
+       reads wake_time 11.13 (tt), 13.49 (ss) and 9.70 (ff) us at the nominal code,
+       and make wake reads 9.53 to 13.02 us at (4, 4) and 9.89 to 14.08 us at
+       (8, 8); before the boost (8, 8) read 20.75 us at ss. The powerup bench reads
+       31.2 (tt), 6.1 (ss) and 25.7 (ff) mV. (runs: signoff sim of idd and powerup
+       at the three corners, make wake, on the sources with the boost)
    * - DR20
      - serious
      - Switching the array while the oscillator runs: the load gates of four

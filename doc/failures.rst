@@ -1009,7 +1009,11 @@ With the six ties taken out, or at l=0.5, the same operating point converged by
 dynamic gmin stepping, and with the first tune_mux in place of the present one it
 failed as before, so the ties' off state was the cause; why Newton stalls on it was
 not traced. They
-are now w=3 l=0.5, which keeps their on resistance. At w=1 l=0.5, wake_time at
+are now w=3 l=0.5, which keeps their on resistance. The cause was found later, and
+was not the ties: the nodesets held the units lines at the nominal code's levels
+(below, "Unit lines in the nodesets"). With those lines left out, the ac deck with
+the ties at w=1 l=0.15 converges by Newton at ss_n40C_1v62 and tt_027C_1v80 and in
+ten mismatch samples at each, and the ties stay at w=3 l=0.5. At w=1 l=0.5, wake_time at
 ss_n40C_1v62 rose from 16.2 to 19.9 us, and at w=3 it reads 18.6 us. The later
 operating points of the ac and tune benches (after a change of code) still need
 dynamic gmin stepping where Newton alone converged before power-down, which makes
@@ -1029,3 +1033,38 @@ before the filter is awake now prints the time from pd falling to the end of the
 run, a lower bound, so the row fails on a figure. (run: signoff run
 signoff/orcbiquad.toml, faults)
 
+
+Unit lines in the nodesets
+--------------------------
+
+After power-down and tune_mux went in, every operating point of the ac and tune
+benches after a change of code needed dynamic gmin stepping (about 8 s each at
+tt_027C_1v80), the repeat of the same code too, and seven of nine mismatch samples
+at ss_n40C_1v62 fell back to the transient operating point. ngspice starts every
+operating point from its junction start and the nodesets, not from the previous
+solution, and the nodesets held the units lines at the nominal code's levels. Before
+tune_mux those lines were the tuning pins, which a source drives and the nodeset
+generator leaves out; behind tune_mux they became inner nets of the top cell and
+were written in. With an analysis at four and four units first, the first
+operating point needed gmin stepping too. benches/nodesets.py now leaves the eight
+units lines out, and every operating point of the ac deck converges by Newton at the
+three corners and in ten mismatch samples at ss_n40C_1v62: the ac run at
+tt_027C_1v80 takes 13 s against 33 s, and the tune run 68 s against about 380 s.
+(runs: the ac deck at tt_027C_1v80 with and without the eight lines, first at six
+and six and then at four and four units; signoff sim of ac and tune at the three
+corners and of ac in ten samples at ss_n40C_1v62)
+
+Wake-up at eight units at the slow corner
+-----------------------------------------
+
+make wake read 20.75 us at eight and eight units at ss_n40C_1v62, against the 20 us
+of wake_time. With the ready node and the bias lines saved, ready rose 13.2 us after
+pd fell: the core's pmos gate line took about 4 us to come down, and vbp then about
+9 us, since the line carries the fixed-load gates of every unit and only the vbp
+diode's own current moves it; at eight units it carries more gates than at six. The
+wake delay after ready added 6.8 us. The bias cell now adds three more copies of the
+vbp diode and of its fixed share until ready, so the line heads for the same level
+at four times the current, and ready rises at 6.5 us; the wake-up reads 14.08 us
+there and 9.53 to 14.08 us over the three corners and codes. In normal operation
+the boost's switches are open. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with
+the ready node saved, make wake before and after)

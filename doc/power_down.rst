@@ -34,8 +34,10 @@ vdd. The wake-up therefore runs in three steps, timed inside the bias cell.
        ngm cell ties the four integrating nodes together and the integrators are
        held (wake high).
    * - ready
-     - A copy of one vbp diode finger outruns a third of the vbp diode's fixed
-       share, so vbp is close to its level. ready latches until pd. Both tail
+     - Until ready, three more copies of the vbp diode and of its fixed share pull
+       vbp down at four times the current towards the same level. A copy of one
+       vbp diode finger outruns a third of the vbp diode's fixed share, so vbp is
+       close to its level. ready latches until pd and opens the boost. Both tail
        lines are connected to vbn and the servo is released. The tied nodes come
        down from vdd as one common mode under both cmfb amplifiers.
    * - wake falls
@@ -75,9 +77,10 @@ every line to its power-down level, so only the integrators' hold charge depends
 the pulse length, and its drift over a long pulse is taken from the leakage below.
 
 The figures come from the schematic of every block but Gm3 and Gm4, which are the
-extracted gm_integrator. The nominal code is from the clean-clone CI run of commit
-2bf143c (``signoff run signoff/orcbiquad.toml``, idd bench), the other codes from
-``make wake`` on the same sources (build/wake/units4 and build/wake/units8).
+extracted gm_integrator, in ``make wake`` runs (the idd bench at four and four and
+at eight and eight units, build/wake/units4 and build/wake/units8) and ``signoff sim
+signoff/orcbiquad.toml idd`` at the nominal code, on the sources with the wake-up
+boost.
 
 .. list-table::
    :header-rows: 1
@@ -88,37 +91,37 @@ extracted gm_integrator. The nominal code is from the clean-clone CI run of comm
      - ss_n40C_1v62
      - ff_125C_1v98
    * - supply current in power-down, (6, 6)
-     - 0.284 uA
+     - 0.283 uA
      - 0.233 uA
-     - 0.975 uA
+     - 0.973 uA
    * - supply current in power-down, (4, 4) and (8, 8)
-     - 0.283 and 0.286 uA
-     - 0.232 and 0.233 uA
-     - 0.910 and 1.039 uA
+     - 0.282 and 0.286 uA
+     - 0.232 and 0.234 uA
+     - 0.910 and 1.038 uA
    * - wake_time, (4, 4)
-     - 13.50 us
-     - 16.49 us
-     - 11.63 us
+     - 10.86 us
+     - 13.02 us
+     - 9.53 us
    * - wake_time, (6, 6)
-     - 14.84 us
-     - 18.60 us
-     - 12.59 us
+     - 11.13 us
+     - 13.49 us
+     - 9.70 us
    * - wake_time, (8, 8)
-     - 16.17 us
-     - 20.75 us
-     - 13.61 us
+     - 11.40 us
+     - 14.08 us
+     - 9.89 us
    * - supply current before pd, (6, 6)
      - 82.60 uA
      - 56.57 uA
      - 127.9 uA
 
-The wake-up at eight and eight units at ss_n40C_1v62 misses 20 us by 0.75 us and
-stands in signoff/pending. It read 17.97 us with the node ties at w=1 l=0.15, whose
-off state stalled Newton (doc/failures.rst, "Node ties that stalled Newton"), 19.91
-us at the nominal code with w=1 l=0.5, and 18.60 us at the nominal code with the
-present w=3 l=0.5. Ten mismatch samples at tt_027C_1v80, the runs of the row
-output_offset in the same CI run, wake up in 14.43 to 15.21 us, and the output
-offset before pd reads 4.09 mV sigma.
+Without the boost, vbp stayed near vdd for about 4 us while the core's pmos gate
+line came down, and then took about 9 us to reach its level at eight and eight units
+at ss_n40C_1v62, so ready rose 13.2 us after pd fell and the wake-up at (8, 8) read
+20.75 us against 20 us. With the boost, ready rises 6.5 us after pd falls and the
+wake-up reads 14.08 us. The wake delay after ready, about 6.7 us, is now the larger
+part of the wake-up. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with the ready
+node, vbp and the core's gate lines saved, before and after the boost)
 
 The detector's sink leg draws about a third of the vbp diode's fixed share in normal
 operation, so the supply current at tt reads 82.60 uA against 82.29 uA before
