@@ -824,3 +824,36 @@ The CI time stands in signoff/pending until the operating points converge again
 after a change of code, which would bring the ac and tune benches back near their
 earlier 13 minutes, and the fault reruns run their corners side by side.
 
+
+Operating points after a change of code
+---------------------------------------
+
+The operating points that went through dynamic gmin stepping after a change of
+code had one cause: benches/harness/nodesets.spice held the eight units lines that
+tune_mux drives at the nominal code's levels (doc/failures.rst, "Unit lines in the
+nodesets"). ngspice starts every operating point from its junction start and the
+nodesets, so an analysis at four and four units needed gmin stepping even as the
+first of a deck, and so did a repeat of the same code. With those lines left out,
+every operating point of the ac deck converges by Newton at the three corners and
+in ten mismatch samples at ss_n40C_1v62 and tt_027C_1v80, where seven of nine
+samples at ss_n40C_1v62 had fallen back to the transient operating point. With
+``signoff sim signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0 -j 1``,
+wall time on the shared machine:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench at tt_027C_1v80
+     - Before (commit 25d2e4c)
+     - After
+   * - ac
+     - 33.1 s
+     - 13.1 s
+   * - tune
+     - 181.8 s
+     - 69.5 s
+
+The figures that both print are the same to the digits shown, apart from the
+common-mode error at four and eight units, which moves by under 0.01 mV. Inside the
+ac deck, the operating point and analysis at four and four units took 9.5 s before
+and 2.4 s after (``rusage time`` around each analysis).

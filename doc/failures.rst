@@ -981,6 +981,18 @@ A stiffer vbp from the bias block would shorten the disturbance as well. (runs:
 base_down_ff and a2c_down_ff, copies of the switch_down deck at commits bcfb026 and
 836b6fe that saved the lines)
 
+In the trim bench's run at ff_125C_1v98, run on to 16 us after code_valid with the
+lines saved, vbp reads 14 to 19 mV high over the three steps down and 11 to 17 mV
+low from 1 to 4 us after code_valid, the cmfb lines move the other way by up to 23
+mV, and the amplitude rises from 117.6 to 129.8 mV before it settles at 111.4 mV.
+The test-mode frequency over three periods reads 1.684 MHz from 1.0 us after
+code_valid (the bench's window), 1.766 from 2.8 us, 1.807 from 4.5 us and 1.814 to
+1.820 MHz from 6.2 to 12.8 us: settled, it is 1.95 MHz over the model's ratio at
+(5, 4), against the bench's 1.810 MHz and the AC f0 of 1.912 MHz at that code. The
+bench's window is kept, so search_osc_f0 at ff_125C_1v98 holds 0.5 percent of
+margin. (run: the trim bench's count deck at ff_125C_1v98 with the end moved from 4
+to 16 us after code_valid and the frequency read in successive windows)
+
 Nodesets naming a node that is gone
 -----------------------------------
 
