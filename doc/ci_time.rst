@@ -857,3 +857,66 @@ The figures that both print are the same to the digits shown, apart from the
 common-mode error at four and eight units, which moves by under 0.01 mV. Inside the
 ac deck, the operating point and analysis at four and four units took 9.5 s before
 and 2.4 s after (``rusage time`` around each analysis).
+
+Clean-clone run with the units lines out of the nodesets
+--------------------------------------------------------
+
+``bash .ci/run`` on a clean clone at commit 18d8853, with an empty HOME and 8 cores,
+ended in SIGNOFF PASS for both configurations, 41 of 41 rows and five of five
+faults, and 93 unit tests passed, in 1172.1 s of wall time (19.5 minutes) and
+6469.7 s of user and system CPU (107.8 CPU-minutes), against the budget of 30
+minutes and 180 CPU-minutes. A machine with 2 cores would need at least 54 minutes
+of its 120. The rows took 841 s and the planted faults 311 s. The five longest
+runs were the trim bench at ff_125C_1v98 (425 s), tt_027C_1v80 (372 s) and
+ss_n40C_1v62 (357 s), the powerup bench at tt_027C_1v80 (244 s) and the osc bench
+in its fourth mismatch sample at tt_027C_1v80 (233 s), read from the times of the
+files in each run folder while up to eight runs shared the machine. Against the run
+of commit 2bf143c, the ac bench took 7.1 against 24.6 run-folder minutes and the
+tune bench 3.3 against 18.8, and no operating point of the ac bench fell back to
+the transient one; the other benches took less as well, since fewer runs shared
+the machine at once.
+
+.. list-table:: Sum of the run folders' spans by bench in that run, in minutes
+   (the drawn array's own configuration, the fault reruns and the unit tests are
+   not counted)
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - Minutes
+   * - osc
+     - 8
+     - 29.2
+   * - trim
+     - 3
+     - 19.2
+   * - idd
+     - 13
+     - 10.2
+   * - powerup
+     - 3
+     - 8.4
+   * - ac
+     - 33
+     - 7.1
+   * - hd3
+     - 3
+     - 6.3
+   * - model
+     - 3
+     - 6.2
+   * - cmfb
+     - 3
+     - 3.6
+   * - tune
+     - 3
+     - 3.3
+   * - flow
+     - 1
+     - 1.9
+   * - switch_up, switch_down
+     - 2
+     - 3.3
+   * - sense, noise, bias, logic
+     - 13
+     - 2.6

@@ -319,10 +319,13 @@ bias, the ngm and the cmfb amplifiers, with Gm3 and Gm4 extracted.
        33 us, the tune sweeps span 0.6 to 6 MHz, and every deck saves only what it
        reads (doc/ci_time.rst).
      - .ci/run on a clean clone, wall time and CPU-minutes.
-     - not met since power-down and the search. The clean-clone run of commit
-       2bf143c took 33.9 minutes on 8 cores and 195.6 CPU-minutes (doc/ci_time.rst,
-       "Clean-clone run with power-down and the search"), listed in
-       signoff/pending. Before that, a clean-clone run at commit 8b6aa08 took 37.4
+     - met. The clean-clone run of commit 18d8853 took 19.5 minutes on 8 cores
+       and 107.8 CPU-minutes (doc/ci_time.rst, "Clean-clone run with the units
+       lines out of the nodesets"), once the nodesets no longer held the units
+       lines that tune_mux drives. The clean-clone run of commit 2bf143c, with
+       power-down and the search, had taken 33.9 minutes on 8 cores and 195.6
+       CPU-minutes (doc/ci_time.rst, "Clean-clone run with power-down and the
+       search"). Before that, a clean-clone run at commit 8b6aa08 took 37.4
        minutes on 8 cores and
        228 CPU-minutes, over both budgets (doc/ci_time.rst, "Clean-clone run with
        the matched ngm"). Every deck but the noise decks now solves with KLU, the
@@ -563,13 +566,16 @@ names the RTL.
        switch_up read 647.8 mV at ss, 271.3 at tt and 292.8 at ff, and the trim
        bench 577.7 mV at ss with a test-mode frequency of 1.366 MHz after the
        switch. The slowed enable read 278.7 (ss), 891.0 (tt) and 1018.5 mV (ff).
-       In the clean-clone CI run of commit 2bf143c, with power-down, switch_up
-       reads 76.0 mV at ss and switch_down 82.9 mV at ff, and the trim bench 4.3
-       (tt), 73.7 (ss) and 79.3 mV (ff). The test-mode frequency after the switch
-       reads 1.995, 1.879 and 1.809 MHz over the model's ratio, the last 0.5 %
-       inside its limit, most likely because at ff the cancelled charge of three
-       units turning off is still returning to vbp during the measurement. ac and
-       tune read as before within 0.06 % (f0 1998330 Hz at tt against 1999511).
+       In the clean-clone CI run of commit 18d8853, with power-down and the
+       wake-up boost, switch_up reads 76.2 mV at ss and switch_down 82.1 mV at ff,
+       and the trim bench 4.3 (tt), 74.0 (ss) and 78.2 mV (ff). The test-mode
+       frequency after the switch reads 1.995, 1.889 and 1.810 MHz over the
+       model's ratio, the last 0.5 % inside its limit: at ff vbp and the cmfb
+       lines are still coming back from the three steps down during the bench's
+       window, 1 to 2.5 us after code_valid, and from about 5 us on the same run
+       reads 1.95 MHz (doc/failures.rst, "Code switch while oscillating at the
+       slow corner"). ac and tune read as before within 0.06 % (f0 1998266 Hz at
+       tt against 1999511).
    * - M6
      - serious
      - A wake-up that restarts the cmfb integrators needs over 40 us to bring the

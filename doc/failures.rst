@@ -802,91 +802,6 @@ only opens its switches and pulls its own gate lines to the rails. The switch_do
 deck read 58.6 mV at ff_125C_1v98 and 27.5 mV at ss_n40C_1v62, with vbp moved by
 7.1 and 5.2 mV. In a scratch copy of the top level with ideal 200 pF capacitors
 on vbp and vbcas, switch_up at ss_n40C_1v62 moved vbp by 5 mV and read 111.2 mV, so
-the two bias lines carry most of the excursion. The rest was not traced. Not
-fixed. The remedy lies in the units' enable switches
-or in the drive of the bias lines, in gm_unit and bias. (runs:
-signoff sim signoff/orcbiquad.toml switch_up and switch_down at each corner, trim
---corner ss_n40C_1v62)
-
-Common modes coming down from vdd after power-down
---------------------------------------------------
-
-The first wake-up held the units' and the cmfb amplifiers' tails at vss until vbp
-had settled, as planned, and then released them at once with the controlled-load
-lines at vdd. Both common modes came down from vdd within 0.2 us, node 1 went on to
-0.1 V, and from 19 us to the end of the 36 us run at tt_027C_1v80 the two common
-modes swung between about 0.15 and 1.75 V in antiphase with a period near 2 us. Node
-1 below the input range of Gm3 starves its tails, so node 2 rises, and node 2 high
-keeps Gm4 sinking from node 1, so the two nodes latch. The cmfb amplifiers cannot
-break the latch in time, because the sense string lags a fast common-mode move by
-about a microsecond (node 1 at 0.2 V while the string's centre read 1.16 V), and
-a node at vdd drives its controlled loads off before it comes down. Three changes
-to the order did not help. Controlled-load lines held at the replica's balanced
-level left the common modes between 0.76 and 1.5 V for 4 us, since with balanced
-loads only the output conductance sets them, and the handover to the cmfb
-amplifiers latched. Tails charged through long devices in about a microsecond and a
-cmfb handover 2 to 5 us later latched too, because once the tails outrun the fixed
-loads the common mode falls faster than the string follows. With the preset lines
-in place, the powerup bench itself ended in the same oscillation (900.8 mV at 30 to
-40 us, 14.9 mV before), so the oscillation is a stable state of the filter, and the
-operating point is reached only if node 1 stays within the input range of Gm3.
-The ngm cell now ties the four integrating nodes together while wake is high, so
-that the two common modes are one node whose loop has no latch: a low node starves
-every input pair on it at once and is pulled back up. The tails and the cmfb
-amplifiers start at ready, the integrators and the separate nodes about 6 us later.
-(runs: signoff sim signoff/orcbiquad.toml idd and powerup --corner tt_027C_1v80 on
-each version, build/runs/idd_try1 to idd_try10 and pu_try)
-
-Charge of the tail lines on vbn
--------------------------------
-
-Each gated line takes its charge from the vbn diode when it is released. The
-units' tail line, about 1 pF, pulled vbn from 0.674 to 0.37 V, and the integrators'
-tail line (32 gates of w=0.42 l=4, about 0.45 pF), released after the common modes
-had settled, pulled it to 0.62 V and lifted both common modes by 700 mV into the
-latch above. The units' and cmfb amplifiers' lines are released at ready, while the
-four nodes are still tied, and the integrators are held by switches between their
-tails and their pairs, so their tail line keeps its gate load and vbn does not move
-when they start. (runs: signoff sim signoff/orcbiquad.toml idd --corner
-tt_027C_1v80, build/runs/idd_try9 and idd_try10)
-
-Leakage copied onto the hold nodes
-----------------------------------
-
-With the integrators held by the switches alone, the operating point in pd at
-ff_125C_1v98 drew 17.2 pA from each hold node. A node at vdd in pd turns the
-integrator's sensing device fully on, and the open switch's leakage through it was
-copied by the mirrors onto hold. Pulling the pairs' sources to vdd turned this into
-44 pA into hold, because the reference device's drain junction was then copied by
-the PMOS mirror. The pairs' sources and the mirrors' gates are now held at the rails
-while wake is high, and hold sees only its own drain junctions, 18.3 pA at
-ff_125C_1v98 and 0.84 pA at tt_027C_1v80 (with gmin at 1e-15 S, which would
-otherwise add about 2 pA a drain). (run: make wake, build/wake/hold_leakage)
-
-Supply current ringing in the solver
-------------------------------------
-
-After the wake-up, i(vsupply) alternated between 79 and 86 uA from one 20 ns step
-to the next while its average held at 82.6 uA. The trapezoidal rule rings on the
-supply branch once the circuit leaves its operating point, and the 1 percent window
-of wake_time read it as unsettled. The idd bench reads the supply current through a
-0.1 us meter in the bench. (run: signoff sim signoff/orcbiquad.toml idd --corner
-tt_027C_1v80, build/runs/idd_try8)
-
-Wake-up time blind to the tied nodes
-------------------------------------
-
-The planted fault tests/faults/wake_delay_capacitor_oversized.patch keeps wake high
-for hundreds of microseconds, so the four integrating nodes stay tied and the
-integrators held to the end of the idd run. wake_time still read 9.29 (tt), 15.76
-(ss) and 7.42 (ff) us, shorter than the design's, because the tied nodes hold both
-common modes at vcm, the supply current is the same, and the differential output,
-tied at zero, equals an offset that is near zero without mismatch. The bench now
-also waits for wake to fall, and the same patch reads no wake-up at all.
-(runs: signoff sim signoff/orcbiquad.toml idd at the three corners on a copy of
-the worktree with the patch applied, before and after the change)
-
-
 the two bias lines carry most of the excursion. With 200 pF on vbn as well it read
 154.0 mV, and vcmfb2 rose by 64 mV as the first Gm3 unit turned on, so the
 controlled-load gates carry the rest through the cmfb line of the switching array.
@@ -992,6 +907,84 @@ code_valid (the bench's window), 1.766 from 2.8 us, 1.807 from 4.5 us and 1.814 
 bench's window is kept, so search_osc_f0 at ff_125C_1v98 holds 0.5 percent of
 margin. (run: the trim bench's count deck at ff_125C_1v98 with the end moved from 4
 to 16 us after code_valid and the frequency read in successive windows)
+
+Common modes coming down from vdd after power-down
+--------------------------------------------------
+
+The first wake-up held the units' and the cmfb amplifiers' tails at vss until vbp
+had settled, as planned, and then released them at once with the controlled-load
+lines at vdd. Both common modes came down from vdd within 0.2 us, node 1 went on to
+0.1 V, and from 19 us to the end of the 36 us run at tt_027C_1v80 the two common
+modes swung between about 0.15 and 1.75 V in antiphase with a period near 2 us. Node
+1 below the input range of Gm3 starves its tails, so node 2 rises, and node 2 high
+keeps Gm4 sinking from node 1, so the two nodes latch. The cmfb amplifiers cannot
+break the latch in time, because the sense string lags a fast common-mode move by
+about a microsecond (node 1 at 0.2 V while the string's centre read 1.16 V), and
+a node at vdd drives its controlled loads off before it comes down. Three changes
+to the order did not help. Controlled-load lines held at the replica's balanced
+level left the common modes between 0.76 and 1.5 V for 4 us, since with balanced
+loads only the output conductance sets them, and the handover to the cmfb
+amplifiers latched. Tails charged through long devices in about a microsecond and a
+cmfb handover 2 to 5 us later latched too, because once the tails outrun the fixed
+loads the common mode falls faster than the string follows. With the preset lines
+in place, the powerup bench itself ended in the same oscillation (900.8 mV at 30 to
+40 us, 14.9 mV before), so the oscillation is a stable state of the filter, and the
+operating point is reached only if node 1 stays within the input range of Gm3.
+The ngm cell now ties the four integrating nodes together while wake is high, so
+that the two common modes are one node whose loop has no latch: a low node starves
+every input pair on it at once and is pulled back up. The tails and the cmfb
+amplifiers start at ready, the integrators and the separate nodes about 6 us later.
+(runs: signoff sim signoff/orcbiquad.toml idd and powerup --corner tt_027C_1v80 on
+each version, build/runs/idd_try1 to idd_try10 and pu_try)
+
+Charge of the tail lines on vbn
+-------------------------------
+
+Each gated line takes its charge from the vbn diode when it is released. The
+units' tail line, about 1 pF, pulled vbn from 0.674 to 0.37 V, and the integrators'
+tail line (32 gates of w=0.42 l=4, about 0.45 pF), released after the common modes
+had settled, pulled it to 0.62 V and lifted both common modes by 700 mV into the
+latch above. The units' and cmfb amplifiers' lines are released at ready, while the
+four nodes are still tied, and the integrators are held by switches between their
+tails and their pairs, so their tail line keeps its gate load and vbn does not move
+when they start. (runs: signoff sim signoff/orcbiquad.toml idd --corner
+tt_027C_1v80, build/runs/idd_try9 and idd_try10)
+
+Leakage copied onto the hold nodes
+----------------------------------
+
+With the integrators held by the switches alone, the operating point in pd at
+ff_125C_1v98 drew 17.2 pA from each hold node. A node at vdd in pd turns the
+integrator's sensing device fully on, and the open switch's leakage through it was
+copied by the mirrors onto hold. Pulling the pairs' sources to vdd turned this into
+44 pA into hold, because the reference device's drain junction was then copied by
+the PMOS mirror. The pairs' sources and the mirrors' gates are now held at the rails
+while wake is high, and hold sees only its own drain junctions, 18.3 pA at
+ff_125C_1v98 and 0.84 pA at tt_027C_1v80 (with gmin at 1e-15 S, which would
+otherwise add about 2 pA a drain). (run: make wake, build/wake/hold_leakage)
+
+Supply current ringing in the solver
+------------------------------------
+
+After the wake-up, i(vsupply) alternated between 79 and 86 uA from one 20 ns step
+to the next while its average held at 82.6 uA. The trapezoidal rule rings on the
+supply branch once the circuit leaves its operating point, and the 1 percent window
+of wake_time read it as unsettled. The idd bench reads the supply current through a
+0.1 us meter in the bench. (run: signoff sim signoff/orcbiquad.toml idd --corner
+tt_027C_1v80, build/runs/idd_try8)
+
+Wake-up time blind to the tied nodes
+------------------------------------
+
+The planted fault tests/faults/wake_delay_capacitor_oversized.patch keeps wake high
+for hundreds of microseconds, so the four integrating nodes stay tied and the
+integrators held to the end of the idd run. wake_time still read 9.29 (tt), 15.76
+(ss) and 7.42 (ff) us, shorter than the design's, because the tied nodes hold both
+common modes at vcm, the supply current is the same, and the differential output,
+tied at zero, equals an offset that is near zero without mismatch. The bench now
+also waits for wake to fall, and the same patch reads no wake-up at all.
+(runs: signoff sim signoff/orcbiquad.toml idd at the three corners on a copy of
+the worktree with the patch applied, before and after the change)
 
 Nodesets naming a node that is gone
 -----------------------------------

@@ -57,8 +57,8 @@ onto hold.
 
 The same sequence runs at power-up, where pd is low and every line starts at vss.
 The powerup bench's common-mode error 30 to 40 us after the supply ramp reads
-31.2 (tt), 6.1 (ss) and 25.7 (ff) mV against its 50 mV in the clean-clone CI run of
-commit 2bf143c, against 14.9, 26.5 and 0.9 mV before power-down, because the
+31.2 (tt), 6.1 (ss) and 25.7 (ff) mV against its 50 mV in the clean-clone CI runs of
+commits 2bf143c and 18d8853, against 14.9, 26.5 and 0.9 mV before power-down, because the
 integrators now start about 6 us after ready and are still settling.
 
 Measurement
@@ -80,7 +80,10 @@ The figures come from the schematic of every block but Gm3 and Gm4, which are th
 extracted gm_integrator, in ``make wake`` runs (the idd bench at four and four and
 at eight and eight units, build/wake/units4 and build/wake/units8) and ``signoff sim
 signoff/orcbiquad.toml idd`` at the nominal code, on the sources with the wake-up
-boost.
+boost. The clean-clone CI run of commit 18d8853 reads the same figures at the
+nominal code, and its ten mismatch samples at tt_027C_1v80 (the runs of the row
+output_offset) wake up in 10.76 to 11.47 us, with an output offset before pd of
+2.79 mV sigma.
 
 .. list-table::
    :header-rows: 1

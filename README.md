@@ -9,8 +9,8 @@ a production tester can choose the tuning code without an AC sweep. With search_
 high, the logic chooses the code from the count itself, applies it one unit per
 clock cycle and holds it through power-down (doc/datasheet.rst, "On-chip code
 search"). The pin pd turns the analog core off to leakage, and a sequenced wake-up
-brings it back to its operating point within 20 us at the nominal code
-(doc/power_down.rst).
+brings it back to its operating point within 20 us, 9.5 to 14.1 us at four, six and
+eight units in both arrays at the three corners (doc/power_down.rst).
 
 ```
         tune3[3:0], tune4[3:0]       search3, search4, search_sel (from orcbiquad_ctrl)
@@ -62,54 +62,54 @@ simulated as extracted from the drawn array (layout/gm_integrator.py), every oth
 block from its schematic. The bias bench holds no integrator, and the sense bench
 measures schematic gm2 units and one cmfb on the filter's bias lines, so their rows
 are schematic only. Model rows come from the Python model with parameters from
-block simulations at the same corner. The run of commit 2bf143c passed every one of its 41 rows and
+block simulations at the same corner. The run of commit 18d8853 passed every one of its 41 rows and
 caught its five planted faults. One bench at one corner is `signoff sim
 signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 
 | Row | Bench | Limit | Worst (corner) | Range over corners | Netlist |
 |---|---|---|---|---|---|
 | f0, typical, nominal code | ac | 1.9 to 2.1 MHz | 1.998 MHz (tt) |  | Gm3, Gm4 extracted |
-| f0 spread, ten samples, sigma over mean | ac | at most 4 % | 1.64 % (ss) | 1.26 to 1.64 % | Gm3, Gm4 extracted |
-| f0 mean less and plus 3 sigma, ten samples | ac | 1.275 to 3.45 MHz | 1.500 MHz (ss) | 1.500 to 2.671 MHz | Gm3, Gm4 extracted |
+| f0 spread, ten samples, sigma over mean | ac | at most 4 % | 1.30 % (ss) | 0.86 to 1.30 % | Gm3, Gm4 extracted |
+| f0 mean less and plus 3 sigma, ten samples | ac | 1.275 to 3.45 MHz | 1.514 MHz (ss) | 1.514 to 2.623 MHz | Gm3, Gm4 extracted |
 | f0 at 4 and 4 units / nominal | tune | at most 0.67 | 0.6669 (ss) | 0.6668 to 0.6669 | Gm3, Gm4 extracted |
 | f0 at 8 and 8 units / nominal | tune | at least 1.33 | 1.3333 (ss) | 1.3333 to 1.3337 | Gm3, Gm4 extracted |
 | Largest tuning step | tune | at most 12 % | 11.79 % (tt) | 11.78 to 11.79 % | Gm3, Gm4 extracted |
 | Output noise, 100 kHz to 10 MHz | noise | at most 250 uV | 208 uV (ff) | 155 to 208 uV | Gm3, Gm4 extracted |
 | HD3 at f0, 100 mVpp in | hd3 | at most -40 dBc | -56.7 dBc (ss) | -63.3 to -56.7 dBc | Gm3, Gm4 extracted |
 | Supply current, test mode off | idd | at most 100 uA | 82.6 uA (tt) |  | Gm3, Gm4 extracted |
-| Supply current in power-down | idd | at most 1 uA at tt | 0.284 uA (tt) | 0.233 (ss) to 0.975 uA (ff) | Gm3, Gm4 extracted |
-| Wake-up from pd falling | idd | at most 20 us | 18.6 us (ss) | 12.6 to 18.6 us | Gm3, Gm4 extracted |
+| Supply current in power-down | idd | at most 1 uA at tt | 0.283 uA (tt) | 0.233 (ss) to 0.973 uA (ff) | Gm3, Gm4 extracted |
+| Wake-up from pd falling | idd | at most 20 us | 13.5 us (ss) | 9.7 to 13.5 us | Gm3, Gm4 extracted |
 | Q shift from loading | model | at most 5 % | 3.41 % (ff) | 3.09 to 3.41 % | model |
-| Model f0 against the transistors | model | at most 3 % | 0.0099 % (ff) | 0.0003 to 0.0099 % | model, Gm3, Gm4 extracted |
+| Model f0 against the transistors | model | at most 3 % | 0.0100 % (ff) | 0.0003 to 0.0100 % | model, Gm3, Gm4 extracted |
 | Common-mode margin, node 1 (4, 6, 8 units) | cmfb | at least 45 deg | 67.1 deg (ff) | 67.1 to 74.5 deg | Gm3, Gm4 extracted |
 | Common-mode margin, node 2 (4, 6, 8 units) | cmfb | at least 45 deg | 64.9 deg (ff) | 64.9 to 71.2 deg | Gm3, Gm4 extracted |
 | Static common-mode error (4, 6, 8 units) | ac | at most 10 mV | 0.74 mV (ff) | 0.55 to 0.74 mV | Gm3, Gm4 extracted |
-| Static common-mode error, ten samples | ac | at most 10 mV | 4.28 mV (tt) | 0.71 to 4.28 mV | Gm3, Gm4 extracted |
+| Static common-mode error, ten samples | ac | at most 10 mV | 3.50 mV (tt) | 0.97 to 3.50 mV | Gm3, Gm4 extracted |
 | Common modes after power-up | powerup | at most 50 mV | 31.2 mV (tt) | 6.1 to 31.2 mV | Gm3, Gm4 extracted |
-| Ngm reference settled after power-up | powerup | at most 10 us | 6.43 us (ff) | 5.23 to 6.43 us | Gm3, Gm4 extracted |
-| Bias settled after the supply ramp | bias | at most 10 us | 5.21 us (ss, 1 us ramp) | 0 to 5.21 us | schematic |
+| Ngm reference settled after power-up | powerup | at most 10 us | 6.45 us (ff) | 5.23 to 6.45 us | Gm3, Gm4 extracted |
+| Bias settled after the supply ramp | bias | at most 10 us | 5.22 us (ss, 1 us ramp) | 0 to 5.22 us | schematic |
 | Sense-network loss against gm2 | sense | at most 3 % | 2.83 % (ss) | 2.07 to 2.83 % | schematic |
 | f0 at 4 and 4 units, first against later analysis | tune | at most 0.05 % | 0 % | 0 % | Gm3, Gm4 extracted |
 | Comparator toggling after test_en | osc | at most 20 us | 9.14 us (tt) | 7.15 to 9.14 us | Gm3, Gm4 extracted |
-| Oscillation amplitude | osc | 80 to 130 mV | 117.4 mV (ff) | 93.1 to 117.4 mV | Gm3, Gm4 extracted |
-| Start-up, 5 mismatch samples | osc | at most 20 us | 10.73 us (tt) | 7.61 to 10.73 us | Gm3, Gm4 extracted |
-| Amplitude, 5 mismatch samples | osc | 80 to 130 mV | 109.7 mV (tt) | 103.1 to 109.7 mV | Gm3, Gm4 extracted |
+| Oscillation amplitude | osc | 80 to 130 mV | 117.5 mV (ff) | 93.2 to 117.5 mV | Gm3, Gm4 extracted |
+| Start-up, 5 mismatch samples | osc | at most 20 us | 8.77 us (tt) | 8.06 to 8.77 us | Gm3, Gm4 extracted |
+| Amplitude, 5 mismatch samples | osc | 80 to 130 mV | 112.3 mV (tt) | 104.4 to 112.3 mV | Gm3, Gm4 extracted |
 | Common-mode excursion in test mode | osc | at most 100 mV | 19.6 mV (ff) | 13.0 to 19.6 mV | Gm3, Gm4 extracted |
 | Count against AC f0, k_osc = 1.07086 | trim | at most 5 % | 1.74 % (ff) | 0.36 to 1.74 % | Gm3, Gm4 extracted |
 | Count against AC f0, margin | trim | at most 3 % | 1.74 % (ff) | 0.36 to 1.74 % | Gm3, Gm4 extracted |
 | f0 at the chosen code | trim | 1.7 to 2.3 MHz | 1.912 MHz (ff) | 1.912 to 1.998 MHz | Gm3, Gm4 extracted |
 | Searched code against the tester procedure's | trim | 0 | 0 |  | Gm3, Gm4 extracted |
 | f0 at the searched code | trim | 1.8 to 2.2 MHz | 1.912 MHz (ff) | 1.912 to 1.998 MHz | Gm3, Gm4 extracted |
-| Test-mode frequency after the search's switch, over the model's ratio | trim | 1.8 to 2.2 MHz | 1.809 MHz (ff) | 1.809 to 1.995 MHz | Gm3, Gm4 extracted |
-| Common-mode excursion over the search's switch | trim | at most 100 mV | 79.3 mV (ff) | 4.3 to 79.3 mV | Gm3, Gm4 extracted |
-| Common-mode excursion, (6, 6) to (8, 8) while oscillating | switch_up | at most 100 mV | 76.0 mV (ss) | ss only | Gm3, Gm4 extracted |
-| Common-mode excursion, (6, 6) to (4, 4) while oscillating | switch_down | at most 100 mV | 82.9 mV (ff) | ff only | Gm3, Gm4 extracted |
+| Test-mode frequency after the search's switch, over the model's ratio | trim | 1.8 to 2.2 MHz | 1.810 MHz (ff) | 1.810 to 1.995 MHz | Gm3, Gm4 extracted |
+| Common-mode excursion over the search's switch | trim | at most 100 mV | 78.2 mV (ff) | 4.3 to 78.2 mV | Gm3, Gm4 extracted |
+| Common-mode excursion, (6, 6) to (8, 8) while oscillating | switch_up | at most 100 mV | 76.2 mV (ss) | ss only | Gm3, Gm4 extracted |
+| Common-mode excursion, (6, 6) to (4, 4) while oscillating | switch_down | at most 100 mV | 82.1 mV (ff) | ff only | Gm3, Gm4 extracted |
 | Logic testbench failures (with every count's search choice), unknown outputs | logic | 0, 0 | 0, 0 |  | RTL |
 | Setup and hold slack, slow and fast, 5 % derate | flow | at least 0 ns | 48.6 ns, 0.154 ns |  | sky130hd, routed |
 | Detailed-routing violations | flow | 0 | 0 |  | sky130hd, routed |
 
 Stretch rows: HD3 meets its -50 dBc, and the count meets its 2 % at the three
-corners (1.74 % at ff). The untrimmed output offset is 4.09 mV (sigma of 10 samples
+corners (1.74 % at ff). The untrimmed output offset is 2.79 mV (sigma of 10 samples
 at tt). The model's noise, HD3 and amplitude beside the transistors' are in
 doc/model.rst and the datasheet, and its test-mode ratio is within 0.18 % of the
 transistors' at the corners and the crossings (doc/model_corners.rst, a run before
@@ -118,11 +118,11 @@ four crossings of the ranges (doc/crossings.rst, also before power-down). The
 wake-up at four and four and at eight and eight units and the drift of the held
 integrators over a 10 ms power-down are in doc/power_down.rst. signoff/pending holds
 the count error in one of fifteen mismatch samples (4.68 % against 4 %,
-doc/tester_procedure.rst), the amplitude in one of five mismatch samples at each
+doc/tester_procedure.rst) and the amplitude in one of five mismatch samples at each
 outer corner (79.1 and 132.6 mV against 80 to 130 mV, doc/design_review.rst), both
-from runs before power-down, and the CI time: the clean-clone CI run of commit
-2bf143c took 33.9 minutes on 8 cores and 195.6 CPU-minutes, over its budget of 30
-minutes and 180 CPU-minutes (doc/ci_time.rst).
+from runs before power-down. The clean-clone CI run of commit 18d8853 took 19.5
+minutes on 8 cores and 107.8 CPU-minutes, against its budget of 30 minutes and 180
+CPU-minutes (doc/ci_time.rst).
 
 ![Bandpass response](doc/ac_response.png)
 
