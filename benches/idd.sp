@@ -47,7 +47,10 @@ set num_threads=1
 
 * From the operating point: the start-up itself is the powerup bench's, and a
 * power-up here would spend most of the run in the common modes' recovery.
-tran 20n 36u
+* The run goes on 86 us after pd falls: after wake falls, the cmfb integrators'
+* mirror gates recharge from the rails on their own tail current, and both common
+* modes leave vcm and come back only once they have.
+tran 20n 100u
 meas tran iavg avg i(vsupply) from=5u to=10u
 let vd = v(outp)-v(outn)
 meas tran vos avg vd from=5u to=10u
@@ -74,18 +77,18 @@ let worst_two = (cm1_error + cm2_error + abs(cm1_error - cm2_error))/2
 let worst_three = (worst_two + output_error + abs(worst_two - output_error))/2
 let worst_four = (worst_three + supply_error + abs(worst_three - supply_error))/2
 let worst = (worst_four + sequence_error + abs(worst_four - sequence_error))/2
-meas tran worst_end find worst at=35.9u
+meas tran worst_end find worst at=99.9u
 if worst_end < 1
-  meas tran woken when worst=1 fall=last from=14u to=35.9u
+  meas tran woken when worst=1 fall=last from=14u to=99.9u
   let wake_time_us = (woken - 14u)*1e6
   echo "wake_time_us = $&wake_time_us"
 else
 
 * not awake by the end: the time from pd falling to the end is a lower bound,
 * printed so that the row fails on a figure rather than on a missing one
-  let wake_time_us = (35.9u - 14u)*1e6
+  let wake_time_us = (99.9u - 14u)*1e6
   echo "wake_time_us = $&wake_time_us"
-  echo "not awake at 35.9 us, worst window ratio $&worst_end"
+  echo "not awake at 99.9 us, worst window ratio $&worst_end"
 end
 .endc
 .end
