@@ -738,6 +738,15 @@ idd bench's share of CI grows from about 5.0 to about 10 CPU-minutes. The
 clean-clone run below measured 15.3 minutes of run-folder spans for its thirteen
 runs.
 
+The transient now runs to 100 us, so that the wake-up windows are judged to 86 us
+after pd falls, past the common modes' excursion after wake falls
+(doc/power_down.rst, "Common modes after wake falls"). At tt_027C_1v80 the bench
+took 28.6 s on commit a890347 with ``-j 1``, and 64.3 s on commit cbd5294, the
+span of the tt run folder of ``signoff sim signoff/orcbiquad.toml idd --corner
+tt_027C_1v80,ss_n40C_1v62,ff_125C_1v98 --samples 0 -j 3`` (61.3 s at ss and 60.2 s
+at ff, three runs on 8 cores), so the thirteen runs of CI grow by about 8
+CPU-minutes.
+
 Clean-clone run with power-down and the search
 ----------------------------------------------
 

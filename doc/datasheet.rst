@@ -328,9 +328,9 @@ pd also clears a test-mode run in orcbiquad_ctrl, as test_en low does, and keeps
 searched code. When pd falls, the bias core restarts, the tail lines of the units and
 the cmfb amplifiers follow once a detector sees vbp settled, and the four integrating
 nodes come down from vdd tied together until wake falls about 6 us later. The
-common-mode integrators keep their state through pd, so the filter is back at its
-operating point within 20 us at every corner, at four, six and eight units in both
-arrays (9.5 to 14.1 us, doc/power_down.rst).
+common-mode integrators keep their state through pd. After wake falls, both common
+modes leave the 10 mV window again while the integrators' mirrors recharge, so the
+wake_time row (20 us) is missed at the three corners.
 
 .. code-block:: text
 
@@ -346,16 +346,17 @@ arrays (9.5 to 14.1 us, doc/power_down.rst).
 wake_time is counted from pd falling until the supply current is within 1 percent of
 its value before pd, both common modes are within 10 mV of vcm, the differential
 output is within 2 mV of its value before pd, and wake has fallen. The idd bench
-measures both figures in its own transient at the nominal code, with a 4 us pulse.
+measures both figures in its own transient at the nominal code, with a 4 us pulse,
+and judges the wake-up windows until 86 us after pd falls.
 
 .. include:: datasheet_tables.rst
    :start-after: .. begin powerdown
    :end-before: .. end powerdown
 
-The Power-down document (doc/power_down.rst) gives the sequence in full, the wake-up
-at four and four and at eight and eight units, and the drift of the held integrators
-over a 10 ms duty cycle. At ff_125C_1v98 that drift reaches about 84 mV, and a
-wake-up after so long a pulse at that corner has not been simulated.
+The Power-down document (doc/power_down.rst) gives the sequence in full, the
+common modes after wake falls, and the drift of the held integrators over a 10 ms
+duty cycle. At ff_125C_1v98 that drift reaches about 84 mV, and a wake-up after so
+long a pulse at that corner has not been simulated.
 
 On-chip code search
 -------------------

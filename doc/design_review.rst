@@ -414,7 +414,7 @@ row says model.
      - met at the corners. The model's f_osc/f0 is within 0.18 percent of the
        transistors' at the three corners and four crossings (make model-corners), and
        the count error reads 0.42, 1.19 and 1.24 percent at tt, ss and ff, so the
-       2 percent stretch is met as well.
+       2 percent stretch is met in that run, for the gate timing of the trim bench.
    * - DR24
      - serious
      - At ff_125C_1v62 the old fit gave d near 2.9 percent, so the count read about
@@ -476,10 +476,10 @@ row says model.
 Findings for power-down and the code search
 -------------------------------------------
 
-DR17 to DR20 come from the review of power-down and the on-chip code search, and
-M6 from the powerup bench at a crossing. Figures are schematic with Gm3 and Gm4
-extracted, from runs of this step with orcbiquad_ctrl in d_cosim, unless a row
-names the RTL.
+DR17 to DR20 come from the review of power-down and the on-chip code search, M6
+from the powerup bench at a crossing, and DR27 from a longer wake-up run. Figures
+are schematic with Gm3 and Gm4 extracted, from runs of this step with
+orcbiquad_ctrl in d_cosim, unless a row names the RTL.
 
 .. list-table::
    :header-rows: 1
@@ -540,12 +540,11 @@ names the RTL.
        "Common modes coming down from vdd after power-down").
      - Row wake_time at the three corners (idd bench), make wake at (4, 4) and
        (8, 8), powerup at the three corners.
-     - met. With the wake-up boost on vbp (doc/power_down.rst), the idd bench
-       reads wake_time 11.13 (tt), 13.49 (ss) and 9.70 (ff) us at the nominal code,
-       and make wake reads 9.53 to 13.02 us at (4, 4) and 9.89 to 14.08 us at
-       (8, 8); before the boost (8, 8) read 20.75 us at ss. The powerup bench reads
-       31.2 (tt), 6.1 (ss) and 25.7 (ff) mV. (runs: signoff sim of idd and powerup
-       at the three corners, make wake, on the sources with the boost)
+     - The sequence works, and the common modes come down without latching. With
+       the wake-up boost on vbp (doc/power_down.rst), ready rises 6.5 us after pd
+       falls at (8, 8) at ss, against 13.2 us before. wake_time is missed (DR27).
+       The powerup bench reads 31.2 (tt), 6.1 (ss) and 25.7 (ff) mV. (runs: signoff
+       sim of idd and powerup at the three corners on the sources with the boost)
    * - DR20
      - serious
      - Switching the array while the oscillator runs: the load gates of four
@@ -586,7 +585,14 @@ names the RTL.
        onto hold (doc/failures.rst, "Leakage copied onto the hold nodes").
      - wake_time after a 4 us pulse; the hold nodes' leakage from the operating
        point in pd (make wake, build/wake/hold_leakage).
-     - met for a short pulse. The leakage into each hold node is 0.84 pA (tt),
+     - The hold nodes keep their state through a short pulse, but wake_time is
+       missed after it (DR27). The leakage into each hold node is 0.84 pA (tt),
        0.19 pA (ss) and 18.3 pA (ff), a drift of +3.4, +0.7 and +84 mV over 10 ms.
-       A wake-up after 10 ms of pd at ff_125C_1v98 is not covered and is not
-       expected to meet 20 us.
+       A wake-up after 10 ms of pd at ff_125C_1v98 is not covered.
+   * - DR27
+     - serious
+     - After wake falls, the cmfb integrators' mirrors recharge from the rails,
+       and both common modes leave vcm by up to 27 mV.
+     - none yet
+     - wake_time to 86 us after pd falls
+     - missed, 36.9 to 56.3 us; signoff/pending

@@ -1069,7 +1069,23 @@ pd fell: the core's pmos gate line took about 4 us to come down, and vbp then ab
 diode's own current moves it; at eight units it carries more gates than at six. The
 wake delay after ready added 6.8 us. The bias cell now adds three more copies of the
 vbp diode and of its fixed share until ready, so the line heads for the same level
-at four times the current, and ready rises at 6.5 us; the wake-up reads 14.08 us
-there and 9.53 to 14.08 us over the three corners and codes. In normal operation
+at four times the current, and ready rises at 6.5 us; the wake-up read 14.08 us
+there and 9.53 to 14.08 us over the three corners and codes, judged only to 22 us
+after pd fell (below, "Wake-up judged before the common modes settled"). In normal operation
 the boost's switches are open. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with
 the ready node saved, make wake before and after)
+
+Wake-up judged before the common modes settled
+----------------------------------------------
+
+The idd bench ended 22 us after pd fell and read wake_time 11.13 (tt), 13.49 (ss)
+and 9.70 (ff) us, met. The windows held to that end, but not for good: after wake
+falls, the cmfb integrators' mirror gates, held at the rails while wake is high,
+recharge on the integrator's tail current of about 11 nA a side, and nd, fed only
+through the pb copy, comes up last. Until it does, the PMOS copy into hold is not
+balanced, hold rises by 26.5 mV against vcm at tt and both common modes follow it,
+after the bench had ended. The bench now judges the windows to 86 us after pd
+falls, and the row reads 37.02 (tt), 56.32 (ss) and 36.90 (ff) us, missed; it
+stays in signoff/pending until the wake-up is repaired. (runs: signoff sim
+signoff/orcbiquad.toml idd at the three corners on commit cbd5294, and its decks at
+tt_027C_1v80 and ss_n40C_1v62 rerun with hold, pa, pb and nd saved)

@@ -70,20 +70,21 @@ at 10 us through 1 kOhm with 10 ns edges, reads the supply current in power-down
 over the last microsecond of a 4 us pulse and lowers pd at 14 us. wake_time is the
 time from pd falling until the supply current is within 1 percent of its value
 before pd, both common modes are within 10 mV of vcm and the differential output is
-within 2 mV of its value before pd, all three for the rest of the run (to 36 us),
-and wake has fallen. The supply current is read through a 0.1 us meter in the bench, because the solver
-rings on the supply branch from one step to the next. A 4 us pulse already brings
+within 2 mV of its value before pd, all three for the rest of the run (to 100 us,
+86 us after pd falls), and wake has fallen. The supply current is read through a
+0.1 us meter in the bench, because the solver rings on the supply branch from one
+step to the next. A 4 us pulse already brings
 every line to its power-down level, so only the integrators' hold charge depends on
 the pulse length, and its drift over a long pulse is taken from the leakage below.
 
 The figures come from the schematic of every block but Gm3 and Gm4, which are the
-extracted gm_integrator, in ``make wake`` runs (the idd bench at four and four and
-at eight and eight units, build/wake/units4 and build/wake/units8) and ``signoff sim
-signoff/orcbiquad.toml idd`` at the nominal code, on the sources with the wake-up
-boost. The clean-clone CI run of commit 18d8853 reads the same figures at the
-nominal code, and its ten mismatch samples at tt_027C_1v80 (the runs of the row
-output_offset) wake up in 10.76 to 11.47 us, with an output offset before pd of
-2.79 mV sigma.
+extracted gm_integrator. wake_time and the supply currents at (6, 6) come from
+``signoff sim signoff/orcbiquad.toml idd`` at the three corners on commit cbd5294,
+at the nominal code. The supply currents in power-down at (4, 4) and (8, 8) come
+from ``make wake`` runs on the sources of commit 18d8853 (build/wake/units4 and
+build/wake/units8), whose power-down window is the same. The clean-clone CI run of
+commit 18d8853 reads an output offset before pd of 2.79 mV sigma over its ten
+mismatch samples at tt_027C_1v80 (the runs of the row output_offset).
 
 .. list-table::
    :header-rows: 1
@@ -101,18 +102,10 @@ output_offset) wake up in 10.76 to 11.47 us, with an output offset before pd of
      - 0.282 and 0.286 uA
      - 0.232 and 0.234 uA
      - 0.910 and 1.038 uA
-   * - wake_time, (4, 4)
-     - 10.86 us
-     - 13.02 us
-     - 9.53 us
-   * - wake_time, (6, 6)
-     - 11.13 us
-     - 13.49 us
-     - 9.70 us
-   * - wake_time, (8, 8)
-     - 11.40 us
-     - 14.08 us
-     - 9.89 us
+   * - wake_time, (6, 6), limit 20 us
+     - 37.02 us, missed
+     - 56.32 us, missed
+     - 36.90 us, missed
    * - supply current before pd, (6, 6)
      - 82.60 uA
      - 56.57 uA
@@ -120,11 +113,46 @@ output_offset) wake up in 10.76 to 11.47 us, with an output offset before pd of
 
 Without the boost, vbp stayed near vdd for about 4 us while the core's pmos gate
 line came down, and then took about 9 us to reach its level at eight and eight units
-at ss_n40C_1v62, so ready rose 13.2 us after pd fell and the wake-up at (8, 8) read
-20.75 us against 20 us. With the boost, ready rises 6.5 us after pd falls and the
-wake-up reads 14.08 us. The wake delay after ready, about 6.7 us, is now the larger
-part of the wake-up. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with the ready
-node, vbp and the core's gate lines saved, before and after the boost)
+at ss_n40C_1v62, so ready rose 13.2 us after pd fell. With the boost, ready rises
+6.5 us after pd falls there. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with
+the ready node, vbp and the core's gate lines saved, before and after the boost)
+
+Common modes after wake falls
+-----------------------------
+
+wake_time misses its 20 us at the three corners. While wake is high, each cmfb
+integrator's mirror gates are held at the rails, pa and pb at vdd and nd at vss.
+After wake falls, the integrator's own tail current, about 11 nA a side (half of
+its tail's 22 nA), recharges those l=16 gates. pa and pb come down first, and nd,
+which is fed only through the pb copy, rises last, 12 to 22 us after wake falls at
+tt_027C_1v80. Until it does, the PMOS copy into hold is not balanced by the NMOS
+sink, so hold rises against vcm and both common modes follow it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 20
+
+   * - Figure, (6, 6)
+     - tt_027C_1v80
+     - ss_n40C_1v62
+   * - wake falls, after pd falls
+     - 8.95 us
+     - 12.75 us
+   * - largest rise of hold against vcm, from 5 us after wake falls
+     - 26.5 mV
+     - 22.5 mV
+   * - largest common mode against vcm, from 5 us after wake falls
+     - 27.0 mV, 29.0 us after pd falls
+     - 22.9 mV, 46.5 us after pd falls
+   * - both common modes back within 10 mV for good, after pd falls
+     - 37.0 us
+     - 56.3 us
+
+The release of the tied nodes moves both common modes by up to 30.6 mV (tt) and
+46.5 mV (ss) in the first 1.9 us after wake falls, and from 3 to 10 us after it
+they are within 1.4 mV (tt) and 2.2 mV (ss) of vcm, before the rise. (runs: the decks of the idd runs above at tt_027C_1v80 and ss_n40C_1v62,
+rerun with both integrators' hold, pa, pb and nd saved; the hold nodes of the cmfb
+of node 1 and that of node 2 read within 0.4 mV of each other)
 
 The detector's sink leg draws about a third of the vbp diode's fixed share in normal
 operation, so the supply current at tt reads 82.60 uA against 82.29 uA before

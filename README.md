@@ -9,8 +9,9 @@ a production tester can choose the tuning code without an AC sweep. With search_
 high, the logic chooses the code from the count itself, applies it one unit per
 clock cycle and holds it through power-down (doc/datasheet.rst, "On-chip code
 search"). The pin pd turns the analog core off to leakage, and a sequenced wake-up
-brings it back to its operating point within 20 us, 9.5 to 14.1 us at four, six and
-eight units in both arrays at the three corners (doc/power_down.rst).
+brings it back to its operating point. It misses the 20 us of its wake_time row at
+the three corners, because both common modes leave vcm again while the cmfb
+integrators' mirrors recharge after wake falls (doc/power_down.rst).
 
 ```
         tune3[3:0], tune4[3:0]       search3, search4, search_sel (from orcbiquad_ctrl)
@@ -63,7 +64,9 @@ block from its schematic. The bias bench holds no integrator, and the sense benc
 measures schematic gm2 units and one cmfb on the filter's bias lines, so their rows
 are schematic only. Model rows come from the Python model with parameters from
 block simulations at the same corner. The run of commit 18d8853 passed every one of its 41 rows and
-caught its five planted faults. One bench at one corner is `signoff sim
+caught its five planted faults, with the wake-up judged only to 22 us after pd fell.
+The wake-up row comes from `signoff sim signoff/orcbiquad.toml idd` at the three
+corners on commit cbd5294, which judges it to 86 us after pd falls, and is missed. One bench at one corner is `signoff sim
 signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 
 | Row | Bench | Limit | Worst (corner) | Range over corners | Netlist |
@@ -78,7 +81,7 @@ signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 | HD3 at f0, 100 mVpp in | hd3 | at most -40 dBc | -56.7 dBc (ss) | -63.3 to -56.7 dBc | Gm3, Gm4 extracted |
 | Supply current, test mode off | idd | at most 100 uA | 82.6 uA (tt) |  | Gm3, Gm4 extracted |
 | Supply current in power-down | idd | at most 1 uA at tt | 0.283 uA (tt) | 0.233 (ss) to 0.973 uA (ff) | Gm3, Gm4 extracted |
-| Wake-up from pd falling | idd | at most 20 us | 13.5 us (ss) | 9.7 to 13.5 us | Gm3, Gm4 extracted |
+| Wake-up from pd falling | idd | at most 20 us | 56.3 us (ss), missed | 36.9 to 56.3 us, missed at all three | Gm3, Gm4 extracted |
 | Q shift from loading | model | at most 5 % | 3.41 % (ff) | 3.09 to 3.41 % | model |
 | Model f0 against the transistors | model | at most 3 % | 0.0100 % (ff) | 0.0003 to 0.0100 % | model, Gm3, Gm4 extracted |
 | Common-mode margin, node 1 (4, 6, 8 units) | cmfb | at least 45 deg | 67.1 deg (ff) | 67.1 to 74.5 deg | Gm3, Gm4 extracted |
@@ -108,16 +111,18 @@ signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
 | Setup and hold slack, slow and fast, 5 % derate | flow | at least 0 ns | 48.6 ns, 0.154 ns |  | sky130hd, routed |
 | Detailed-routing violations | flow | 0 | 0 |  | sky130hd, routed |
 
-Stretch rows: HD3 meets its -50 dBc, and the count meets its 2 % at the three
-corners (1.74 % at ff). The untrimmed output offset is 2.79 mV (sigma of 10 samples
+Stretch rows: HD3 meets its -50 dBc. The count meets its 2 % stretch at tt and ss.
+At ff it reads 1.74 % in this run, and a part whose gate falls one edge later counts
+one more and misses 2 %. The untrimmed output offset is 2.79 mV (sigma of 10 samples
 at tt). The model's noise, HD3 and amplitude beside the transistors' are in
 doc/model.rst and the datasheet, and its test-mode ratio is within 0.18 % of the
 transistors' at the corners and the crossings (doc/model_corners.rst, a run before
 power-down and the search). Outside CI, the count error reads 0.18 to 1.98 % at the
 four crossings of the ranges (doc/crossings.rst, also before power-down). The
-wake-up at four and four and at eight and eight units and the drift of the held
-integrators over a 10 ms power-down are in doc/power_down.rst. signoff/pending holds
-the count error in one of fifteen mismatch samples (4.68 % against 4 %,
+wake-up and the drift of the held integrators over a 10 ms power-down are in
+doc/power_down.rst. signoff/pending holds the wake-up (56.3 us at ss against 20 us),
+and with it the planted wake-delay fault, which cannot fail a row that fails
+without it, the count error in one of fifteen mismatch samples (4.68 % against 4 %,
 doc/tester_procedure.rst) and the amplitude in one of five mismatch samples at each
 outer corner (79.1 and 132.6 mV against 80 to 130 mV, doc/design_review.rst), both
 from runs before power-down. The clean-clone CI run of commit 18d8853 took 19.5
