@@ -929,3 +929,22 @@ the machine at once.
    * - sense, noise, bias, logic
      - 13
      - 2.6
+
+Clean-clone run with the longer wake-up watch
+---------------------------------------------
+
+``bash .ci/run`` on a clean clone at commit 9dbd7cb, with an empty HOME and 8 cores,
+ended in SIGNOFF PASS for gm_integrator and SIGNOFF OPEN for orcbiquad, whose only
+failing items, the row wake_time and the planted wake-delay fault, stand in
+signoff/pending; 40 of 41 rows and four of five faults passed, and 93 unit tests
+passed. It took 905.3 s of wall time (15.1 minutes) and 5091.1 s of user and system
+CPU (84.9 CPU-minutes), against the budget of 30 minutes and 180 CPU-minutes. The
+rows took 622 s and the planted faults 270 s. The five longest runs were the trim
+bench at ff_125C_1v98 (266 s), tt_027C_1v80 (244 s) and ss_n40C_1v62 (234 s), the
+sense-segment fault's model run at ff_125C_1v98 (191 s) and the powerup bench at
+tt_027C_1v80 (184 s), read from the times of the files in each run folder. The idd
+bench's thirteen runs took 15.5 run-folder minutes against 10.2 in the run of
+commit 18d8853. Every other bench took less than there with no change to it (trim
+12.4 against 19.2 minutes, osc 18.8 against 29.2), so this run's machine was faster,
+and its totals are not a measure of the change. Every figure but wake_time equals
+that run's.

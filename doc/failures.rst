@@ -1071,8 +1071,8 @@ wake delay after ready added 6.8 us. The bias cell now adds three more copies of
 vbp diode and of its fixed share until ready, so the line heads for the same level
 at four times the current, and ready rises at 6.5 us; the wake-up read 14.08 us
 there and 9.53 to 14.08 us over the three corners and codes, judged only to 22 us
-after pd fell (below, "Wake-up judged before the common modes settled"). In normal operation
-the boost's switches are open. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with
+after pd fell (below, "Wake-up judged before the common modes settled"). In normal
+operation the boost's switches are open. (runs: the idd bench at (8, 8) at ss_n40C_1v62 with
 the ready node saved, make wake before and after)
 
 Wake-up judged before the common modes settled

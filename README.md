@@ -63,11 +63,12 @@ simulated as extracted from the drawn array (layout/gm_integrator.py), every oth
 block from its schematic. The bias bench holds no integrator, and the sense bench
 measures schematic gm2 units and one cmfb on the filter's bias lines, so their rows
 are schematic only. Model rows come from the Python model with parameters from
-block simulations at the same corner. The run of commit 18d8853 passed every one of its 41 rows and
-caught its five planted faults, with the wake-up judged only to 22 us after pd fell.
-The wake-up row comes from `signoff sim signoff/orcbiquad.toml idd` at the three
-corners on commit cbd5294, which judges it to 86 us after pd falls, and is missed. One bench at one corner is `signoff sim
-signoff/orcbiquad.toml BENCH --corner tt_027C_1v80 --samples 0`.
+block simulations at the same corner. The run of commit 9dbd7cb met 40 of its 41
+rows and caught four of its five planted faults. The wake-up row, judged to 86 us
+after pd falls, is missed, and the wake-delay fault cannot fail a row that fails
+without it; both stand in signoff/pending, so the verdict is SIGNOFF OPEN. One
+bench at one corner is `signoff sim signoff/orcbiquad.toml BENCH --corner
+tt_027C_1v80 --samples 0`.
 
 | Row | Bench | Limit | Worst (corner) | Range over corners | Netlist |
 |---|---|---|---|---|---|
@@ -125,8 +126,8 @@ and with it the planted wake-delay fault, which cannot fail a row that fails
 without it, the count error in one of fifteen mismatch samples (4.68 % against 4 %,
 doc/tester_procedure.rst) and the amplitude in one of five mismatch samples at each
 outer corner (79.1 and 132.6 mV against 80 to 130 mV, doc/design_review.rst), both
-from runs before power-down. The clean-clone CI run of commit 18d8853 took 19.5
-minutes on 8 cores and 107.8 CPU-minutes, against its budget of 30 minutes and 180
+from runs before power-down. The clean-clone CI run of commit 9dbd7cb took 15.1
+minutes on 8 cores and 84.9 CPU-minutes, against its budget of 30 minutes and 180
 CPU-minutes (doc/ci_time.rst).
 
 ![Bandpass response](doc/ac_response.png)
